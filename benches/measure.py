@@ -1,0 +1,355 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+TARGET = 1.200
+BAND = 1e-3
+WINDOW = 1e-6
+CODES = 32
+MIN_LEG = 0.5e-6
+MAX_GAP = 5.0
+TEMP_TOL = 0.01
+
+
+class Failure(Exception):
+    pass
+
+
+def fail(message):
+    raise Failure(message)
+
+
+# reading
+
+def data_folder(args):
+    folder = os.environ.get("SIGNOFF_DIR") or args.dir
+    if not folder:
+        fail("no data folder: set SIGNOFF_DIR or give --dir")
+    return folder
+
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        fail("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {text!r}")
+    if not math.isfinite(vdd) or vdd <= 0:
+        fail(f"SIGNOFF_VDD is not a positive voltage: {text!r}")
+    return vdd
+
+
+def column_index(path, header, name):
+    # ngspice names a node vector v(node) unless the deck renames it with let
+    found = [i for i, label in enumerate(header) if label in (name, f"v({name})")]
+    if len(found) != 1:
+        fail(f"{path}: {'no' if not found else 'ambiguous'} column {name} in header {' '.join(header)}")
+    return found[0]
+
+
+def read_table(folder, filename, names):
+    path = os.path.join(folder, filename)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if len(lines) < 2:
+        fail(f"{path}: no data rows")
+
+    header = [label.lower() for label in lines[0].split()]
+    if len(set(header)) != len(header):
+        fail(f"{path}: repeated column name in header {lines[0].strip()}")
+    indices = [column_index(path, header, name) for name in names]
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            fail(f"{path}:{number}: {len(fields)} fields for {len(header)} columns")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            fail(f"{path}:{number}: not a number in: {line.strip()}")
+        if not all(math.isfinite(value) for value in values):
+            fail(f"{path}:{number}: not finite: {line.strip()}")
+        rows.append(values)
+    table = np.array(rows)
+    return {name: table[:, index] for name, index in zip(names, indices)}
+
+
+def time_axis(t):
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        fail("time must be increasing, with at least 2 points")
+    return t
+
+
+def figure(name, value):
+    return f"{name} = {value:.6g}"
+
+
+# drift
+
+def code_order(filename, codes):
+    rounded = np.rint(codes)
+    if np.any(np.abs(codes - rounded) > 1e-9) or sorted(rounded) != list(range(CODES)):
+        fail(f"{filename}: codes must be 0..{CODES - 1}, each once")
+    return np.argsort(rounded)
+
+
+def drift(args):
+    folder = data_folder(args)
+    ref = read_table(folder, "trim_ref.dat", ["code", "vref"])
+    supply = read_table(folder, "trim_vdd.dat", ["code", "vref", "ileg"])
+    sweep = read_table(folder, "temp.dat", ["temp-sweep", "vref", "ileg"])
+    kept = read_table(folder, "kept.dat", ["code"])["code"]
+
+    ref_vref = ref["vref"][code_order("trim_ref.dat", ref["code"])]
+    order = code_order("trim_vdd.dat", supply["code"])
+    vref, ileg = supply["vref"][order], supply["ileg"][order]
+
+    # kept code
+    if len(kept) != 1 or kept[0] != round(kept[0]):
+        fail("kept.dat: expected one integer code")
+    code = int(kept[0])
+    distance = np.abs(ref_vref - TARGET)
+    nearest = int(np.flatnonzero(distance <= distance.min() + 1e-12)[0])
+    if code != nearest:
+        fail(f"kept code {code}, but code {nearest} is nearest {TARGET} V at 27 C and 3.0 V")
+
+    # temperature sweep
+    order = np.argsort(sweep["temp-sweep"])
+    temp, swept = sweep["temp-sweep"][order], sweep["vref"][order]
+    if np.any(np.diff(temp) <= 0):
+        fail("temp.dat: repeated temperature")
+    for point in (-40.0, 27.0, 85.0):
+        if np.min(np.abs(temp - point)) > TEMP_TOL:
+            fail(f"temp.dat: no point at {point:g} C")
+    if np.max(np.diff(temp)) > MAX_GAP + 1e-9:
+        fail(f"temp.dat: temperature gap of {np.max(np.diff(temp)):g} C")
+
+    # working state
+    for filename, values in (("trim_vdd.dat", ileg), ("temp.dat", sweep["ileg"])):
+        if np.any(values <= MIN_LEG):
+            fail(f"{filename}: leg current {values.min():g} A, core not running")
+    room = swept[np.argmin(np.abs(temp - 27.0))]
+    if room <= 0 or vref[code] <= 0:
+        fail("output not positive")
+
+    step = np.max(np.abs(np.diff(vref))) / vref[code]
+    box = (swept.max() - swept.min()) / (room * (temp[-1] - temp[0]))
+    return [
+        f"code = {code}",
+        figure("vref_v", vref[code]),
+        figure("step_pct", 100 * step),
+        figure("drift_ppm", 1e6 * box),
+        figure("i_leg_ua", 1e6 * ileg[code]),
+    ]
+
+
+# settling
+
+def window_mean(t, y, start, stop, what):
+    if start < t[0] - 1e-12 or stop > t[-1] + 1e-12:
+        fail(f"{what} window {start:g}:{stop:g} s lies outside the record")
+    inside = (t >= start) & (t <= stop)
+    ts, ys = t[inside], y[inside]
+    if len(ts) < 2 or ts[-1] <= ts[0]:
+        fail(f"{what} window {start:g}:{stop:g} s holds fewer than 2 samples")
+    return np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (ts[-1] - ts[0])
+
+
+def enable_instant(t, en, near, threshold):
+    rising = np.flatnonzero((en[:-1] < threshold) & (en[1:] >= threshold))
+    fraction = (threshold - en[rising]) / (en[rising + 1] - en[rising])
+    crossings = t[rising] + fraction * (t[rising + 1] - t[rising])
+    crossings = crossings[crossings >= near - WINDOW]
+    if not crossings.size or crossings[0] > near + WINDOW:
+        fail(f"no rising enable within 1 us of {near:g} s")
+    return crossings[0]
+
+
+def settle_time(t, v, start, reference, end):
+    if end > t[-1] + 1e-12 or end - WINDOW <= reference:
+        fail(f"interval end {end:g} s leaves no 1 us final window after {reference:g} s")
+    final = window_mean(t, v, end - WINDOW, end, "final value")
+    if final <= 0:
+        fail(f"final output {final:g} V not positive")
+    band = BAND * final
+
+    keep = (t > start) & (t <= end)
+    times = np.concatenate(([start], t[keep]))
+    values = np.concatenate(([np.interp(start, t, v)], v[keep]))
+    outside = np.abs(values - final) > band
+    if not outside.any():
+        fail(f"output never left the 0.1% band after {start:g} s")
+    if outside[times >= end - WINDOW].any():
+        return end - reference, False
+
+    k = np.flatnonzero(outside)[-1]
+    edge = final + band if values[k] > final else final - band
+    exit_time = times[k] + (edge - values[k]) / (values[k + 1] - values[k]) * (times[k + 1] - times[k])
+    return max(exit_time - reference, 0.0), True
+
+
+def settle_lines(name, result):
+    seconds, settled = result
+    return ([] if settled else ["note: not settled"]) + [figure(name, 1e6 * seconds)]
+
+
+def wake(args):
+    folder = data_folder(args)
+    vdd = supply_voltage()
+    data = read_table(folder, "wake.dat", ["time", "vref", "ivdd", "en"])
+    t = time_axis(data["time"])
+    threshold = 0.5 * vdd
+    if (args.second_en_rise is None) != (args.second_end is None):
+        fail("give --second-en-rise and --second-end together")
+    if args.second_en_rise is not None and args.first_end is None:
+        fail("a second enable needs --first-end")
+
+    first = enable_instant(t, data["en"], args.en_rise, threshold)
+    end = t[-1] if args.first_end is None else args.first_end
+    lines = settle_lines("settle_us", settle_time(t, data["vref"], first, first, end))
+    lines.append(figure("iq_ua", 1e6 * window_mean(t, data["ivdd"], *args.on_window, "on")))
+    lines.append(figure("ioff_na", 1e9 * window_mean(t, data["ivdd"], *args.off_window, "off")))
+
+    if args.second_en_rise is not None:
+        second = enable_instant(t, data["en"], args.second_en_rise, threshold)
+        if second <= end:
+            fail(f"second enable at {second:g} s is not after the first interval")
+        result = settle_time(t, data["vref"], second, second, args.second_end)
+        lines += settle_lines("settle2_us", result)
+    return lines
+
+
+def ramp(args):
+    folder = data_folder(args)
+    vdd = supply_voltage()
+    if vdd < 2.4 - 1e-9:
+        fail(f"supply {vdd:g} V never reaches 2.4 V")
+    data = read_table(folder, "ramp.dat", ["time", "vref"])
+    t = time_axis(data["time"])
+    reference = args.ramp_time * 2.4 / vdd
+    return settle_lines("settle_us", settle_time(t, data["vref"], t[0], reference, t[-1]))
+
+
+# loop gain
+
+def loop(args):
+    data = read_table(data_folder(args), "loop.dat", ["frequency", "t_re", "t_im"])
+    f = data["frequency"]
+    if len(f) < 10:
+        fail(f"loop.dat: {len(f)} points, need 10")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        fail("loop.dat: frequency must be positive and strictly increasing")
+    gain = data["t_re"] + 1j * data["t_im"]
+    if gain[0].real <= 0:
+        fail("loop gain has no positive real part at the first frequency: positive feedback")
+    if np.any(gain == 0):
+        fail("loop.dat: loop gain of zero")
+
+    db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    logf = np.log10(f)
+
+    # crossover
+    if db[0] <= 0:
+        fail(f"loop gain starts at {db[0]:g} dB, below 1")
+    falls = np.flatnonzero((db[:-1] > 0) & (db[1:] <= 0))
+    if not falls.size:
+        fail("loop gain never falls through 1")
+    i = falls[0]
+    fraction = db[i] / (db[i] - db[i + 1])
+    crossover = 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
+    phase_c = phase[i] + fraction * (phase[i + 1] - phase[i])
+    lines = [
+        figure("a0_db", db[0]),
+        figure("pm_deg", 180 + phase_c),
+        figure("ugf_khz", crossover / 1e3),
+    ]
+
+    # gain margin
+    if phase_c <= -180:
+        return lines + ["note: phase below -180 deg at crossover"]
+    phases = np.concatenate(([phase_c], phase[i + 1:]))
+    gains = np.concatenate(([0.0], db[i + 1:]))
+    below = np.flatnonzero(phases <= -180)
+    if not below.size:
+        return lines + ["note: phase never reaches -180 deg"]
+    j = below[0]
+    fraction = (phases[j - 1] + 180) / (phases[j - 1] - phases[j])
+    return lines + [figure("gm_db", -(gains[j - 1] + fraction * (gains[j] - gains[j - 1])))]
+
+
+# command line
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"not a finite number: {text}")
+    return value
+
+
+def positive(text):
+    value = number(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"not positive: {text}")
+    return value
+
+
+def window(text):
+    try:
+        start, stop = (number(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected START:STOP in seconds, got {text}")
+    if stop <= start:
+        raise argparse.ArgumentTypeError(f"empty window {text}")
+    return start, stop
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="data folder when SIGNOFF_DIR is not set")
+    top = argparse.ArgumentParser(prog="measure.py")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    commands.add_parser("drift", parents=[common]).set_defaults(run=drift)
+
+    command = commands.add_parser("wake", parents=[common])
+    command.add_argument("--en-rise", type=number, required=True)
+    command.add_argument("--off-window", type=window, required=True)
+    command.add_argument("--on-window", type=window, required=True)
+    command.add_argument("--first-end", type=number)
+    command.add_argument("--second-en-rise", type=number)
+    command.add_argument("--second-end", type=number)
+    command.set_defaults(run=wake)
+
+    command = commands.add_parser("ramp", parents=[common])
+    command.add_argument("--ramp-time", type=positive, required=True)
+    command.set_defaults(run=ramp)
+
+    commands.add_parser("loop", parents=[common]).set_defaults(run=loop)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        lines = args.run(args)
+    except Failure as error:
+        print(f"error: {args.command}: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

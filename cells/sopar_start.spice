@@ -1,0 +1,66 @@
+.subckt sopar_start EN VBG PB BOOST ENB VDD VSS
+
+* enable buffer
+xi1p ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2p ENI ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2n ENI ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PTAT bias, weak-inversion dVGS/R cell; 1 uA a branch, PB gives 0.5 uA per 4/8 pfet.
+* no branch stacks a pfet diode on an nfet diode, so it runs at 1.4 V of supply
+xmp1 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 NBIAS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmn2 PB NBIAS NS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 m=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xrs1 NS NS1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrs2 NS1 NS2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrs3 NS2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
+
+* bias start-up: SU is high while NBIAS is low and pulls PB down; the inverter runs from
+* ENI so that nothing flows while disabled
+xsup SU NBIAS ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsun SU NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+xpu PB ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn NBIAS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdv VBG ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fast-charge one-shot: BOOST is high from EN rising until T crosses the inverter
+* threshold, about 1.9 us (ten 94k units and 3 pF); T is emptied in a few ns while EN is
+* low, so even a short power-down re-arms it
+xrt01 ENI T01 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt02 T01 T02 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt03 T02 T03 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt04 T03 T04 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt05 T04 T05 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt06 T05 T06 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt07 T06 T07 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt08 T07 T08 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt09 T08 T09 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrt10 T09 T VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xct T VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xrst T ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi3p TB T VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n TB T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4p TD TB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi4n TD TB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BOOST = NOR(ENB, TD)
+xnp1 NR ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp2 BOOST TD NR VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnn1 BOOST ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnn2 BOOST TD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, estimated
+Cw_enb ENB VSS 10f
+Cw_eni ENI VSS 5f
+Cw_pb PB VSS 20f
+Cw_nbias NBIAS VSS 5f
+Cw_ns NS VSS 2f
+Cw_su SU VSS 2f
+Cw_t T VSS 2f
+Cw_boost BOOST VSS 10f
+
+.ends sopar_start

@@ -1,0 +1,287 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MEASURE = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+LN1000 = math.log(1000)
+
+
+def write(folder, name, columns, rows):
+    lines = [" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def edit(path, change):
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+
+
+def run(folder, *args, vdd=None):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = str(vdd)
+    return subprocess.run([sys.executable, str(MEASURE), *args], env=env, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("note:"):
+            continue
+        assert re.fullmatch(r"[a-z0-9_]+ = \S+", line), line
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def fails(result):
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "error" in result.stderr
+    assert result.stdout == ""
+
+
+# drift
+
+def drift_files(folder, slope=20e-6, big_step="low"):
+    codes = np.random.default_rng(1).permutation(32)
+    write(folder, "trim_ref.dat", ["code", "vref"], [(c, 1.1 + 0.0065 * c) for c in codes])
+    bump = {"low": lambda c: 0.008 * (c >= 1), "high": lambda c: 0.008 * (c == 31)}[big_step]
+    write(folder, "trim_vdd.dat", ["code", "vref", "ileg"],
+          [(c, 1.15 + 0.004 * c + bump(c), 10e-6 + 1e-8 * c) for c in codes])
+    temps = np.union1d(np.arange(-40, 86, 5), [27])
+    write(folder, "temp.dat", ["temp-sweep", "v(vref)", "ileg"],
+          [(t, 1.2 * (1 + slope * (t - 27)), 10e-6) for t in temps])
+    (folder / "kept.dat").write_text("code\n15\n")
+
+
+@pytest.mark.parametrize("slope", [20e-6, -20e-6])
+def test_drift_linear(tmp_path, slope):
+    drift_files(tmp_path, slope)
+    values = figures(run(tmp_path, "drift"))
+    assert values["code"] == 15
+    assert values["drift_ppm"] == pytest.approx(20, rel=1e-4)
+    assert values["vref_v"] == pytest.approx(1.218, abs=1e-5)
+    assert values["i_leg_ua"] == pytest.approx(10.15, rel=1e-4)
+
+
+@pytest.mark.parametrize("big_step, vref_kept", [("low", 1.218), ("high", 1.21)])
+def test_drift_step_either_end(tmp_path, big_step, vref_kept):
+    drift_files(tmp_path, big_step=big_step)
+    values = figures(run(tmp_path, "drift"))
+    assert values["step_pct"] == pytest.approx(100 * 0.012 / vref_kept, rel=1e-4)
+
+
+def test_drift_tie_takes_lower_code(tmp_path):
+    drift_files(tmp_path)
+    write(tmp_path, "trim_ref.dat", ["code", "vref"],
+          [(c, {10: 1.199, 11: 1.201}.get(c, 1.0 + 0.001 * c)) for c in range(32)])
+    (tmp_path / "kept.dat").write_text("code\n10\n")
+    assert figures(run(tmp_path, "drift"))["code"] == 10
+
+
+def test_drift_dir_option(tmp_path):
+    drift_files(tmp_path)
+    assert figures(run(None, "drift", "--dir", str(tmp_path)))["code"] == 15
+    fails(run(None, "drift"))
+
+
+def drop_temp(value):
+    return lambda lines: [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) != value]
+
+
+def set_field(row, column, text):
+    def change(lines):
+        fields = lines[row].split()
+        fields[column] = text
+        return lines[:row] + [" ".join(fields)] + lines[row + 1:]
+    return change
+
+
+DRIFT_FAULTS = {
+    "missing file": ("temp.dat", None),
+    "missing column": ("trim_vdd.dat", lambda lines: [lines[0].replace("ileg", "ileak")] + lines[1:]),
+    "garbled number": ("temp.dat", set_field(3, 1, "1.2x")),
+    "nan": ("temp.dat", set_field(3, 1, "nan")),
+    "short row": ("trim_vdd.dat", lambda lines: lines[:5] + [" ".join(lines[5].split()[:2])] + lines[6:]),
+    "too few rows": ("trim_ref.dat", lambda lines: lines[:-1]),
+    "repeated code": ("trim_ref.dat", lambda lines: lines[:2] + [lines[1]] + lines[3:]),
+    "wrong kept code": ("kept.dat", lambda lines: ["code", "16"]),
+    "no 85 C": ("temp.dat", drop_temp(85)),
+    "no 27 C": ("temp.dat", drop_temp(27)),
+    "gap": ("temp.dat", drop_temp(50)),
+    "ileg zero": ("temp.dat", set_field(4, 2, "0")),
+    "trim ileg zero": ("trim_vdd.dat", set_field(7, 2, "0")),
+}
+
+
+@pytest.mark.parametrize("fault", DRIFT_FAULTS)
+def test_drift_faults(tmp_path, fault):
+    drift_files(tmp_path)
+    name, change = DRIFT_FAULTS[fault]
+    if change is None:
+        (tmp_path / name).unlink()
+    else:
+        edit(tmp_path / name, change)
+    fails(run(tmp_path, "drift"))
+
+
+# wake
+
+def rise(t, edge, vdd=3.0):
+    return vdd * np.clip((t - edge) / 20e-9 + 0.5, 0, 1)
+
+
+def wake_file(folder, vref, t=None):
+    if t is None:
+        t = np.concatenate((np.arange(0, 20e-6, 5e-9), np.linspace(20e-6, 25e-6, 51)))
+    ivdd = np.where(t < 5e-6, 50e-9, 10e-6 + np.maximum(t - 15e-6, 0))
+    write(folder, "wake.dat", ["time", "vref", "ivdd", "en"], zip(t, vref(t), ivdd, rise(t, 5e-6)))
+
+
+WAKE = ["wake", "--en-rise", "5e-6", "--off-window", "1e-6:4e-6", "--on-window", "15e-6:25e-6"]
+
+
+def first_order(tau, start=5e-6):
+    return lambda t: np.where(t < start, 0, 1.2 * (1 - np.exp(-(t - start) / tau)))
+
+
+def test_wake_first_order(tmp_path):
+    wake_file(tmp_path, first_order(1e-6))
+    values = figures(run(tmp_path, *WAKE, vdd=3.0))
+    assert values["settle_us"] == pytest.approx(LN1000, rel=0.01)
+    assert values["iq_ua"] == pytest.approx(15, rel=1e-3)
+    assert values["ioff_na"] == pytest.approx(50, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_last_exit_either_side(tmp_path, sign):
+    wake_file(tmp_path, lambda t: np.where(t < 5e-6, 0, 1.2 + sign * 0.01 * np.clip(1 - (t - 5e-6) / 5e-6, 0, 1)))
+    assert figures(run(tmp_path, *WAKE, vdd=3.0))["settle_us"] == pytest.approx(4.4, rel=1e-3)
+
+
+def test_wake_not_settled(tmp_path):
+    wake_file(tmp_path, first_order(10e-6))
+    result = run(tmp_path, *WAKE, vdd=3.0)
+    assert "note: not settled" in result.stdout.splitlines()
+    assert figures(result)["settle_us"] == pytest.approx(20, rel=1e-3)
+
+
+def test_wake_second_enable(tmp_path):
+    t = np.arange(0, 40e-6, 5e-9)
+    v25 = 1.2 * math.exp(-3e-6 / 0.3e-6)
+    vref = np.select([t < 2e-6, t < 22e-6, t < 25e-6],
+                     [0, 1.2 * (1 - np.exp(-(t - 2e-6) / 1e-6)), 1.2 * np.exp(-(t - 22e-6) / 0.3e-6)],
+                     1.2 - (1.2 - v25) * np.exp(-(t - 25e-6) / 0.5e-6))
+    en = rise(t, 2e-6) - rise(t, 22e-6) + rise(t, 25e-6)
+    write(tmp_path, "wake.dat", ["time", "vref", "ivdd", "en"], zip(t, vref, np.full_like(t, 1e-6), en))
+    values = figures(run(tmp_path, "wake", "--en-rise", "2e-6", "--first-end", "21.9e-6",
+                         "--off-window", "23e-6:24e-6", "--on-window", "15e-6:20e-6",
+                         "--second-en-rise", "25e-6", "--second-end", "39.9e-6", vdd=3.0))
+    assert values["settle_us"] == pytest.approx(LN1000, rel=0.01)
+    assert values["settle2_us"] == pytest.approx(0.5 * math.log((1.2 - v25) / 1.2e-3), rel=0.01)
+
+
+@pytest.mark.parametrize("vref, args, vdd", [
+    (first_order(1e-6), WAKE, None),
+    (first_order(1e-6), WAKE, "3.0V"),
+    (lambda t: np.full_like(t, 1.2), WAKE, 3.0),
+    (first_order(1e-6), ["wake", "--en-rise", "12e-6"] + WAKE[3:], 3.0),
+    (first_order(1e-6), WAKE[:-1] + ["24.95e-6:24.99e-6"], 3.0),
+    (first_order(1e-6), WAKE + ["--second-en-rise", "20e-6"], 3.0),
+])
+def test_wake_faults(tmp_path, vref, args, vdd):
+    wake_file(tmp_path, vref)
+    fails(run(tmp_path, *args, vdd=vdd))
+
+
+# ramp
+
+def ramp_file(folder, tau):
+    t = np.arange(0, 40e-6, 10e-9)
+    write(folder, "ramp.dat", ["time", "v(vref)"], zip(t, 1.2 * (1 - np.exp(-t / tau))))
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
+def test_ramp_first_order(tmp_path, vdd):
+    ramp_file(tmp_path, 2e-6)
+    values = figures(run(tmp_path, "ramp", "--ramp-time", "10e-6", vdd=vdd))
+    assert values["settle_us"] == pytest.approx(2 * LN1000 - 10 * 2.4 / vdd, rel=0.01)
+
+
+def test_ramp_settled_before_crossing(tmp_path):
+    ramp_file(tmp_path, 0.5e-6)
+    assert figures(run(tmp_path, "ramp", "--ramp-time", "10e-6", vdd=3.0))["settle_us"] == 0
+
+
+def test_ramp_not_settled(tmp_path):
+    ramp_file(tmp_path, 20e-6)
+    result = run(tmp_path, "ramp", "--ramp-time", "10e-6", vdd=3.0)
+    assert "note: not settled" in result.stdout.splitlines()
+    assert figures(result)["settle_us"] == pytest.approx(32, rel=1e-3)
+
+
+@pytest.mark.parametrize("vdd, args", [(2.0, ["--ramp-time", "10e-6"]), (None, ["--ramp-time", "10e-6"]),
+                                       (3.0, ["--ramp-time", "-1"]), (3.0, [])])
+def test_ramp_faults(tmp_path, vdd, args):
+    ramp_file(tmp_path, 2e-6)
+    fails(run(tmp_path, "ramp", *args, vdd=vdd))
+
+
+# loop
+
+def loop_file(folder, gain, f=None):
+    f = np.logspace(0, 8, 801) if f is None else f
+    t = gain(2j * np.pi * f)
+    write(folder, "loop.dat", ["frequency", "t_re", "t_im"], zip(f, t.real, t.imag))
+
+
+def poles(a0, *corners):
+    return lambda s: a0 / np.prod([1 + s / (2 * np.pi * p) for p in corners], axis=0)
+
+
+def crossover(magnitude, low=1.0, high=1e8):
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return low
+
+
+def test_loop_two_poles(tmp_path):
+    loop_file(tmp_path, poles(1e3, 100, 1e5))
+    fc = crossover(lambda f: 1e3 / math.hypot(1, f / 100) / math.hypot(1, f / 1e5))
+    result = run(tmp_path, "loop")
+    values = figures(result)
+    assert values["a0_db"] == pytest.approx(60, abs=0.01)
+    assert values["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(fc / 100) + math.atan(fc / 1e5)), abs=0.1)
+    assert values["ugf_khz"] == pytest.approx(fc / 1e3, rel=0.005)
+    assert "gm_db" not in values
+    assert "note: phase never reaches -180 deg" in result.stdout.splitlines()
+
+
+def test_loop_three_poles(tmp_path):
+    loop_file(tmp_path, poles(4, 1e4, 1e4, 1e4))
+    x = math.sqrt(4 ** (2 / 3) - 1)
+    values = figures(run(tmp_path, "loop"))
+    assert values["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.1)
+    assert values["ugf_khz"] == pytest.approx(10 * x, rel=0.005)
+    assert values["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("gain, f", [
+    (lambda s: -poles(1e3, 100, 1e5)(s), None),
+    (poles(0.5, 100, 1e5), None),
+    (poles(1e3, 100, 1e5), np.logspace(0, 1, 20)),
+    (poles(1e3, 100, 1e5), np.logspace(0, 8, 9)),
+    (poles(1e3, 100, 1e5), np.logspace(8, 0, 801)),
+])
+def test_loop_faults(tmp_path, gain, f):
+    loop_file(tmp_path, gain, f)
+    fails(run(tmp_path, "loop"))

@@ -1,0 +1,62 @@
+SOPAR drift: trim at 27 C and 3.0 V, then codes and temperature at {vdd}
+.include cells/sopar.spice
+
+* supply and pins; the trim code is one source decoded into five pin drivers
+vdd VDD 0 {vdd}
+vcode CODE 0 0
+ren VDD EN 1k
+bt4 D4 0 V = v(VDD)*(floor(v(CODE)/16+0.01) - 2*floor(v(CODE)/32+0.01))
+bt3 D3 0 V = v(VDD)*(floor(v(CODE)/8+0.01) - 2*floor(v(CODE)/16+0.01))
+bt2 D2 0 V = v(VDD)*(floor(v(CODE)/4+0.01) - 2*floor(v(CODE)/8+0.01))
+bt1 D1 0 V = v(VDD)*(floor(v(CODE)/2+0.01) - 2*floor(v(CODE)/4+0.01))
+bt0 D0 0 V = v(VDD)*(floor(v(CODE)+0.01) - 2*floor(v(CODE)/2+0.01))
+rt4 D4 TRIM4 1k
+rt3 D3 TRIM3 1k
+rt2 D2 TRIM2 1k
+rt1 D1 TRIM1 1k
+rt0 D0 TRIM0 1k
+
+xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+cload VREF 0 3p
+
+.control
+set wr_singlescale
+set wr_vecnames
+let supply = @vdd[dc]
+
+* the code is chosen at 27 C and 3.0 V whatever the corner
+option temp=27
+alter vdd dc=3.0
+dc vcode 0 31 1
+let code = v(code)
+let vref = v(vref)
+wrdata trim_ref.dat code vref
+let best = 0
+let k = 1
+while k < 32
+  if abs(vref[k] - 1.2) < abs(vref[best] - 1.2)
+    let best = k
+  end
+  let k = k + 1
+end
+set kept = $&best
+
+* the leg current is read off R2a, 33 units of 8.58k at typical
+alter vdd dc=$&supply
+dc vcode 0 31 1
+let code = v(code)
+let vref = v(vref)
+let ileg = (v(xdut.vbg) - v(xdut.a))/283e3
+wrdata trim_vdd.dat code vref ileg
+
+alter vcode dc=$kept
+op
+let code = $kept
+wrdata kept.dat code
+
+dc temp -40 85 1
+let vref = v(vref)
+let ileg = (v(xdut.vbg) - v(xdut.a))/283e3
+wrdata temp.dat vref ileg
+.endc
+.end

@@ -1,0 +1,30 @@
+SOPAR start-up: 1 ms supply ramp from a zero state, mid trim code, EN tied to the supply
+.include cells/sopar.spice
+
+vdd VDD 0 pwl(0 0 1m {vdd})
+ren VDD EN 1k
+rt4 VDD TRIM4 1k
+rt3 0 TRIM3 1k
+rt2 0 TRIM2 1k
+rt1 0 TRIM1 1k
+rt0 0 TRIM0 1k
+
+xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+cload VREF 0 3p
+
+.control
+* the bias branch current is read off R_S, three 23.9k units at typical
+tran 100n 1.1m 0 1u
+meas tran vref_v find v(vref) at=1.1m
+meas tran vns find v(xdut.xstart.ns) at=1.1m
+meas tran vleg find v(xdut.vbg) at=1.1m
+meas tran va find v(xdut.a) at=1.1m
+let i_bias_ua = vns/71.7e3*1e6
+let i_leg_ua = (vleg - va)/283e3*1e6
+print i_bias_ua i_leg_ua
+
+* input pair skewed by 1 mV each way: the offset, not the circuit, must not decide the start
+let dv0 = @m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+print dv0
+.endc
+.end

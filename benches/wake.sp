@@ -1,0 +1,37 @@
+SOPAR wake-up: enable after a long power-down, then again after a 1 us power-down
+.include cells/sopar.spice
+
+* supply, mid trim code
+vdd VDD 0 {vdd}
+vhi HI 0 {vdd}
+rt4 HI TRIM4 1k
+rt3 0 TRIM3 1k
+rt2 0 TRIM2 1k
+rt1 0 TRIM1 1k
+rt0 0 TRIM0 1k
+
+* EN: off 20 us, on 30 us, off 1 us, on 29 us
+ven ENS 0 pwl(0 0 20u 0 20.01u {vdd} 50u {vdd} 50.01u 0 51u 0 51.01u {vdd})
+ren ENS EN 1k
+
+xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+cload VREF 0 3p
+
+.control
+set wr_singlescale
+set wr_vecnames
+let half = @vdd[dc]/2
+tran 2n 80u 0 20n
+let vref = v(vref)
+let ivdd = -i(vdd)
+let en = v(en)
+wrdata wake.dat vref ivdd en
+
+* BOOST must fire at both enables
+meas tran boost_end when v(xdut.boost)=half fall=1 from=20u
+meas tran boost2_end when v(xdut.boost)=half fall=1 from=51u
+let boost_us = (boost_end - 20.005u)*1e6
+let boost2_us = (boost2_end - 51.005u)*1e6
+print boost_us boost2_us
+.endc
+.end

@@ -244,17 +244,18 @@ def ramp(args):
 # loop gain
 
 def loop(args):
-    data = read_table(data_folder(args), "loop.dat", ["frequency", "t_re", "t_im"])
+    name = args.file
+    data = read_table(data_folder(args), name, ["frequency", "t_re", "t_im"])
     f = data["frequency"]
     if len(f) < 10:
-        fail(f"loop.dat: {len(f)} points, need 10")
+        fail(f"{name}: {len(f)} points, need 10")
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
-        fail("loop.dat: frequency must be positive and strictly increasing")
+        fail(f"{name}: frequency must be positive and strictly increasing")
     gain = data["t_re"] + 1j * data["t_im"]
     if gain[0].real <= 0:
         fail("loop gain has no positive real part at the first frequency: positive feedback")
     if np.any(gain == 0):
-        fail("loop.dat: loop gain of zero")
+        fail(f"{name}: loop gain of zero")
 
     db = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -270,10 +271,11 @@ def loop(args):
     fraction = db[i] / (db[i] - db[i + 1])
     crossover = 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
     phase_c = phase[i] + fraction * (phase[i + 1] - phase[i])
+    state = f"_{args.state}" if args.state else ""
     lines = [
-        figure("a0_db", db[0]),
-        figure("pm_deg", 180 + phase_c),
-        figure("ugf_khz", crossover / 1e3),
+        figure(f"a0{state}_db", db[0]),
+        figure(f"pm{state}_deg", 180 + phase_c),
+        figure(f"ugf{state}_khz", crossover / 1e3),
     ]
 
     # gain margin
@@ -286,7 +288,7 @@ def loop(args):
         return lines + ["note: phase never reaches -180 deg"]
     j = below[0]
     fraction = (phases[j - 1] + 180) / (phases[j - 1] - phases[j])
-    return lines + [figure("gm_db", -(gains[j - 1] + fraction * (gains[j] - gains[j - 1])))]
+    return lines + [figure(f"gm{state}_db", -(gains[j - 1] + fraction * (gains[j] - gains[j - 1])))]
 
 
 # command line
@@ -336,7 +338,10 @@ def parser():
     command.add_argument("--ramp-time", type=positive, required=True)
     command.set_defaults(run=ramp)
 
-    commands.add_parser("loop", parents=[common]).set_defaults(run=loop)
+    command = commands.add_parser("loop", parents=[common])
+    command.add_argument("--file", default="loop.dat")
+    command.add_argument("--state", help="name of the loop state, put into the figure names")
+    command.set_defaults(run=loop)
     return top
 
 

@@ -1,7 +1,7 @@
 .subckt sopar_pwl PB NB ENB VDD VSS
 
 * PTAT current into the knee resistor, 1 uA at 27 C
-xp1 K PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1 K PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * knee: QK sees V_EB = I_RK * RK, a ratio of bias-cell units times a PTAT current, and
 * turns on near 45 C
@@ -31,7 +31,7 @@ xqk VSS G K sky130_fd_pr__pnp_05v5_W3p40L3p40
 * half the collector current of QK, which P3 passes into NB
 xmg1 G G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmg2 D G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 D PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 D PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-gate pfet: it blocks below the knee, where the difference goes negative
 xp3 NB VSS D D sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -6,10 +6,10 @@ xi1n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xi2p ENI ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2n ENI ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PTAT bias, weak-inversion dVGS/R cell; 1 uA a branch, PB gives 0.5 uA per 4/8 pfet.
+* PTAT bias, weak-inversion dVGS/R cell; 1 uA a branch, PB gives 0.5 uA per 2/4 pfet.
 * no branch stacks a pfet diode on an nfet diode, so it runs at 1.4 V of supply
-xmp1 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 NBIAS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 NBIAS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xmn2 PB NBIAS NS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 m=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xrs1 NS NS1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
@@ -20,16 +20,19 @@ xrs3 NS2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 * ENI so that nothing flows while disabled
 xsup SU NBIAS ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsun SU NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* power-down
+* power-down; SU has no other path down while disabled and would float up and
+* turn xsk on
 xpu PB ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn NBIAS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsu SU ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdv VBG ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast-charge one-shot: BOOST is high from EN rising until T crosses the inverter
 * threshold, about 1.9 us (ten 94k units and 3 pF); T is emptied in a few ns while EN is
-* low, so even a short power-down re-arms it
+* low, so even a short power-down re-arms it, and is held empty while the bias start-up
+* runs, so the boost never ends before the bias exists (a slow supply ramp)
 xrt01 ENI T01 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrt02 T01 T02 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrt03 T02 T03 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -42,6 +45,7 @@ xrt09 T08 T09 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrt10 T09 T VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xct T VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xrst T ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsu T SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi3p TB T VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3n TB T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4p TD TB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

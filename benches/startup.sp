@@ -23,11 +23,16 @@ let i_bias_ua = vns/71.7e3*1e6
 let i_leg_ua = (vleg - va)/283e3*1e6
 print i_bias_ua i_leg_ua
 
-* input pair skewed by 1 mV each way, so that no offset decides the start from zero
-alter @m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = 1m
+* input pair skewed by 1 mV each way, so that no offset decides the start from zero;
+* the kit sets delvto per corner, so the skew is added to the value the corner gave
+let dv0 = @m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let dvp = dv0 + 1m
+let dvn = dv0 - 1m
+set dvn = "$&dvn"
+alter @m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&dvp
 tran 100n 1.1m 0 1u
 meas tran vref_skewp_v find v(vref) at=1.1m
-alter @m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = -1m
+alter @m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $dvn
 tran 100n 1.1m 0 1u
 meas tran vref_skewn_v find v(vref) at=1.1m
 .endc

@@ -32,13 +32,14 @@ xrz2 RZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xmbp BOOSTB BOOST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* zero-state escape: while OUT is below an nfet threshold, KS draws a fraction of a uA
-* from X1, more than any input offset can balance, so the second stage turns off and the
-* pfet source lifts OUT until the legs conduct and A > B takes over; the sink is kept weak
-* so that it never fights the first stage
+* zero-state escape: while OUT is below an nfet threshold, KS pulls X1 down harder than
+* the first stage's full tail can lift it, whatever the input offset or the lag of B
+* behind A after a boost overshoot, so the second stage turns off and the pfet source
+* lifts OUT until the legs conduct and A > B takes over; once OUT is up, xmk2 holds KS
+* low and the sink is off
 xmk1 KS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 KS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmk3 X1 KS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmk3 X1 KS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
 xmpd X1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

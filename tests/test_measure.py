@@ -285,3 +285,34 @@ def test_loop_three_poles(tmp_path):
 def test_loop_faults(tmp_path, gain, f):
     loop_file(tmp_path, gain, f)
     fails(run(tmp_path, "loop"))
+
+
+def test_loop_named_file_and_state(tmp_path):
+    # two loop states side by side: each call must read its own file and name its figures
+    loop_file(tmp_path, poles(1e3, 100, 1e5))
+    f = np.logspace(0, 8, 801)
+    t = poles(100, 1e3, 1e5)(2j * np.pi * f)
+    write(tmp_path, "loop_boost.dat", ["frequency", "t_re", "t_im"], zip(f, t.real, t.imag))
+    normal = figures(run(tmp_path, "loop"))
+    boost = figures(run(tmp_path, "loop", "--file", "loop_boost.dat", "--state", "boost"))
+    assert set(boost) == {"a0_boost_db", "pm_boost_deg", "ugf_boost_khz"}
+    assert normal["a0_db"] == pytest.approx(60, abs=0.01)
+    assert boost["a0_boost_db"] == pytest.approx(40, abs=0.01)
+    fc = crossover(lambda x: 100 / math.hypot(1, x / 1e3) / math.hypot(1, x / 1e5))
+    assert boost["ugf_boost_khz"] == pytest.approx(fc / 1e3, rel=0.005)
+
+
+def test_loop_named_file_missing(tmp_path):
+    loop_file(tmp_path, poles(1e3, 100, 1e5))
+    fails(run(tmp_path, "loop", "--file", "loop_boost.dat", "--state", "boost"))
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:1] + ["1.0 0.5"] + lines[2:],
+    lambda lines: lines[:1] + ["1.0 x 0.0"] + lines[2:],
+    lambda lines: ["frequency t_re"] + [" ".join(line.split()[:2]) for line in lines[1:]],
+])
+def test_loop_garbled(tmp_path, change):
+    loop_file(tmp_path, poles(1e3, 100, 1e5))
+    edit(tmp_path / "loop.dat", change)
+    fails(run(tmp_path, "loop"))

@@ -1,0 +1,44 @@
+# SOPAR: typical-corner characterization (make) and sign-off with the tests (make test).
+# Every bench is run by signoff on the schematic of the whole circuit; results go to build/.
+
+BENCHES := drift wake ramp startup psrr loop
+CONFIG  := signoff/sopar.toml
+CHAR    := build/char
+PYTHON  ?= python3
+
+.PHONY: all char test signoff pytest clean $(BENCHES:%=char-%)
+
+all: char
+
+# typical corner of every bench, printed as one table of figures and row verdicts
+char: $(BENCHES:%=char-%)
+	@printf '\nSOPAR at tt (3.0 V, 27 C), schematic, signoff sim into $(CHAR)/\n'
+	@printf '%-8s %-22s %-18s %s\n' bench condition figure value
+	@for b in $(BENCHES); do \
+	  grep "^$$b tt[ :]" $(CHAR)/$$b.log | awk -v b=$$b '{ \
+	    head = substr($$0, 1, index($$0, ": ") - 1); sub("^" b " tt *", "", head); \
+	    if (head == "") head = "-"; \
+	    n = split(substr($$0, index($$0, ": ") + 2), items, ", "); \
+	    for (i = 1; i <= n; i++) { split(items[i], kv, "="); printf "%-8s %-22s %-18s %s\n", b, head, kv[1], kv[2] } }'; \
+	done
+	@printf '\nrows at tt:\n'
+	@grep -h '^row ' $(addprefix $(CHAR)/,$(BENCHES:=.log))
+
+$(BENCHES:%=char-%): char-%:
+	@mkdir -p $(CHAR)
+	@rm -rf $(CHAR)/$*
+	@signoff sim $(CONFIG) $* --corner tt --out $(CHAR)/$* > $(CHAR)/$*.log 2>&1 || \
+	  { cat $(CHAR)/$*.log; echo "bench $* failed at tt"; exit 1; }
+	@grep -q "^$* tt[ :]" $(CHAR)/$*.log || { cat $(CHAR)/$*.log; echo "bench $* printed no figures"; exit 1; }
+
+# the whole sign-off (its last line is the verdict), then the tests of the measurement code
+test: signoff pytest
+
+signoff:
+	signoff run $(CONFIG)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

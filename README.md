@@ -11,6 +11,12 @@ piecewise branch driven from a PTAT node lifts the hot end. A two-stage Miller o
 input pair closes the loop, and a one-shot BOOST speeds the wake-up through the op-amp's own
 output device. The trim changes R2b alone, so one code sets both value and slope.
 
+BOOST fires once at each rising edge of EN. Its timing capacitor is emptied by an nfet while
+EN is low, so a power-down of 1 µs re-arms it: after 1 µs off, the wake bench's second boost
+lasts as long as the first (2.62 µs at tt), and 1 µs is the shortest off time that has been
+simulated (row wake_short_off). With EN tied to VDD on a slow supply ramp, the timer is held until
+the bias cell runs, so BOOST never ends before the bias exists.
+
 ## Block diagram
 
 ```

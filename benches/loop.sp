@@ -39,7 +39,9 @@ set wr_vecnames
 op
 let i_leg_ua = (v(vbgl) - v(a))/283e3*1e6
 let i_leg_boost_ua = (v(vbgl_b) - v(a_b))/283e3*1e6
-print i_leg_ua i_leg_boost_ua
+let vref_v = v(vref)
+let vref_boost_v = v(vref_b)
+print i_leg_ua i_leg_boost_ua vref_v vref_boost_v
 
 * voltage injection
 ac dec 40 10 100meg

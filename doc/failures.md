@@ -67,3 +67,25 @@ All figures are from the schematic (estimated wire loads, no layout), run with
   tail can lift it while OUT is below an nfet threshold; once OUT is up it is off.
   ramp settle_us at ss fell to 3.0; the startup skew runs at every corner stay within the
   trim window.
+
+## Open: VREF overshoot at enable and on the supply ramp
+- Seen: wake bench (`signoff run`, schematic), VREF peaks after EN rises at 1.69 V (tt),
+  2.24 V (ss) and 1.93 V (ff), 0.5 to 1.6 us after the edge, before it settles within 0.1%
+  in 3.9 to 5.9 us. After the 1 us power-down the peaks are 1.37, 1.65 and 1.60 V. The ramp
+  bench peaks at 1.37 to 1.44 V. No row of the specification bounds the peak, and every
+  settling row is met.
+- Cause: two effects, read from the node voltages of the wake bench at ss and ff. At enable
+  the bias start-up pulls PB below its final value (2.19 V against 2.46 V at ff) while
+  NBIAS, which carries the gates of the whole bias cell, charges slowly, so the second
+  stage's source briefly gives several times its current. Then the leg nodes lag VBG: E2
+  carries sixteen pnp units and B the trim switches, so B stays below A (by 135 mV at ss)
+  while VBG is already above its final value, and the loop keeps driving VBG up.
+- Tried, each at tt, ss and ff on the wake bench (peak of the first enable, settle_us):
+  - lead capacitor at B of 2 pF instead of 1 pF: 1.59/1.74/1.85 V, 6.7/8.9/5.0 us;
+  - an added 1 pF lead capacitor from VBG to E2: 1.63/1.92/1.86 V, 5.4/7.1/4.0 us;
+  - boost part of the source halved (12 units): 1.61/2.26/1.85 V, 4.5/6.2/3.3 us;
+  - bias start-up device three times longer (three in series): 1.43/2.04/1.58 V,
+    5.5/8.4/4.9 us;
+  - 1 pF from PB to VDD: 1.64/2.20/1.87 V, 4.8/6.8/3.7 us.
+  None removes the overshoot, and most slow the settling, so none was kept. The overshoot
+  stays open and on the pending list.

@@ -84,6 +84,9 @@ project's own rows beside the specification's.
 | drift_corner_27 (project) | ≤ 40 ppm/°C | 10.7 ppm/°C | ff, 3.6 V | met |
 | value_corner_27 (project) | 1.194 to 1.206 V | 1.1991 to 1.1999 V | ss, ff | met |
 | trim_step_corner_27 (project) | ≤ 0.3% | 0.2678% | ff, 3.6 V | met |
+| psrr_working_point (project) | 1.14 to 1.26 V | 1.2035 to 1.2064 V | ss, ff | met |
+| loop_working_point (project) | 1.14 to 1.26 V | 1.2035 to 1.2064 V | ss, ff | met |
+| loop_boost_working_point (project) | 1.14 to 1.26 V | 1.2039 to 1.2072 V | ss, ff | met |
 
 The specification asks for drift, wake-up, PSRR and phase margin with the core extracted. The
 core is not drawn yet, so those rows are met on the schematic only, and the drawn core stays on
@@ -91,6 +94,15 @@ the pending list. The locked drift, value and trim_step rows carry no temperatur
 runs the drift bench at the corner's own −40 or 85 °C and rejects a deck that trims at 27 °C as
 those rows ask. At ss and ff the project's `*_corner_27` rows hold the same limits at 27 °C
 instead, and the locked rows stay open with a `tool:` reason.
+
+The `*_working_point` rows hold the psrr and loop benches to an operating point with VREF
+inside the trim window, because an operating point in the core's zero state would ignore the
+supply and the loop and could pass either row.
+
+VREF overshoots after enable before it settles: the wake bench peaks at 1.69 V (tt), 2.24 V
+(ss) and 1.93 V (ff), and the supply ramp at 1.37 to 1.44 V. No row bounds the peak. A load
+that must not see more than its reference range needs this taken into account, and the
+overshoot is open in `doc/failures.md` and on the pending list.
 
 Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Design failures
 met on the way are in `doc/failures.md`, and the review findings with the runs that show them

@@ -41,13 +41,13 @@ while k < 32
 end
 set kept = $&best
 
-* the leg current is read off R2a, 33 units of 8.58k at typical
+* the drop across R2a shows the legs running
 alter vdd dc=$&supply
 dc vcode 0 31 1
 let code = v(code)
 let vref = v(vref)
-let ileg = (v(xdut.vbg) - v(xdut.a))/283e3
-wrdata trim_vdd.dat code vref ileg
+let vr2a = v(xdut.vbg) - v(xdut.a)
+wrdata trim_vdd.dat code vref vr2a
 
 alter vcode dc=$kept
 op
@@ -56,7 +56,7 @@ wrdata kept.dat code
 
 dc temp -40 85 1
 let vref = v(vref)
-let ileg = (v(xdut.vbg) - v(xdut.a))/283e3
-wrdata temp.dat vref ileg
+let vr2a = v(xdut.vbg) - v(xdut.a)
+wrdata temp.dat vref vr2a
 .endc
 .end

@@ -11,11 +11,11 @@ rt1 0 TRIM1 1k
 rt0 0 TRIM0 1k
 
 * the top netlist opened at VBG; vinj and iinj inject, vload senses the load side
-xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4 S3 S2 S1 S0 VDD 0 sopar_trim
+xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B VDD 0 sopar_trim
 xstart EN VBGL PB BOOST ENB VDD 0 sopar_start
 xopamp A B OUT PB BOOST ENB VDD 0 sopar_opamp
 xpwl PB NB ENB VDD 0 sopar_pwl
-xcore VBGL A B NB S4 S3 S2 S1 S0 VREF 0 sopar_core
+xcore VBGL A B NB T5 T4 T3 T2 T1 VREF 0 sopar_core
 vinj VBG OUT dc 0 ac 1
 iinj 0 VBG dc 0 ac 0
 vload VBG VBGL dc 0
@@ -23,11 +23,11 @@ cload VREF 0 3p
 
 * second copy held in the boosted state; its own BOOST net is left to the start cell
 rbf VDD BF 1k
-xtrim_b TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 S4_B S3_B S2_B S1_B S0_B VDD 0 sopar_trim
+xtrim_b TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5_B T4_B T3_B T2_B T1_B B_B VDD 0 sopar_trim
 xstart_b EN VBGL_B PB_B BOOST_B ENB_B VDD 0 sopar_start
 xopamp_b A_B B_B OUT_B PB_B BF ENB_B VDD 0 sopar_opamp
 xpwl_b PB_B NB_B ENB_B VDD 0 sopar_pwl
-xcore_b VBGL_B A_B B_B NB_B S4_B S3_B S2_B S1_B S0_B VREF_B 0 sopar_core
+xcore_b VBGL_B A_B B_B NB_B T5_B T4_B T3_B T2_B T1_B VREF_B 0 sopar_core
 vinj_b VBG_B OUT_B dc 0 ac 1
 iinj_b 0 VBG_B dc 0 ac 0
 vload_b VBG_B VBGL_B dc 0
@@ -37,11 +37,11 @@ cload_b VREF_B 0 3p
 set wr_singlescale
 set wr_vecnames
 op
-let i_leg_ua = (v(vbgl) - v(a))/283e3*1e6
-let i_leg_boost_ua = (v(vbgl_b) - v(a_b))/283e3*1e6
+let v_r2a_mv = (v(vbgl) - v(a))*1e3
+let v_r2a_boost_mv = (v(vbgl_b) - v(a_b))*1e3
 let vref_v = v(vref)
 let vref_boost_v = v(vref_b)
-print i_leg_ua i_leg_boost_ua vref_v vref_boost_v
+print v_r2a_mv v_r2a_boost_mv vref_v vref_boost_v
 
 * voltage injection
 ac dec 40 10 100meg

@@ -9,7 +9,7 @@ TARGET = 1.200
 BAND = 1e-3
 WINDOW = 1e-6
 CODES = 32
-MIN_LEG = 0.5e-6
+MIN_R2A = 0.1
 MAX_GAP = 5.0
 TEMP_TOL = 0.01
 
@@ -107,13 +107,13 @@ def code_order(filename, codes):
 def drift(args):
     folder = data_folder(args)
     ref = read_table(folder, "trim_ref.dat", ["code", "vref"])
-    supply = read_table(folder, "trim_vdd.dat", ["code", "vref", "ileg"])
-    sweep = read_table(folder, "temp.dat", ["temp-sweep", "vref", "ileg"])
+    supply = read_table(folder, "trim_vdd.dat", ["code", "vref", "vr2a"])
+    sweep = read_table(folder, "temp.dat", ["temp-sweep", "vref", "vr2a"])
     kept = read_table(folder, "kept.dat", ["code"])["code"]
 
     ref_vref = ref["vref"][code_order("trim_ref.dat", ref["code"])]
     order = code_order("trim_vdd.dat", supply["code"])
-    vref, ileg = supply["vref"][order], supply["ileg"][order]
+    vref, vr2a = supply["vref"][order], supply["vr2a"][order]
 
     # kept code
     if len(kept) != 1 or kept[0] != round(kept[0]):
@@ -136,9 +136,9 @@ def drift(args):
         fail(f"temp.dat: temperature gap of {np.max(np.diff(temp)):g} C")
 
     # working state
-    for filename, values in (("trim_vdd.dat", ileg), ("temp.dat", sweep["ileg"])):
-        if np.any(values <= MIN_LEG):
-            fail(f"{filename}: leg current {values.min():g} A, core not running")
+    for filename, values in (("trim_vdd.dat", vr2a), ("temp.dat", sweep["vr2a"])):
+        if np.any(values <= MIN_R2A):
+            fail(f"{filename}: {values.min():g} V across R2a, core not running")
     room = swept[np.argmin(np.abs(temp - 27.0))]
     if room <= 0 or vref[code] <= 0:
         fail("output not positive")
@@ -150,7 +150,7 @@ def drift(args):
         figure("vref_v", vref[code]),
         figure("step_pct", 100 * step),
         figure("drift_ppm", 1e6 * box),
-        figure("i_leg_ua", 1e6 * ileg[code]),
+        figure("v_r2a_mv", 1e3 * vr2a[code]),
     ]
 
 

@@ -15,9 +15,9 @@ cload VREF 0 3p
 
 .control
 op
-let i_leg_ua = (v(xdut.vbg) - v(xdut.a))/283e3*1e6
+let v_r2a_mv = (v(xdut.vbg) - v(xdut.a))*1e3
 let vref_v = v(vref)
-print i_leg_ua vref_v
+print v_r2a_mv vref_v
 
 ac dec 10 1 100k
 let rejection = -db(v(vref))

@@ -13,15 +13,15 @@ xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
 .control
-* the bias branch current is read off R_S, three 23.9k units at typical
+* the drops across the bias cell's R_S and across R2a show the bias and the legs running
 tran 100n 1.1m 0 1u
 meas tran vref_v find v(vref) at=1.1m
 meas tran vns find v(xdut.xstart.ns) at=1.1m
 meas tran vleg find v(xdut.vbg) at=1.1m
 meas tran va find v(xdut.a) at=1.1m
-let i_bias_ua = vns/71.7e3*1e6
-let i_leg_ua = (vleg - va)/283e3*1e6
-print i_bias_ua i_leg_ua
+let v_rs_mv = vns*1e3
+let v_r2a_mv = (vleg - va)*1e3
+print v_rs_mv v_r2a_mv
 
 * input pair skewed by 1 mV each way, so that no offset decides the start from zero;
 * the kit sets delvto per corner, so the skew is added to the value the corner gave

@@ -1,4 +1,4 @@
-.subckt sopar_core VBG A B NB S4 S3 S2 S1 S0 VREF VSS
+.subckt sopar_core VBG A B NB T5 T4 T3 T2 T1 VREF VSS
 
 * every resistor is a series or parallel set of one res_high_po unit (8.6k), so each ratio
 * keeps the same head share over temperature and corners
@@ -71,7 +71,8 @@ xr2b_29 nb_28 nb_29 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xr2b_30 nb_29 nb_30 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xr2b_31 nb_30 T5 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 
-* R2b trim segments, 16:8:4:2:1 in units of 1/8 unit, LSB at the B end
+* R2b trim segments, 16:8:4:2:1 in units of 1/8 unit, LSB at the B end; their switches
+* are in sopar_trim, so this cell holds only matched devices
 xrs4_01 T5 ns4_01 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrs4_02 ns4_01 T4 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrs3_1 T3 T4 VSS sky130_fd_pr__res_high_po w=1.41 l=36
@@ -89,14 +90,6 @@ xrs0_5 B T1 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrs0_6 B T1 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrs0_7 B T1 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrs0_8 B T1 VSS sky130_fd_pr__res_high_po w=1.41 l=36
-
-* segment switches, on while S is high; each R_on is the same 1% share of its segment
-* (12 ohm per LSB at ss, 2.4 V, -40 C), so R_on is a gain error and the steps stay uniform
-xs4 T5 S4 T4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xs3 T4 S3 T3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xs2 T3 S2 T2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=2 ad=17.4 as=34.8 pd=121 ps=242
-xs1 T2 S1 T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=4 ad=34.8 as=52.2 pd=242 ps=363
-xs0 T1 S0 B VSS sky130_fd_pr__nfet_g5v0d10v5 w=480 l=0.5 nf=8 ad=69.6 as=87 pd=484 ps=605
 
 * R1, 3.25 units
 xr1_01 B n1_01 VSS sky130_fd_pr__res_high_po w=1.41 l=36

@@ -54,11 +54,11 @@ def drift_files(folder, slope=20e-6, big_step="low"):
     codes = np.random.default_rng(1).permutation(32)
     write(folder, "trim_ref.dat", ["code", "vref"], [(c, 1.1 + 0.0065 * c) for c in codes])
     bump = {"low": lambda c: 0.008 * (c >= 1), "high": lambda c: 0.008 * (c == 31)}[big_step]
-    write(folder, "trim_vdd.dat", ["code", "vref", "ileg"],
-          [(c, 1.15 + 0.004 * c + bump(c), 10e-6 + 1e-8 * c) for c in codes])
+    write(folder, "trim_vdd.dat", ["code", "vref", "vr2a"],
+          [(c, 1.15 + 0.004 * c + bump(c), 0.55 + 0.001 * c) for c in codes])
     temps = np.union1d(np.arange(-40, 86, 5), [27])
-    write(folder, "temp.dat", ["temp-sweep", "v(vref)", "ileg"],
-          [(t, 1.2 * (1 + slope * (t - 27)), 10e-6) for t in temps])
+    write(folder, "temp.dat", ["temp-sweep", "v(vref)", "vr2a"],
+          [(t, 1.2 * (1 + slope * (t - 27)), 0.55) for t in temps])
     (folder / "kept.dat").write_text("code\n15\n")
 
 
@@ -69,7 +69,7 @@ def test_drift_linear(tmp_path, slope):
     assert values["code"] == 15
     assert values["drift_ppm"] == pytest.approx(20, rel=1e-4)
     assert values["vref_v"] == pytest.approx(1.218, abs=1e-5)
-    assert values["i_leg_ua"] == pytest.approx(10.15, rel=1e-4)
+    assert values["v_r2a_mv"] == pytest.approx(565, rel=1e-4)
 
 
 @pytest.mark.parametrize("big_step, vref_kept", [("low", 1.218), ("high", 1.21)])
@@ -107,7 +107,7 @@ def set_field(row, column, text):
 
 DRIFT_FAULTS = {
     "missing file": ("temp.dat", None),
-    "missing column": ("trim_vdd.dat", lambda lines: [lines[0].replace("ileg", "ileak")] + lines[1:]),
+    "missing column": ("trim_vdd.dat", lambda lines: [lines[0].replace("vr2a", "vr2b")] + lines[1:]),
     "garbled number": ("temp.dat", set_field(3, 1, "1.2x")),
     "nan": ("temp.dat", set_field(3, 1, "nan")),
     "short row": ("trim_vdd.dat", lambda lines: lines[:5] + [" ".join(lines[5].split()[:2])] + lines[6:]),
@@ -117,8 +117,8 @@ DRIFT_FAULTS = {
     "no 85 C": ("temp.dat", drop_temp(85)),
     "no 27 C": ("temp.dat", drop_temp(27)),
     "gap": ("temp.dat", drop_temp(50)),
-    "ileg zero": ("temp.dat", set_field(4, 2, "0")),
-    "trim ileg zero": ("trim_vdd.dat", set_field(7, 2, "0")),
+    "no drop across R2a": ("temp.dat", set_field(4, 2, "0")),
+    "trim no drop across R2a": ("trim_vdd.dat", set_field(7, 2, "0")),
 }
 
 

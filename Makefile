@@ -6,7 +6,12 @@ CONFIG  := signoff/sopar.toml
 CHAR    := build/char
 PYTHON  ?= python3
 
-.PHONY: all char test signoff pytest clean $(BENCHES:%=char-%)
+CROSSINGS := benches/crossings.toml
+CROSS     := build/crossings
+CROSS_CORNERS := ff_low_supply ss_passives_low ff_passives_high
+CODE_CORNERS  := tt_code0 tt_code31 ss_code0 ss_code31
+
+.PHONY: all char test signoff pytest crossings clean $(BENCHES:%=char-%)
 
 all: char
 
@@ -39,6 +44,22 @@ signoff:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# every bench at the crossings of the ranges, and the extreme codes; outside CI. A row missed
+# here is a result to record (current_on is bounded at tt alone), while a run that gives no
+# figure stops the target. The drift deck sweeps temperature itself, so it runs at 27 C.
+crossings:
+	@rm -rf $(CROSS) && mkdir -p $(CROSS)
+	@for c in $(CROSS_CORNERS); do for b in $(BENCHES); do echo "$$b $$c"; done; done > $(CROSS)/runs; \
+	for c in $(CODE_CORNERS); do echo "code $$c"; done >> $(CROSS)/runs; \
+	while read b c; do \
+	  at=""; [ $$b = drift ] && at="--at temp=27"; \
+	  signoff sim $(CROSSINGS) $$b --corner $$c --samples 0 $$at --out $(CROSS)/$$b-$$c > $(CROSS)/$$b-$$c.log 2>&1; \
+	  grep -E "^($$b $$c|row )" $(CROSS)/$$b-$$c.log; \
+	  if ! grep -qE "^$$b $$c[ :].* = |^$$b $$c[^:]*: [a-z_0-9]+=" $(CROSS)/$$b-$$c.log || grep -q "not measured" $(CROSS)/$$b-$$c.log; then \
+	    echo "bench $$b failed at $$c, see $(CROSS)/$$b-$$c.log"; fi; \
+	done < $(CROSS)/runs | tee $(CROSS)/summary.txt; \
+	! grep -q "^bench .* failed at" $(CROSS)/summary.txt
 
 clean:
 	rm -rf build

@@ -124,9 +124,25 @@ def drift(args):
     if code != nearest:
         fail(f"kept code {code}, but code {nearest} is nearest {TARGET} V at 27 C and 3.0 V")
 
-    # temperature sweep
+    temp, swept, _ = temperature_sweep(sweep)
+    if np.any(vr2a <= MIN_R2A):
+        fail(f"trim_vdd.dat: {vr2a.min():g} V across R2a, core not running")
+    if vref[code] <= 0:
+        fail("output not positive")
+
+    step = np.max(np.abs(np.diff(vref))) / vref[code]
+    return [
+        f"code = {code}",
+        figure("vref_v", vref[code]),
+        figure("step_pct", 100 * step),
+        figure("drift_ppm", box_drift(temp, swept)),
+        figure("v_r2a_mv", 1e3 * vr2a[code]),
+    ]
+
+
+def temperature_sweep(sweep):
     order = np.argsort(sweep["temp-sweep"])
-    temp, swept = sweep["temp-sweep"][order], sweep["vref"][order]
+    temp, swept, drop = (sweep[name][order] for name in ("temp-sweep", "vref", "vr2a"))
     if np.any(np.diff(temp) <= 0):
         fail("temp.dat: repeated temperature")
     for point in (-40.0, 27.0, 85.0):
@@ -134,23 +150,38 @@ def drift(args):
             fail(f"temp.dat: no point at {point:g} C")
     if np.max(np.diff(temp)) > MAX_GAP + 1e-9:
         fail(f"temp.dat: temperature gap of {np.max(np.diff(temp)):g} C")
+    if np.any(drop <= MIN_R2A):
+        fail(f"temp.dat: {drop.min():g} V across R2a, core not running")
+    if np.any(swept <= 0):
+        fail("temp.dat: output not positive")
+    return temp, swept, drop
 
-    # working state
-    for filename, values in (("trim_vdd.dat", vr2a), ("temp.dat", sweep["vr2a"])):
-        if np.any(values <= MIN_R2A):
-            fail(f"{filename}: {values.min():g} V across R2a, core not running")
-    room = swept[np.argmin(np.abs(temp - 27.0))]
-    if room <= 0 or vref[code] <= 0:
-        fail("output not positive")
 
-    step = np.max(np.abs(np.diff(vref))) / vref[code]
-    box = (swept.max() - swept.min()) / (room * (temp[-1] - temp[0]))
+def at_temperature(temp, values, point):
+    return values[np.argmin(np.abs(temp - point))]
+
+
+def box_drift(temp, swept):
+    room = at_temperature(temp, swept, 27.0)
+    return 1e6 * (swept.max() - swept.min()) / (room * (temp[-1] - temp[0]))
+
+
+# one fixed code over temperature
+
+def code(args):
+    folder = data_folder(args)
+    sweep = read_table(folder, "temp.dat", ["temp-sweep", "vref", "vr2a"])
+    fixed = read_table(folder, "code.dat", ["code"])["code"]
+    if len(fixed) != 1 or fixed[0] != round(fixed[0]) or not 0 <= fixed[0] < CODES:
+        fail(f"code.dat: expected one integer code from 0 to {CODES - 1}")
+    temp, swept, drop = temperature_sweep(sweep)
     return [
-        f"code = {code}",
-        figure("vref_v", vref[code]),
-        figure("step_pct", 100 * step),
-        figure("drift_ppm", 1e6 * box),
-        figure("v_r2a_mv", 1e3 * vr2a[code]),
+        f"code = {int(fixed[0])}",
+        figure("vref_v", at_temperature(temp, swept, 27.0)),
+        figure("vref_cold_v", swept[0]),
+        figure("vref_hot_v", swept[-1]),
+        figure("drift_ppm", box_drift(temp, swept)),
+        figure("v_r2a_mv", 1e3 * at_temperature(temp, drop, 27.0)),
     ]
 
 
@@ -324,6 +355,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     commands.add_parser("drift", parents=[common]).set_defaults(run=drift)
+    commands.add_parser("code", parents=[common]).set_defaults(run=code)
 
     command = commands.add_parser("wake", parents=[common])
     command.add_argument("--en-rise", type=number, required=True)

@@ -316,3 +316,52 @@ def test_loop_garbled(tmp_path, change):
     loop_file(tmp_path, poles(1e3, 100, 1e5))
     edit(tmp_path / "loop.dat", change)
     fails(run(tmp_path, "loop"))
+
+
+# one fixed code
+
+def code_files(folder, slope=20e-6, code="7"):
+    temps = np.union1d(np.arange(-40, 86, 5), [27])[::-1]
+    write(folder, "temp.dat", ["temp-sweep", "vref", "vr2a"],
+          [(t, 1.2 * (1 + slope * (t - 27)), 0.5 + 1e-3 * t) for t in temps])
+    (folder / "code.dat").write_text(f"code\n{code}\n")
+
+
+@pytest.mark.parametrize("slope", [20e-6, -20e-6])
+def test_code_linear(tmp_path, slope):
+    code_files(tmp_path, slope)
+    values = figures(run(tmp_path, "code"))
+    assert values["code"] == 7
+    assert values["drift_ppm"] == pytest.approx(20, rel=1e-4)
+    assert values["vref_v"] == pytest.approx(1.2, rel=1e-6)
+    assert values["vref_cold_v"] == pytest.approx(1.2 * (1 - slope * 67), rel=1e-5)
+    assert values["vref_hot_v"] == pytest.approx(1.2 * (1 + slope * 58), rel=1e-5)
+    assert values["v_r2a_mv"] == pytest.approx(527, rel=1e-6)
+
+
+def test_code_bowed(tmp_path):
+    code_files(tmp_path)
+    write(tmp_path, "temp.dat", ["temp-sweep", "vref", "vr2a"],
+          [(t, 1.2 - 1e-6 * (t - 27) ** 2, 0.5) for t in np.arange(-40, 86, 1)])
+    assert figures(run(tmp_path, "code"))["drift_ppm"] == pytest.approx(1e6 * 67 ** 2 * 1e-6 / (1.2 * 125), rel=1e-4)
+
+
+CODE_FAULTS = {
+    "missing code": ("code.dat", None),
+    "code out of range": ("code.dat", lambda lines: ["code", "32"]),
+    "code not whole": ("code.dat", lambda lines: ["code", "3.5"]),
+    "garbled": ("temp.dat", set_field(3, 1, "1.2x")),
+    "no -40 C": ("temp.dat", drop_temp(-40)),
+    "no drop across R2a": ("temp.dat", set_field(5, 2, "0.01")),
+}
+
+
+@pytest.mark.parametrize("fault", CODE_FAULTS)
+def test_code_faults(tmp_path, fault):
+    code_files(tmp_path)
+    name, change = CODE_FAULTS[fault]
+    if change is None:
+        (tmp_path / name).unlink()
+    else:
+        edit(tmp_path / name, change)
+    fails(run(tmp_path, "code"))

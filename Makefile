@@ -1,12 +1,14 @@
-# SOPAR: typical-corner characterization (make) and sign-off with the tests (make test).
-# Every bench is run by signoff on the schematic of the whole circuit; results go to build/.
+# SOPAR: typical-corner characterization (make), the drawn core (make layout) and sign-off
+# with the tests (make test). Results go to build/.
 
 BENCHES := drift wake ramp startup psrr loop
 CONFIG  := signoff/sopar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAR    := build/char
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all char test signoff pytest clean $(BENCHES:%=char-%)
+.PHONY: all char layout test signoff pytest clean $(BENCHES:%=char-%)
 
 all: char
 
@@ -31,11 +33,20 @@ $(BENCHES:%=char-%): char-%:
 	  { cat $(CHAR)/$*.log; echo "bench $* failed at tt"; exit 1; }
 	@grep -q "^$* tt[ :]" $(CHAR)/$*.log || { cat $(CHAR)/$*.log; echo "bench $* printed no figures"; exit 1; }
 
-# the whole sign-off (its last line is the verdict), then the tests of the measurement code
+# the drawn core, from the kit's device generators; rebuilt every time, since it takes a second
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/sopar_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sopar_core.tcl < /dev/null > build/layout.log 2>&1 || \
+	  { cat build/layout.log; exit 1; }
+	@test -s build/layout/sopar_core.gds || { cat build/layout.log; echo "no GDS written"; exit 1; }
+
+# every configuration's sign-off (each one's last line is its verdict), then the tests of the
+# measurement code
 test: signoff pytest
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -225,23 +225,11 @@ xqd_21 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_22 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xrdum_1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrdum_2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36
+xrdum_3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36
 
 * lead capacitors: each leg becomes a compensated divider, so the input pair and the
 * trim switches at B and A add no lag to the loop (B about 5.5 pF against 35k)
 xclb VBG B sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcla VBG A sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
-
-* wire loads, estimated
-Cw_vbg VBG VSS 20f
-Cw_a A VSS 10f
-Cw_b B VSS 10f
-Cw_e2 E2 VSS 10f
-Cw_nb NB VSS 10f
-Cw_vref VREF VSS 10f
-Cw_t5 T5 VSS 5f
-Cw_t4 T4 VSS 5f
-Cw_t3 T3 VSS 5f
-Cw_t2 T2 VSS 5f
-Cw_t1 T1 VSS 5f
 
 .ends sopar_core

@@ -74,13 +74,13 @@ chain B N1Q r1 {-1 0 1} t
 parallel E2 N1Q {-3 -2 2 3}
 chain VBG na_m r2al [span -20 -5] b
 chain na_m A r2ar [span 20 4] b
-chain VBG rb_m r2bl [span -44 -28] b
-chain rb_m T5 r2br [span 44 31] t
-chain T5 T4 s4 {30 29} t
-chain T4 T3 s3 {28} t
-parallel T2 T3 {-27 27}
-parallel T2 T1 {-26 -25 25 26}
-parallel B T1 {-24 -23 -22 -21 21 22 23 24}
+chain VBG rb_m r2bl [span -21 -37] b
+chain rb_m T5 r2br [span 21 34] t
+chain T5 T4 s4 {35 36} t
+chain T4 T3 s3 {37} t
+parallel T2 T3 {-38 38}
+parallel T2 T1 {-40 -39 39 40}
+parallel B T1 {-44 -43 -42 -41 41 42 43 44}
 chain NB rb_mid rbl {-45 -46} t
 chain rb_mid VSS rbr {46 45} t
 chain VBG nd1 rd1l {-47} b
@@ -284,8 +284,8 @@ set ylabel [expr {$ay - 0.75}]
 foreach net {VBG A B NB} {
     pin $net m3 [lindex $trunks($net) 0] $ylabel [incr n]
 }
-pin T5 m1 [xof 30.5] 19.0 [incr n]
-pin T4 m1 [xof 28.5] 19.0 [incr n]
+pin T5 m1 [xof 34.5] 19.0 [incr n]
+pin T4 m1 [xof 36.5] 19.0 [incr n]
 pin T3 m2 0.5 $trk(b,T3) [incr n]
 pin T2 m2 0.5 $trk(t,T2) [incr n]
 pin T1 m2 0.5 $trk(b,T1) [incr n]

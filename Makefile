@@ -8,7 +8,7 @@ CHAR    := build/char
 PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all char layout test signoff pytest clean $(BENCHES:%=char-%)
+.PHONY: all char layout layout-png test signoff pytest clean $(BENCHES:%=char-%)
 
 all: char
 
@@ -40,6 +40,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sopar_core.tcl < /dev/null > build/layout.log 2>&1 || \
 	  { cat build/layout.log; exit 1; }
 	@test -s build/layout/sopar_core.gds || { cat build/layout.log; echo "no GDS written"; exit 1; }
+
+# picture of the drawn core for the documents, with KLayout's Python module
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # every configuration's sign-off (each one's last line is its verdict), then the tests of the
 # measurement code

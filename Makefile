@@ -6,6 +6,7 @@ CONFIG  := signoff/sopar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAR    := build/char
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all char layout layout-png test signoff pytest clean $(BENCHES:%=char-%)

@@ -69,15 +69,16 @@ proc parallel {upper lower positions} {
     }
 }
 
-# R1 on the centre, then R2a, R2b with its segments, R_B, Rd1, Rd2, mirrored about it
+# R1 on the centre, then R2a, R2b with its segments, R_B, Rd1, Rd2, mirrored about it; R2a's odd
+# unit faces a dummy, and R2b's odd fixed unit faces S3, so R2b is centred whenever S3 is in
 chain B N1Q r1 {-1 0 1} t
 parallel E2 N1Q {-3 -2 2 3}
 chain VBG na_m r2al [span -20 -5] b
 chain na_m A r2ar [span 20 4] b
-chain VBG rb_m r2bl [span -21 -37] b
-chain rb_m T5 r2br [span 21 34] t
-chain T5 T4 s4 {35 36} t
-chain T4 T3 s3 {37} t
+chain VBG rb_m r2bl [span -21 -36] b
+chain rb_m T5 r2br [span 22 36] b
+chain T5 T4 s4 {37 -37} t
+chain T4 T3 s3 {21} t
 parallel T2 T3 {-38 38}
 parallel T2 T1 {-40 -39 39 40}
 parallel B T1 {-44 -43 -42 -41 41 42 43 44}
@@ -284,8 +285,8 @@ set ylabel [expr {$ay - 0.75}]
 foreach net {VBG A B NB} {
     pin $net m3 [lindex $trunks($net) 0] $ylabel [incr n]
 }
-pin T5 m1 [xof 34.5] 19.0 [incr n]
-pin T4 m1 [xof 36.5] 19.0 [incr n]
+pin T5 m1 [xof 36.5] 19.0 [incr n]
+pin T4 m2 0.5 $trk(t,T4) [incr n]
 pin T3 m2 0.5 $trk(b,T3) [incr n]
 pin T2 m2 0.5 $trk(t,T2) [incr n]
 pin T1 m2 0.5 $trk(b,T1) [incr n]

@@ -1,17 +1,20 @@
-# SOPAR: typical-corner characterization (make) and sign-off with the tests (make test).
-# Every bench is run by signoff on the schematic of the whole circuit; results go to build/.
+# SOPAR: typical-corner characterization (make), the drawn core (make layout) and sign-off
+# with the tests (make test). Results go to build/.
 
 BENCHES := drift wake ramp startup psrr loop
 CONFIG  := signoff/sopar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAR    := build/char
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CROSSINGS := benches/crossings.toml
 CROSS     := build/crossings
 CROSS_CORNERS := ff_low_supply ss_passives_low ff_passives_high
 CODE_CORNERS  := tt_code0 tt_code31 ss_code0 ss_code31
 
-.PHONY: all char test signoff pytest crossings clean $(BENCHES:%=char-%)
+.PHONY: all char layout layout-png test signoff pytest crossings clean $(BENCHES:%=char-%)
 
 all: char
 
@@ -36,11 +39,24 @@ $(BENCHES:%=char-%): char-%:
 	  { cat $(CHAR)/$*.log; echo "bench $* failed at tt"; exit 1; }
 	@grep -q "^$* tt[ :]" $(CHAR)/$*.log || { cat $(CHAR)/$*.log; echo "bench $* printed no figures"; exit 1; }
 
-# the whole sign-off (its last line is the verdict), then the tests of the measurement code
+# the drawn core, from the kit's device generators; rebuilt every time, since it takes a second
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/sopar_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sopar_core.tcl < /dev/null > build/layout.log 2>&1 || \
+	  { cat build/layout.log; exit 1; }
+	@test -s build/layout/sopar_core.gds || { cat build/layout.log; echo "no GDS written"; exit 1; }
+
+# picture of the drawn core for the documents, with KLayout's Python module
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# every configuration's sign-off (each one's last line is its verdict), then the tests of the
+# measurement code
 test: signoff pytest
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

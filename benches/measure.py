@@ -258,7 +258,20 @@ def wake(args):
             fail(f"second enable at {second:g} s is not after the first interval")
         result = settle_time(t, data["vref"], second, second, args.second_end)
         lines += settle_lines("settle2_us", result)
+        end = args.second_end
+    lines.append(figure("peak_v", peak(t, data["vref"], first, end)))
     return lines
+
+
+def peak(t, v, start, end):
+    """Highest sample of v from start to end: the start-up overshoot."""
+    inside = (t >= start) & (t <= end)
+    if inside.sum() < 2:
+        fail(f"fewer than 2 samples between {start:g} and {end:g} s for the peak")
+    highest = float(np.max(v[inside]))
+    if not np.isfinite(highest):
+        fail("output is not finite where the peak is taken")
+    return highest
 
 
 def ramp(args):
@@ -269,7 +282,8 @@ def ramp(args):
     data = read_table(folder, "ramp.dat", ["time", "vref"])
     t = time_axis(data["time"])
     reference = args.ramp_time * 2.4 / vdd
-    return settle_lines("settle_us", settle_time(t, data["vref"], t[0], reference, t[-1]))
+    lines = settle_lines("settle_us", settle_time(t, data["vref"], t[0], reference, t[-1]))
+    return lines + [figure("peak_v", peak(t, data["vref"], t[0], t[-1]))]
 
 
 # loop gain

@@ -28,8 +28,8 @@ let en = v(en)
 wrdata wake.dat vref ivdd en
 
 * BOOST must fire at both enables
-meas tran boost_end when v(xdut.boost)=half fall=1 from=20u
-meas tran boost2_end when v(xdut.boost)=half fall=1 from=51u
+meas tran boost_end when v(xdut.xstart.boost)=half fall=1 from=20u
+meas tran boost2_end when v(xdut.xstart.boost)=half fall=1 from=51u
 let boost_us = (boost_end - 20.005u)*1e6
 let boost2_us = (boost2_end - 51.005u)*1e6
 print boost_us boost2_us

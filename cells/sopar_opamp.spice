@@ -1,11 +1,12 @@
-.subckt sopar_opamp INP INN OUT PB BOOST ENB VDD VSS
+.subckt sopar_opamp INP INN OUT PB ENB VDD VSS
 
-* tail, 4 uA; BOOST adds 2 uA
-xmt VDD PB TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtb VDD PB TB VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmts TB BOOSTB TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, 6 uA. It is never switched: a step in the tail current at a boost's release moved
+* the first stage's balance and gave VREF a second overshoot. 6 uA rather than 4 lets the
+* first stage take X1 back from the zero-state kick quickly enough at ff on a slow supply
+* ramp, where 4 uA left the source 0.3 us in which to carry VREF to 1.30 V
+xmt VDD PB TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 3600 um2 each for 0.2 mV of offset per device
+* input pair, 3600 um2 each for 0.2 mV of offset per device; 3 uA each
 xm1 X1 INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=180 l=20 nf=6 ad=17.4 as=20.3 pd=122 ps=142
 xm2 X2 INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=180 l=20 nf=6 ad=17.4 as=20.3 pd=122 ps=142
 
@@ -16,30 +17,45 @@ xm3b N3 X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.
 xm4a X1 X2 N4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.6 ps=30.6
 xm4b N4 X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.6 ps=30.6
 
-* second stage; the source feeds the core legs and the divider, so it is mirrored from
-* the PTAT bias and grows with the load at hot and low-resistance corners
+* second stage; the source feeds the core legs and the divider, so it is mirrored from the
+* PTAT bias and grows with the load at hot and low-resistance corners. Its gate is PBF, PB
+* through 1 MOhm against the 72 gates' capacitance to VDD (about 0.3 us): at enable the bias
+* cell's start-up pulls PB past its working value for about 1 us, and the source, seeing
+* that undershoot, would charge VBG at several times its current before the first stage
+* takes control. The gate capacitance is to VDD, so PBF still follows VDD's ripple.
+* xm6c is a cascode whose gate is A, the pair's own input: it conducts only once VDD
+* reaches A plus a pfet V_SG plus xm6's saturation voltage, which is the headroom the input
+* pair and its tail need. On a slow supply ramp the source therefore cannot charge VBG while
+* the first stage is still starved; it is sized near the pair's current density (24 uA at
+* W/L 108 against 3 uA at 9), so the two need nearly the same V_SG
 xm5 OUT X1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=2 ad=3.9 as=3.9 pd=28.6 ps=28.6
-xm6 OUT PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6b SB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6s OUT BOOSTB SB VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm6 SO PBF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6c OUT INP SO VDD sky130_fd_pr__pfet_g5v0d10v5 w=108 l=1 nf=4 ad=23.5 as=31.3 pd=163 ps=218
+xrf PB PBF VSS sky130_fd_pr__res_high_po w=0.35 l=175
+
+* balance of the leg nodes: A carries the pair's gate and 0.1 pF of lead capacitance, B the
+* pair's gate, the on trim switches and 1 pF of lead; 2 pF at A gives both legs the same
+* R2*C (about 1.7 us) while the pnps are still off, so B does not lag A on the way up and
+* the loop does not drive VBG past its value. In the working state the lag it gives A is a
+* lead in the feedback B - A, so the phase margin rises
+xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * Miller capacitor, 0.7 pF, with its nulling resistor (two core units, above 1/gm5)
 xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 xrz1 CC RZ VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrz2 RZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
 
-* BOOST inverter
-xmbp BOOSTB BOOST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * zero-state escape: while OUT is below an nfet threshold, KS pulls X1 down harder than
 * the first stage's full tail can lift it, whatever the input offset or the lag of B
-* behind A after a boost overshoot, so the second stage turns off and the pfet source
-* lifts OUT until the legs conduct and A > B takes over; once OUT is up, xmk2 holds KS
-* low and the sink is off
+* behind A on the way up, so the second stage nearly turns off and the pfet source lifts
+* OUT until the legs conduct and A > B takes over; once OUT is up, xmk2 holds KS low and
+* the sink is off. The pull goes through xmkd, a diode the size of xm5, so X1 stops at
+* xm5's own threshold, where xm5 mirrors no more than the kick's current, well under the
+* source's; the first stage then need not lift X1 from ground when the kick lets go
 xmk1 KS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 KS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmk3 X1 KS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk3 X1 KS NKD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkd NKD NKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=2 ad=3.9 as=3.9 pd=28.6 ps=28.6
 
 * power-down
 xmpd X1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,6 +66,8 @@ Cw_tail TAIL VSS 10f
 Cw_x1 X1 VSS 10f
 Cw_x2 X2 VSS 10f
 Cw_out OUT VSS 10f
+Cw_pbf PBF VSS 5f
+Cw_so SO VSS 5f
 Cw_ks KS VSS 2f
 
 .ends sopar_opamp

@@ -1,4 +1,4 @@
-.subckt sopar_start EN VBG PB BOOST ENB VDD VSS
+.subckt sopar_start EN VBG A B PB ENB VDD VSS
 
 * enable buffer
 xi1p ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,9 +17,11 @@ xrs2 NS1 NS2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrs3 NS2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 
 * bias start-up: SU is high while NBIAS is low and pulls PB down; the inverter runs from
-* ENI so that nothing flows while disabled
+* ENI so that nothing flows while disabled. xsun is four times xmn1, so at NBIAS's working
+* value it sinks four times the bias current and SU falls even at ff, 85 C with the
+* resistors high, where NBIAS is only 0.63 V and an xsun the size of xmn1 left SU at 1.0 V
 xsup SU NBIAS ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsun SU NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsun SU NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=34.8 as=46.4 pd=243 ps=324
 xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down; SU has no other path down while disabled and would float up and
@@ -51,11 +53,33 @@ xi3n TB T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xi4p TD TB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi4n TD TB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* BOOST = NOR(ENB, TD)
+* BOOST = NOR(ENB, TD), and its inverse for the fast-charge path
 xnp1 NR ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnp2 BOOST TD NR VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnn1 BOOST ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnn2 BOOST TD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xbxp BOOSTX BOOST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbxn BOOSTX BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fast charge of the leg nodes: with the pnps off, A and B charge through R2a and R2b
+* (about 280k against 6 pF, 1.7 us), which is the longest part of the wake-up. While BOOST
+* is high, two nfet followers lift A and B to ER, a replica pnp's V_EB at an eighth of the
+* working current density (0.5 uA in four units against 1 uA a unit in Q1), so both legs
+* conduct at once. The followers match the diode xnd: they only source current, and it
+* falls from 0.5 uA at ER to under 0.1 uA at the working value of A and B, about 60 mV
+* higher, so they cannot lift VREF past its value. At BOOST's release G is grounded and
+* they are off
+xpc1 PC PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc2 G BOOSTX PC VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc3 G BOOSTX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd G G ER VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqr1 VSS VSS ER sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqr2 VSS VSS ER sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqr3 VSS VSS ER sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqr4 VSS VSS ER sky130_fd_pr__pnp_05v5_W3p40L3p40
+xfa VDD G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb VDD G B VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated
 Cw_enb ENB VSS 10f

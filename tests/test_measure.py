@@ -189,7 +189,39 @@ def test_wake_second_enable(tmp_path):
     assert values["settle2_us"] == pytest.approx(0.5 * math.log((1.2 - v25) / 1.2e-3), rel=0.01)
 
 
+def test_wake_peak_first_order(tmp_path):
+    wake_file(tmp_path, first_order(1e-6))
+    values = figures(run(tmp_path, *WAKE, vdd=3.0))
+    assert values["peak_v"] == pytest.approx(1.2 * (1 - math.exp(-20)), abs=1e-6)
+
+
+def overshoot(start, height):
+    """Settles to 1.2 V from above: 1.2 + height at start + 1 us, then a 0.5 us decay."""
+    return lambda t: np.select([t < start, t < start + 1e-6],
+                               [0, 1.2 + height * (t - start) / 1e-6],
+                               1.2 + height * np.exp(-(t - start - 1e-6) / 0.5e-6))
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_wake_peak_either_enable(tmp_path, first, second):
+    t = np.arange(0, 40e-6, 5e-9)
+    a, b = overshoot(2e-6, first)(t), overshoot(25e-6, second)(t)
+    vref = np.where(t < 22e-6, a, np.where(t < 25e-6, 0, b))
+    en = rise(t, 2e-6) - rise(t, 22e-6) + rise(t, 25e-6)
+    write(tmp_path, "wake.dat", ["time", "vref", "ivdd", "en"], zip(t, vref, np.full_like(t, 1e-6), en))
+    values = figures(run(tmp_path, "wake", "--en-rise", "2e-6", "--first-end", "21.9e-6",
+                         "--off-window", "23e-6:24e-6", "--on-window", "15e-6:20e-6",
+                         "--second-en-rise", "25e-6", "--second-end", "39.9e-6", vdd=3.0))
+    assert values["peak_v"] == pytest.approx(1.2 + max(first, second), abs=1e-3)
+
+
+def test_wake_peak_ignores_power_down(tmp_path):
+    wake_file(tmp_path, lambda t: np.where(t < 4.9e-6, 2.0, first_order(1e-6)(t)))
+    assert figures(run(tmp_path, *WAKE, vdd=3.0))["peak_v"] == pytest.approx(1.2, abs=1e-6)
+
+
 @pytest.mark.parametrize("vref, args, vdd", [
+    (lambda t: np.where(t > 10e-6, np.nan, first_order(1e-6)(t)), WAKE, 3.0),
     (first_order(1e-6), WAKE, None),
     (first_order(1e-6), WAKE, "3.0V"),
     (lambda t: np.full_like(t, 1.2), WAKE, 3.0),
@@ -214,6 +246,13 @@ def test_ramp_first_order(tmp_path, vdd):
     ramp_file(tmp_path, 2e-6)
     values = figures(run(tmp_path, "ramp", "--ramp-time", "10e-6", vdd=vdd))
     assert values["settle_us"] == pytest.approx(2 * LN1000 - 10 * 2.4 / vdd, rel=0.01)
+
+
+def test_ramp_peak(tmp_path):
+    t = np.arange(0, 40e-6, 10e-9)
+    write(tmp_path, "ramp.dat", ["time", "v(vref)"], zip(t, overshoot(3e-6, 0.25)(t)))
+    values = figures(run(tmp_path, "ramp", "--ramp-time", "10e-6", vdd=3.0))
+    assert values["peak_v"] == pytest.approx(1.45, abs=1e-3)
 
 
 def test_ramp_settled_before_crossing(tmp_path):

@@ -1,8 +1,10 @@
 # Design failures
 
-Each failure met while building the first transistor-level circuit, with its cause and its fix.
-All figures are from the schematic (estimated wire loads, no layout), run with
-`signoff sim signoff/sopar.toml BENCH --corner C` unless a line says otherwise.
+Each failure met while building the transistor-level circuit, with its cause and its fix. Up to
+the section on the start-up transient, figures are from the schematic with estimated wire loads
+and no layout; from there on the core is simulated from its extracted layout and the other
+leaves from their netlists. Runs are `signoff sim signoff/sopar.toml BENCH --corner C` unless a
+line says otherwise.
 
 ## Start-up node left floating: power-down current of 533 nA
 - Seen: wake bench at tt, ioff_na = 533 against a limit of 100.
@@ -39,8 +41,9 @@ All figures are from the schematic (estimated wire loads, no layout), run with
 - Cause: the input pair and the trim switches put about 5.5 pF on B against about 35 kOhm;
   the feedback is B - A, which magnifies that lag at the crossover.
 - Fix: lead capacitors from VBG to B and to A, so each leg is a compensated divider.
-  pm_deg rose to 69.4 at tt (63.1 at ff, worst). The planted fault no_lead_capacitor removes
-  the one at B and brings the margin to 22 deg at tt.
+  pm_deg rose to 69.4 at tt (63.1 at ff, worst). Removing the one at B brought the margin to
+  22 deg at tt; that was the planted circuit fault until the core was drawn, after which a
+  patch on the core's netlist no longer changes what is simulated.
 
 ## Doublet of the X2 mirror
 - Seen: wake bench, a slow tail in the settling after the loop had crossed its final value.
@@ -68,24 +71,101 @@ All figures are from the schematic (estimated wire loads, no layout), run with
   ramp settle_us at ss fell to 3.0; the startup skew runs at every corner stay within the
   trim window.
 
-## Open: VREF overshoot at enable and on the supply ramp
-- Seen: wake bench (`signoff run`, schematic), VREF peaks after EN rises at 1.69 V (tt),
-  2.24 V (ss) and 1.93 V (ff), 0.5 to 1.6 us after the edge, before it settles within 0.1%
-  in 3.9 to 5.9 us. After the 1 us power-down the peaks are 1.37, 1.65 and 1.60 V. The ramp
-  bench peaks at 1.37 to 1.44 V. No row of the specification bounds the peak, and every
-  settling row is met.
-- Cause: two effects, read from the node voltages of the wake bench at ss and ff. At enable
-  the bias start-up pulls PB below its final value (2.19 V against 2.46 V at ff) while
-  NBIAS, which carries the gates of the whole bias cell, charges slowly, so the second
-  stage's source briefly gives several times its current. Then the leg nodes lag VBG: E2
-  carries sixteen pnp units and B the trim switches, so B stays below A (by 135 mV at ss)
-  while VBG is already above its final value, and the loop keeps driving VBG up.
-- Tried, each at tt, ss and ff on the wake bench (peak of the first enable, settle_us):
-  - lead capacitor at B of 2 pF instead of 1 pF: 1.59/1.74/1.85 V, 6.7/8.9/5.0 us;
-  - an added 1 pF lead capacitor from VBG to E2: 1.63/1.92/1.86 V, 5.4/7.1/4.0 us;
-  - boost part of the source halved (12 units): 1.61/2.26/1.85 V, 4.5/6.2/3.3 us;
-  - bias start-up device three times longer (three in series): 1.43/2.04/1.58 V,
-    5.5/8.4/4.9 us;
-  - 1 pF from PB to VDD: 1.64/2.20/1.87 V, 4.8/6.8/3.7 us.
-  None removes the overshoot, and most slow the settling, so none was kept. The overshoot
-  stays open and on the pending list.
+## VREF overshoot at enable and on the supply ramp (C1)
+- Seen: wake bench, VREF peaks after EN rises at 1.68 V (tt), 2.24 V (ss), 1.92 V (ff),
+  2.28 V (sf) and 2.24 V (fs), and 1.37 to 1.77 V after the 1 us power-down. On the 10 us
+  supply ramp it reaches 1.35 to 1.44 V and then swings down to 0.12 to 0.40 V before it
+  settles. Every settling row was met. Figures with the extracted core, the design as it
+  stood at the start of this record; the five parameter trials recorded earlier (lead
+  capacitors, a shorter boost source, a longer start-up device, a capacitor on PB) are not
+  counted below.
+- Causes, read from the node voltages of debug copies of the wake and ramp decks (VBG, PB,
+  A, B, X1, KS, NBIAS, SU and the timer node saved) at each corner, and from a deck that
+  steps VBG with the loop open and an AC impedance deck at A and B:
+  1. At enable the bias start-up pulls PB 0.1 to 0.3 V past its working value for about
+     1 us. The second stage's 72-unit source sees that undershoot and charges VBG at
+     15 V/us at ff, several times its working current, before the first stage has control.
+  2. While the pnps are off, A and B charge only through R2a and R2b. B carries 6.1 pF (the
+     pair's gate, the on trim switches, the 1 pF lead capacitor) against 3.5 pF at A, so B
+     lags A by up to 115 mV on the way up and the loop reads VBG as too low while it is
+     already past its value. The lead capacitors are sized for the working state, where
+     R1 makes B's node impedance three times A's, so no fixed pair of lead capacitors
+     balances both states.
+  3. The boost's release steps the tail from 6 to 4 uA and the source from 36 to 24 uA;
+     the first stage's balance moves and VREF overshoots a second time (1.34 V at ff).
+  4. The zero-state kick pulls X1 to ground until VBG passes an nfet threshold. On a slow
+     supply ramp the first stage and its mirror then need about 0.3 us to lift X1 back to
+     the second stage's threshold, while the source, which needs less headroom than the
+     input pair, keeps charging VBG.
+- Attempts at the causes, each run at tt, ss, ff, sf and fs with the wake and ramp benches
+  (peak of VREF after the first enable; peak on the ramp; wake settle_us):
+  1. The source switched off by a series pfet until the bias start-up ends (SU low):
+     2.42/2.25/2.29/2.27/2.28 V; ramp 1.51/1.62/1.21/1.50/1.76 V; 4.6/6.5/3.2/4.6/5.3 us.
+     Worse: the source charges its drain while off and dumps it onto VBG when switched in.
+     Not kept.
+  2. The source's gate taken from PB through 1 MOhm against its own gate capacitance to
+     VDD (PBF), so it never sees the bias cell's start-up undershoot:
+     2.13/2.28/1.56/2.29/2.29 V; ramp 1.21/1.27/1.25/1.30/1.31 V; 4.5/6.2/3.2/4.5/5.1 us.
+     The ff peak falls; the others do not, which pointed to cause 2. Kept.
+  3. With 2, a 2.9 pF MIM capacitor from A to ground, so both leg nodes charge with the
+     same R2*C while the pnps are off: 1.21/1.20/1.26/1.21/1.20 V; ramp
+     1.21/1.22/1.25/1.25/1.23 V; 6.4/9.2/4.3/8.4/7.2 us. The first peak is gone, but the
+     boost's release gives 1.35 V at ff after the 1 us power-down, and at ss the kick and
+     the second stage trade VBG back and forth for 3 us (9.2 us, close to the 10 us row).
+     The capacitor was kept at 2.1 pF (32 um square, the balance computed from the
+     measured 3.5 and 6.1 pF); a 2.9 pF one over-balances at ss.
+  4. With 2 and 3, the boost removed from the op-amp (tail and source no longer switched):
+     1.21/1.20/1.27/1.23/1.28 V; ramp 1.25/1.26/1.27/1.25/1.29 V; 3.8/5.7/3.2/4.9/4.7 us.
+     Settling improves at every corner, so the boost had been slowing the wake-up. Kept.
+  5. A fast-charge path in sopar_start in place of the boost: while BOOST is high, two nfet
+     followers lift A and B to a replica pnp's V_EB at an eighth of the working current
+     density, so both legs conduct at once: 1.21/1.20/1.21/1.21/1.20 V, equal to the final
+     values; ramp 1.24/1.26/1.27/1.25/1.29 V; 4.6/6.1/3.5/4.2/5.0 us. The wake peak is met
+     at every corner; the ramp peak is not (cause 4). Kept.
+  6. For cause 4, the source held off until the first stage conducts: a series switch
+     driven by a mirror of M2's current (ramp 1.33/1.50/1.21/1.42/1.52 V, and the wake
+     peaks return), PBF held at VDD until M2 or a replica of the input stack conducts (ramp
+     up to 1.51 V, and a comparator level that let its inverter draw 61 uA at ff), a kick
+     limited to a mirrored 0.5 uA (ramp peaks unchanged, ramp settling 18.5 us at ss), and
+     X1 pulled up until the replica conducts (the replica's output level turned the pull-up
+     on in the working state, 1.08 V at tt). None kept.
+  7. A cascode on the source whose gate is A, the pair's own input, so the source conducts
+     only once VDD gives the input pair its headroom: ramp 1.25/1.20/1.30/1.34/1.20 V. ss
+     and fs are clean; at sf and ff the kick's hold on X1 still costs too long. Kept.
+  8. The kick clamped through a diode the size of the second-stage nfet, so X1 stops at
+     that nfet's threshold rather than at ground: ramp 1.25/1.20/1.30/1.21/1.20 V. Kept.
+  9. The tail from 4 to 6 uA, so the first stage and its mirror take X1 back from the kick
+     in time at ff: peaks equal to the final values at every corner, wake and ramp alike,
+     settle 4.5/6.1/3.4/4.3/5.1 us, phase margin 62.5 deg at ff (worst), enabled current
+     35.1 uA at tt. Kept; this is the circuit signed off.
+- Removing any one part of the fix from the final circuit brings the peak back (same
+  benches): no capacitor at A gives 1.45 V (ss), 1.51 V (sf) and 2.18 V on the ramp (fs);
+  the source gate on PB directly gives 1.38 V (tt) and 1.64 V (ff); no fast-charge followers
+  give 1.28 V (ff) and a ramp settling of 12.6 us (fs). The planted fault
+  balance_cap_on_inn moves the capacitor from A to B and gives 1.35 to 2.27 V while the wake
+  settling rows still pass (3.3 to 5.4 us).
+- Final, `signoff run signoff/sopar.toml` of 2026-12-25, core extracted: wake_peak and
+  ramp_peak 1.1997 to 1.2082 V over the six corners (the final values), wake_enable 3.40 to
+  6.11 us, wake_supply 2.55 to 7.40 us. The 3 us stretch rows stay missed.
+
+## Bias start-up held on at ff with the resistors high
+- Seen: crossing ff_passives_high (ff, 3.6 V, 85 C, res and cap high), `make crossings`
+  before the start-up work: BOOST never fell, the ramp settled in 11.0 us against 10, and
+  psrr was 36.0 dB against 50.
+- Cause: the bias start-up inverter is ratioed. Its pull-up xsup (w=0.42 l=20) outpulled
+  xsun, which was the size of xmn1 and so sinks about the bias current at NBIAS's working
+  value; NBIAS there is only 0.63 V, so SU sat at 1.0 V. SU then held the timer empty through
+  xrsu, so BOOST stayed high, and xsk kept pulling PB, which cost the supply rejection.
+- Fix: xsun is four times xmn1. At ff_passives_high, now a corner of the sign-off
+  configuration: wake 5.64 us, ramp 7.40 us, psrr 69.1 dB.
+
+## Mismatch drift close to its limit
+- Seen: `signoff run signoff/sopar.toml` of 2026-12-25, drift_matching worst sample 58.0
+  ppm/C against 60 (sample 21), with the core extracted. The same circuit with the core's
+  schematic (`signoff sim signoff/sopar.toml drift --corner tt --schematic`) gives 50.3
+  (sample 17); the first circuit gave 49.6 on the schematic.
+- State: met, with a small margin. The extracted netlist names each resistor unit as the
+  kit's fixed-width res_high_po_1p41 device where the schematic uses res_high_po with
+  w=1.41; whether that changes the mismatch draw has not been traced. The split between the
+  op-amp offset, the pnp and the resistor terms is for the model's trim yield (not built
+  yet).

@@ -8,14 +8,17 @@ enable it settles to within 0.1% in under 10 µs while driving a 3 pF load.
 The core is a voltage-mode cell with substrate pnp devices (1:8, as two and sixteen units). The
 base currents flow through a shared base resistor R_B, which adds an exponential β(T) term, and a
 piecewise branch driven from a PTAT node lifts the hot end. A two-stage Miller op-amp with a PMOS
-input pair closes the loop, and a one-shot BOOST speeds the wake-up through the op-amp's own
-output device. The trim changes R2b alone, so one code sets both value and slope.
+input pair closes the loop. The trim changes R2b alone, so one code sets both value and slope.
+The core (pnp array, ratio resistors and lead capacitors) is drawn in Magic and simulated from
+its extraction; the other blocks are hand-written netlists.
 
-BOOST fires once at each rising edge of EN. Its timing capacitor is emptied by an nfet while
-EN is low, so a power-down of 1 µs re-arms it: after 1 µs off, the wake bench's second boost
-lasts as long as the first (2.62 µs at tt), and 1 µs is the shortest off time that has been
-simulated (row wake_short_off). With EN tied to VDD on a slow supply ramp, the timer is held until
-the bias cell runs, so BOOST never ends before the bias exists.
+At enable, a one-shot BOOST (the fast-charge path) lets two nfet followers lift the leg nodes A
+and B to a replica pnp's V_EB, so both legs conduct at once instead of charging through R2a and
+R2b. VREF rises to its value without overshoot at every corner: its highest value after enable
+and on a 10 µs supply ramp is its final value (rows wake_peak and ramp_peak). BOOST fires once
+at each rising edge of EN; its timing capacitor is emptied by an nfet while EN is low, so a
+power-down of 1 µs re-arms it (row wake_short_off; 1 µs is the shortest off time simulated).
+With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell runs.
 
 ## Block diagram
 
@@ -24,85 +27,98 @@ the bias cell runs, so BOOST never ends before the bias exists.
                  |
    EN ---->[ sopar_start ]--PB (PTAT bias)-------------+------------------+
               | bias cell and its start-up              |                  |
-              | BOOST one-shot to the op-amp            v                  v
+              | BOOST one-shot: fast charge of A, B     v                  v
               | pull-downs while EN is low        [ sopar_opamp ]    [ sopar_pwl ]
               |                            INP=A -->+        |             | I_PW
               |                            INN=B -->-   OUT  +--> VBG      v
-              +----------------------------------------------+-----> NB (base node)
+              +---- A, B (fast charge) ----------------------+-----> NB (base node)
                                                              |
       +------------------------------------------------------+--------------------+
-      | sopar_core      R2a        R2b (S4..S0 segments)  Rd1                      |
-      |              A --+    VBG --+--[segments]-- B --R1--+   +-- VREF (3 pF)     |
-      |            Q1 (x2)                          Q2 (x16)    Rd2                 |
+      | sopar_core (drawn)   R2a    R2b (fixed, T5..T1 segments)    Rd1             |
+      |              A --+    VBG --+--[segments]-- B --R1-- E2 +   +-- VREF (3 pF) |
+      |            Q1 (x2)                          Q2 (x16)        Rd2             |
       |            bases --- NB --- R_B --- VSS                                     |
-      +--------------------------------- S4..S0 ------------------------------------+
+      +--------------------------------- T5..T1, B ---------------------------------+
                                            ^
-                            [ sopar_trim ] <--- TRIM4..TRIM0
+                            [ sopar_trim ] <--- TRIM4..TRIM0 (segment switches)
 ```
 
 | Cell | Ports | Contents |
 |---|---|---|
 | sopar | VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF | top netlist, instances only |
-| sopar_core | VBG A B NB S4 S3 S2 S1 S0 VREF VSS | pnp array, R_B, unit res_high_po ratios, R2b trim segments and switches, output divider, lead capacitors |
-| sopar_opamp | INP INN OUT PB BOOST ENB VDD VSS | two-stage Miller op-amp, PMOS input pair, boosted source and tail, zero-state kick |
+| sopar_core | VBG A B NB T5 T4 T3 T2 T1 VREF VSS | drawn: pnp array, R_B, unit res_high_po ratios with the R2b segments, output divider, lead capacitors |
+| sopar_opamp | INP INN OUT PB ENB VDD VSS | two-stage Miller op-amp, PMOS input pair, filtered source gate and headroom cascode, balance capacitor at A, zero-state kick |
 | sopar_pwl | PB NB ENB VDD VSS | knee transistor on the PTAT node, its current mirrored into NB |
-| sopar_start | EN VBG PB BOOST ENB VDD VSS | EN buffer, PTAT bias cell with start-up, BOOST one-shot, pull-downs |
-| sopar_trim | TRIM4..TRIM0 S4..S0 VDD VSS | pin buffers for the segment switches |
+| sopar_start | EN VBG A B PB ENB VDD VSS | EN buffer, PTAT bias cell with start-up, BOOST one-shot and the fast charge of A and B, pull-downs |
+| sopar_trim | TRIM4..TRIM0 T5 T4 T3 T2 T1 B VDD VSS | pin buffers and the segment switches |
 
 TRIM4 is the most significant bit, and a higher code gives a higher output.
 
+## Layout
+
+![The drawn core](doc/layout.png)
+
+The core is drawn by one Magic script, `layout/sopar_core.tcl`, from the kit's device
+generators: a 5 × 8 array of pnp_05v5_W3p40L3p40 units with Q1's two units on the centroid, Q2's
+sixteen around them and a ring of dummies, and one row of 165 identical res_high_po units
+(w = 1.41 µm, l = 36 µm) with R1 on its centre and R2a, R2b with its segments, R_B and the
+divider mirrored about it, so that each ratio shares the row's centre, with dummy units at both
+ends. The two lead capacitors sit beside the array. Wiring is straight metal placed by the script, and every port and E2 are
+labelled on metal. `make layout` writes `build/layout/sopar_core.gds`; `make layout-png` redraws
+the picture above with `layout/plot.py` (generated, not hand-drawn). The core measures
+28 920 µm². `signoff run signoff/sopar_core.toml` checks its DRC (no errors), LVS (matched),
+extraction, the PTAT drop across R1 in the closed loop, and the planted layout fault.
+
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads; the
-core is not drawn yet), made by `signoff run signoff/sopar.toml` at 2026-12-24 with signoff 1.6c.
-The worst corner is given. Corners: tt is 3.0 V, 27 °C; ss is 2.4 V, −40 °C, resistors and
-capacitors high; ff is 3.6 V, 85 °C, resistors and capacitors low. Rows marked *project* are the
-project's own rows beside the specification's.
+Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c; `make test`
+took 3 min 54 s on 8 cores. The core is simulated from its extracted layout
+(capacitance extracted, no wire resistance) and the other four leaves from their netlists with
+estimated wire loads; signoff's tables call every figure "on the schematic" because not every
+leaf is drawn. Corners: tt 3.0 V, 27 °C; ss 2.4 V, −40 °C, resistors and capacitors high; ff
+3.6 V, 85 °C, low; sf and fs 2.4 V, −40 °C; ff_passives_high (a crossing kept in sign-off) ff,
+3.6 V, 85 °C, resistors and capacitors high. The drift, value and trim_step rows trim at 27 °C
+and are given at the worst of 2.4, 3.0 and 3.6 V. Rows marked *project* are the project's own.
 
-| Row | Limit | Figure | Corner | State |
-|---|---|---|---|---|
-| function_typical | ≤ 40 ppm/°C | 6.85 ppm/°C | tt, 3.0 V | met |
-| drift | ≤ 40 ppm/°C | 9.12 ppm/°C at tt; ss and ff see drift_corner_27 | tt, 3.6 V | open (pending, signoff cannot run it at ss and ff) |
-| drift_matching | ≤ 60 ppm/°C | 49.6 ppm/°C, worst of 50 samples | tt, 3.0 V | met |
-| value | 1.194 to 1.206 V | 1.1991 V at tt; ss and ff see value_corner_27 | tt, 3.6 V | open (pending, as drift) |
-| trim_step | ≤ 0.3% | 0.2675% at tt; ss and ff see trim_step_corner_27 | tt, 3.6 V | open (pending, as drift) |
-| wake_enable | ≤ 10 µs | 5.91 µs | ss | met |
-| wake_supply | ≤ 10 µs | 5.23 µs | ff | met |
-| startup | 1.14 to 1.26 V | 1.2035 to 1.2064 V | ss, ff | met |
-| current_on | ≤ 40 µA | 33.4 µA | tt | met |
-| current_off | ≤ 100 nA | 2.73 nA | ff | met |
-| psrr | ≥ 50 dB | 60.9 dB | ss | met |
-| phase_margin | ≥ 55° | 63.1° | ff | met |
-| model_agreement | ≤ 0.5 mV | none | | open (pending, the model is not built) |
-| drift_typical_stretch | ≤ 12 ppm/°C | 6.85 ppm/°C | tt, 3.0 V | met (stretch) |
-| wake_enable_stretch | ≤ 3 µs | 5.91 µs | ss | missed (stretch, pending) |
-| wake_supply_stretch | ≤ 3 µs | 5.23 µs | ff | missed (stretch, pending) |
-| startup_skew_plus (project) | 1.14 to 1.26 V | 1.1913 V | ss | met |
-| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2187 V | ff | met |
-| wake_short_off (project) | ≤ 10 µs | 5.84 µs | ss | met |
-| phase_margin_boost (project) | ≥ 55° | 59.7° | ff | met |
-| drift_corner_27 (project) | ≤ 40 ppm/°C | 10.7 ppm/°C | ff, 3.6 V | met |
-| value_corner_27 (project) | 1.194 to 1.206 V | 1.1991 to 1.1999 V | ss, ff | met |
-| trim_step_corner_27 (project) | ≤ 0.3% | 0.2678% | ff, 3.6 V | met |
-| psrr_working_point (project) | 1.14 to 1.26 V | 1.2035 to 1.2064 V | ss, ff | met |
-| loop_working_point (project) | 1.14 to 1.26 V | 1.2035 to 1.2064 V | ss, ff | met |
-| loop_boost_working_point (project) | 1.14 to 1.26 V | 1.2039 to 1.2072 V | ss, ff | met |
+| Row | Limit | tt | ss | ff | sf | fs | ff_passives_high | State |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | ≤ 40 ppm/°C | 7.58 | | | | | | met |
+| drift | ≤ 40 ppm/°C | 7.68 | 8.38 | 8.32 | 25.9 | 18.3 | 14.3 | met |
+| drift_matching (50 samples) | ≤ 60 ppm/°C | 58.0 | | | | | | met |
+| value | 1.194 to 1.206 V | 1.2001 to 1.2003 | 1.2002 to 1.2004 | 1.2001 to 1.2004 | 1.1994 to 1.1996 | 1.2013 to 1.2016 | 1.1986 to 1.1987 | met |
+| trim_step | ≤ 0.3% | 0.2668 | 0.2665 | 0.2669 | 0.2693 | 0.2656 | 0.2678 | met |
+| wake_enable | ≤ 10 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | met |
+| wake_supply | ≤ 10 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | met |
+| startup | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
+| current_on | ≤ 40 µA | 35.1 | | | | | | met |
+| current_off | ≤ 100 nA | 0.26 | 0.16 | 2.71 | 0.16 | 0.17 | 2.71 | met |
+| psrr | ≥ 50 dB | 77.2 | 62.1 | 70.8 | 61.4 | 60.5 | 69.1 | met |
+| phase_margin | ≥ 55° | 68.5 | 74.9 | 62.5 | 72.7 | 70.3 | 71.0 | met |
+| model_agreement | ≤ 0.5 mV | | | | | | | open: the model is not built |
+| drift_typical_stretch | ≤ 12 ppm/°C | 7.58 | | | | | | met (stretch) |
+| wake_enable_stretch | ≤ 3 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | missed (stretch) |
+| wake_supply_stretch | ≤ 3 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | met at sf only (stretch) |
+| wake_peak (project) | ≤ 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
+| ramp_peak (project) | ≤ 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
+| wake_short_off (project) | ≤ 10 µs | 4.47 | 6.02 | 3.33 | 4.21 | 5.06 | 5.50 | met |
+| startup_skew_plus (project) | 1.14 to 1.26 V | 1.1910 | 1.1896 | 1.1912 | 1.1956 | 1.1875 | 1.1929 | met |
+| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2155 | 1.2141 | 1.2158 | 1.2207 | 1.2119 | 1.2175 | met |
+| psrr_working_point, loop_working_point (project) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
+| ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.14 to 54.28 over the five corners, extracted | | | | | | met |
 
-The specification asks for drift, wake-up, PSRR and phase margin with the core extracted. The
-core is not drawn yet, so those rows are met on the schematic only, and the drawn core stays on
-the pending list. The locked drift, value and trim_step rows carry no temperature, so signoff
-runs the drift bench at the corner's own −40 or 85 °C and rejects a deck that trims at 27 °C as
-those rows ask. At ss and ff the project's `*_corner_27` rows hold the same limits at 27 °C
-instead, and the locked rows stay open with a `tool:` reason.
+Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
+the core extracted, are met at every corner with the extracted core. The wake and ramp peaks
+equal the final values: VREF approaches its value from below. The mismatch row is met with a
+small margin (58.0 against 60 ppm/°C; 50.3 with the core's schematic, see `doc/failures.md`).
 
 The `*_working_point` rows hold the psrr and loop benches to an operating point with VREF
 inside the trim window, because an operating point in the core's zero state would ignore the
 supply and the loop and could pass either row.
 
-VREF overshoots after enable before it settles: the wake bench peaks at 1.69 V (tt), 2.24 V
-(ss) and 1.93 V (ff), and the supply ramp at 1.37 to 1.44 V. No row bounds the peak. A load
-that must not see more than its reference range needs this taken into account, and the
-overshoot is open in `doc/failures.md` and on the pending list.
+The crossings of the specification's ranges (fast and hot at 2.4 V, passives against
+transistors, codes 0 and 31 at ss) are run outside CI by `make crossings` and recorded in
+`doc/crossings.md`; every row is met there, and the one crossing that once failed is now the
+ff_passives_high corner above.
 
 Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Design failures
 met on the way are in `doc/failures.md`, and the review findings with the runs that show them
@@ -110,21 +126,32 @@ handled are in `doc/design_review.rst`.
 
 ## Use
 
-    make          # typical corner of every bench, printed as one table
-    make test     # signoff run signoff/sopar.toml, whole, then the tests of benches/measure.py
+Set up (Python packages that the measurement script and its tests import), then run the
+sign-off of both configurations and the tests:
+
+    python3 -m pip install numpy pytest
+    make test     # make layout, signoff run on each configuration in signoff/, then pytest
+
+Other targets:
+
+    make            # typical corner of every bench, printed as one table
+    make layout     # the drawn core into build/layout/sopar_core.gds
+    make layout-png # doc/layout.png from the built GDS, with KLayout's Python module ($PYTHON_EXE)
+    make crossings  # every bench at the crossings and the extreme codes, into build/crossings/
 
 CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice and
-the sky130A kit under `$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic
+and the sky130A kit under `$PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top netlist |
-| `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop) and `measure.py`, which reads the settling, current and loop figures from their data |
-| `signoff/` | `sopar.toml`, the copy of the locked limits, and the pending list |
-| `tests/` | tests of `measure.py` and the planted fault (`tests/faults/`) |
-| `doc/` | review table and design failures |
+| `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop, core, code), `measure.py`, which reads the settling, peak, current, drift and loop figures from their data, and `crossings.toml` |
+| `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
+| `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |
+| `tests/` | tests of `measure.py` and the planted faults (`tests/faults/`) |
+| `doc/` | review table, design failures, crossings, layout picture |

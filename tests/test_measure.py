@@ -21,6 +21,14 @@ def edit(path, change):
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
 
 
+def spoil(folder, name, change):
+    """Delete the file when change is None, else rewrite its lines with change."""
+    if change is None:
+        (folder / name).unlink()
+    else:
+        edit(folder / name, change)
+
+
 def run(folder, *args, vdd=None):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if folder is not None:
@@ -125,11 +133,7 @@ DRIFT_FAULTS = {
 @pytest.mark.parametrize("fault", DRIFT_FAULTS)
 def test_drift_faults(tmp_path, fault):
     drift_files(tmp_path)
-    name, change = DRIFT_FAULTS[fault]
-    if change is None:
-        (tmp_path / name).unlink()
-    else:
-        edit(tmp_path / name, change)
+    spoil(tmp_path, *DRIFT_FAULTS[fault])
     fails(run(tmp_path, "drift"))
 
 
@@ -398,9 +402,5 @@ CODE_FAULTS = {
 @pytest.mark.parametrize("fault", CODE_FAULTS)
 def test_code_faults(tmp_path, fault):
     code_files(tmp_path)
-    name, change = CODE_FAULTS[fault]
-    if change is None:
-        (tmp_path / name).unlink()
-    else:
-        edit(tmp_path / name, change)
+    spoil(tmp_path, *CODE_FAULTS[fault])
     fails(run(tmp_path, "code"))

@@ -65,11 +65,11 @@ xbxn BOOSTX BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 * fast charge of the leg nodes: with the pnps off, A and B charge through R2a and R2b
 * (about 280k against 6 pF, 1.7 us), which is the longest part of the wake-up. While BOOST
 * is high, two nfet followers lift A and B to ER, a replica pnp's V_EB at an eighth of the
-* working current density (0.5 uA in four units against 1 uA a unit in Q1), so both legs
-* conduct at once. The followers match the diode xnd: they only source current, and it
-* falls from 0.5 uA at ER to under 0.1 uA at the working value of A and B, about 60 mV
-* higher, so they cannot lift VREF past its value. At BOOST's release G is grounded and
-* they are off
+* working current density (0.5 uA in four units against about 1 uA a unit in Q1), so both
+* legs conduct at once. The followers only source current: 9 to 19 uA each at first, 0.2
+* to 0.8 uA near the working value (ss the most), so the loop holds VREF below its value
+* until BOOST's release, when G is grounded and they are off; they cannot lift VREF past
+* its value
 xpc1 PC PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc2 G BOOSTX PC VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc3 G BOOSTX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

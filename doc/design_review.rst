@@ -71,7 +71,9 @@ First review
        the mirror load is kept in strong inversion.
      - drift_matching, 50 samples at tt, 3.0 V: worst 58.0 ppm/C against 60 with the core
        extracted (50.3 with its schematic, ``signoff sim ... drift --corner tt --schematic``).
-     - handled
+       The margin is not robust: a netlist that only reorders the mismatch draws read 63.0
+       (doc/failures.md, "Mismatch drift close to its limit").
+     - handled; margin open
    * - DR7
      - serious
      - Resistor heads break ratios over temperature and corners. Every resistor in a ratio is

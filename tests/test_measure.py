@@ -130,13 +130,6 @@ DRIFT_FAULTS = {
 }
 
 
-@pytest.mark.parametrize("fault", DRIFT_FAULTS)
-def test_drift_faults(tmp_path, fault):
-    drift_files(tmp_path)
-    spoil(tmp_path, *DRIFT_FAULTS[fault])
-    fails(run(tmp_path, "drift"))
-
-
 # wake
 
 def rise(t, edge, vdd=3.0):
@@ -399,8 +392,14 @@ CODE_FAULTS = {
 }
 
 
-@pytest.mark.parametrize("fault", CODE_FAULTS)
-def test_code_faults(tmp_path, fault):
-    code_files(tmp_path)
-    spoil(tmp_path, *CODE_FAULTS[fault])
-    fails(run(tmp_path, "code"))
+# a missing or garbled input of the drift and code figures must fail
+INPUT_FAULTS = [("drift", drift_files, DRIFT_FAULTS[fault]) for fault in DRIFT_FAULTS] + \
+               [("code", code_files, CODE_FAULTS[fault]) for fault in CODE_FAULTS]
+
+
+@pytest.mark.parametrize("bench, files, fault", INPUT_FAULTS,
+                         ids=[f"drift-{f}" for f in DRIFT_FAULTS] + [f"code-{f}" for f in CODE_FAULTS])
+def test_input_faults(tmp_path, bench, files, fault):
+    files(tmp_path)
+    spoil(tmp_path, *fault)
+    fails(run(tmp_path, bench))

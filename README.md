@@ -109,7 +109,8 @@ and are given at the worst of 2.4, 3.0 and 3.6 V. Rows marked *project* are the 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
 the core extracted, are met at every corner with the extracted core. The wake and ramp peaks
 equal the final values: VREF approaches its value from below. The mismatch row is met with a
-small margin (58.0 against 60 ppm/°C; 50.3 with the core's schematic, see `doc/failures.md`).
+small margin (58.0 against 60 ppm/°C; 50.3 with the core's schematic). A netlist that only
+reorders the fixed-seed mismatch draws read 63.0, so the margin is open (`doc/failures.md`).
 
 The `*_working_point` rows hold the psrr and loop benches to an operating point with VREF
 inside the trim window, because an operating point in the core's zero state would ignore the

@@ -88,8 +88,8 @@ line says otherwise.
   2. While the pnps are off, A and B charge only through R2a and R2b. B carries 6.1 pF (the
      pair's gate, the on trim switches, the 1 pF lead capacitor) against 3.5 pF at A, so B
      lags A by up to 115 mV on the way up and the loop reads VBG as too low while it is
-     already past its value. The lead capacitors are sized for the working state, where
-     R1 makes B's node impedance three times A's, so no fixed pair of lead capacitors
+     already past its value. The capacitors from VBG to A and B are sized for the working
+     state, where R1 makes B's node impedance three times A's, so no fixed pair of them
      balances both states.
   3. The boost's release steps the tail from 6 to 4 uA and the source from 36 to 24 uA;
      the first stage's balance moves and VREF overshoots a second time (1.34 V at ff).
@@ -163,9 +163,22 @@ line says otherwise.
 - Seen: `signoff run signoff/sopar.toml` of 2026-12-25, drift_matching worst sample 58.0
   ppm/C against 60 (sample 21), with the core extracted. The same circuit with the core's
   schematic (`signoff sim signoff/sopar.toml drift --corner tt --schematic`) gives 50.3
-  (sample 17); the first circuit gave 49.6 on the schematic.
-- State: met, with a small margin. The extracted netlist names each resistor unit as the
-  kit's fixed-width res_high_po_1p41 device where the schematic uses res_high_po with
-  w=1.41; whether that changes the mismatch draw has not been traced. The split between the
-  op-amp offset, the pnp and the resistor terms is for the model's trim yield (not built
-  yet).
+  (sample 17); the first circuit gave 49.6 on the schematic. Mean and standard deviation of
+  the 50 samples: 22.9 and 11.9 ppm/C extracted, 20.6 and 10.0 on the schematic.
+- Tried: sixteen replica units in the fast-charge path instead of four (a thirty-second of
+  the working density), so that the followers source less near the working value (0.1 to
+  0.8 uA instead of 0.2 to 0.8) and the wake-up is 0.4 to 0.5 us shorter at every corner,
+  with the peaks still at the final values. `make test` then gave drift_matching 63.0 ppm/C
+  (sample 10) and SIGNOFF FAIL. The replica carries no current in the drift bench (BOOST is
+  low at DC), so the working circuit is the same; the twelve added pnp instances change the
+  order of the fixed-seed mismatch draws, and another set of 50 samples has a worse one.
+  Not kept.
+- Cause, as far as traced: the worst of 50 samples sits about three standard deviations
+  above the mean, in the long tail of a skewed distribution, and the limit is there too;
+  which sample set a netlist gets decides whether it reads 50, 58 or 63 ppm/C. The extracted netlist names each resistor unit as the kit's
+  fixed-width res_high_po_1p41 device where the schematic uses res_high_po with w=1.41, and
+  orders the devices differently; which of the two moves the figure has not been traced.
+- State: met with the signed-off netlist, but with no margin that a change of netlist can
+  be trusted to keep. The split between the op-amp offset, the pnp and the resistor terms
+  is for the model's trim yield over large mismatch sets (the next part of the work), which
+  is what can show the true worst case and where the margin must come from.

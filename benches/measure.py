@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,14 @@ CODES = 32
 MIN_R2A = 0.1
 MAX_GAP = 5.0
 TEMP_TOL = 0.01
+NOISE_SPAN = (0.1, 100e3)
+NOISE_BANDS = (("0p1_10hz", "0.1 Hz to 10 Hz"), ("10hz_100khz", "10 Hz to 100 kHz"))
+NOISE_KINDS = ("poly", "pnp", "pfet", "nfet", "bench", "other")
+NOISE_MADE = ("poly", "pnp", "pfet", "nfet")
+NOISE_TOTAL = "onoise_total"
+SUM_TOL = 1e-3
+FREQ_TOL = 1e-6
+TOP = 10
 
 
 class Failure(Exception):
@@ -336,6 +345,146 @@ def loop(args):
     return lines + [figure(f"gm{state}_db", -(gains[j - 1] + fraction * (gains[j] - gains[j - 1])))]
 
 
+# noise
+
+def solver(folder):
+    # ngspice refuses .noise under KLU today, but a solver change must not pass unseen
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    used = set(re.findall(r"Using (\S+).* as Direct Linear Solver", text))
+    if used != {"SPARSE"}:
+        fail(f"{path}: .noise needs the sparse solver, the log names {' '.join(sorted(used)) or 'none'}")
+
+
+def density_sweep(folder):
+    name = "noise_density.dat"
+    data = read_table(folder, name, ["frequency", "density"])
+    f, density = data["frequency"], data["density"]
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        fail(f"{name}: frequency must be positive and strictly increasing")
+    for end, wanted in zip((f[0], f[-1]), NOISE_SPAN):
+        if abs(end / wanted - 1) > FREQ_TOL:
+            fail(f"{name}: sweep ends at {end:g} Hz, not {wanted:g} Hz")
+    if np.any(density <= 0):
+        fail(f"{name}: density not positive")
+    return f"noise density in {name}: {len(f)} points from {f[0]:g} to {f[-1]:g} Hz"
+
+
+def read_scalars(folder, filename):
+    """The single row that wrdata writes from a plot of scalars, by vector name. nan is kept."""
+    path = os.path.join(folder, filename)
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    if len(lines) != 2:
+        fail(f"{path}: expected a header and one row, found {len(lines)} lines")
+    header, fields = lines[0].lower().split(), lines[1].split()
+    if len(fields) != len(header):
+        fail(f"{path}: {len(fields)} fields for {len(header)} columns")
+    values = {}
+    for name, field in zip(header, fields):
+        try:
+            value = float(field)
+        except ValueError:
+            fail(f"{path}: not a number for {name}: {field}")
+        # wrdata writes the plot's scale first, and again among all its vectors
+        if name in values and not (value == values[name] or math.isnan(value) and math.isnan(values[name])):
+            fail(f"{path}: column {name} twice, with {values[name]:g} and {value:g}")
+        values[name] = value
+    return values
+
+
+def noise_sources(path, values):
+    """Total output power, each device's part and each generator's part, by ngspice's names."""
+    total = values.get(NOISE_TOTAL)
+    if total is None:
+        fail(f"{path}: no column {NOISE_TOTAL}")
+    if not math.isfinite(total) or total <= 0:
+        fail(f"{path}: {NOISE_TOTAL} is {total:g}")
+    start = len(NOISE_TOTAL) + 1
+    parts = {name[start:]: value for name, value in values.items()
+             if name[:start] in (NOISE_TOTAL + ".", NOISE_TOTAL + "_") and len(name) > start}
+    broken = sorted(name for name, value in parts.items() if not math.isfinite(value))
+    if broken:
+        fail(f"{path}: {len(broken)} contributions are not finite, the first {broken[0]}")
+
+    # a generator is its device's name with a suffix such as .id or _thermal
+    devices, generators = {}, {}
+    for name, value in parts.items():
+        cuts = [cut for cut in (name.rfind("."), name.rfind("_")) if cut > 0 and name[:cut] in parts]
+        if cuts:
+            generators[(name[:cuts[0]], name[cuts[0] + 1:])] = value
+        else:
+            devices[name] = value
+    if not devices:
+        fail(f"{path}: no device contributions")
+    if abs(sum(devices.values()) - total) > SUM_TOL * total:
+        fail(f"{path}: the devices add up to {sum(devices.values()):g}, the total is {total:g}")
+    return total, devices, generators
+
+
+def element_kind(name):
+    """Kind and instance of an ngspice element, e.g. m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5."""
+    parts = name.split(".")
+    if len(parts) == 1:
+        return "bench", name
+    element, instance = parts[-1], ".".join(parts[1:-1])
+    for kind in ("nfet", "pfet", "pnp"):
+        if kind in element:
+            return kind, instance
+    # res_high_po is a head and a body resistor in the kit
+    if parts[0] == "r" and element in ("rbody", "rhead"):
+        return "poly", instance
+    return "other", ".".join(parts[1:])
+
+
+def noise_shares(folder, band, heading):
+    filename = f"noise_{band}.dat"
+    path = os.path.join(folder, filename)
+    total, devices, generators = noise_sources(path, read_scalars(folder, filename))
+
+    kinds = dict.fromkeys(NOISE_KINDS, 0.0)
+    instances = {}
+    for name, value in devices.items():
+        kind, instance = element_kind(name)
+        kinds[kind] += value
+        instances[(instance, kind)] = instances.get((instance, kind), 0.0) + value
+    for kind in NOISE_MADE:
+        if kinds[kind] <= 0:
+            fail(f"{path}: the {kind} devices give no noise")
+
+    lines = [f"largest shares of the output noise power, {heading} ({1e6 * math.sqrt(total):.4g} uV rms):"]
+    ranked = sorted(instances.items(), key=lambda item: (-item[1], item[0]))
+    for rank, ((instance, kind), value) in enumerate(ranked[:TOP], start=1):
+        lines.append(f"{rank:4d}  {instance:<32} {kind:<6} {100 * value / total:9.4f} %")
+    lines += [figure(f"{kind}_{band}_pct", 100 * kinds[kind] / total) for kind in NOISE_KINDS]
+
+    negative = sorted((value, name, generator) for (name, generator), value in generators.items() if value < 0)
+    lines.append(f"negative generators, {heading}: {len(negative) or 'none'}")
+    for value, name, generator in negative[:TOP]:
+        kind, instance = element_kind(name)
+        lines.append(f"      {instance:<32} {kind:<6} {generator:<8} {100 * value / total:.3g} %")
+    if len(negative) > TOP:
+        lines.append(f"      and {len(negative) - TOP} more")
+    lines.append(figure(f"most_negative_{band}_pct", 100 * negative[0][0] / total if negative else 0.0))
+    return lines
+
+
+def noise(args):
+    folder = data_folder(args)
+    solver(folder)
+    lines = [density_sweep(folder)]
+    for band, heading in NOISE_BANDS:
+        lines += noise_shares(folder, band, heading)
+    return lines
+
+
 # command line
 
 def number(text):
@@ -370,6 +519,7 @@ def parser():
 
     commands.add_parser("drift", parents=[common]).set_defaults(run=drift)
     commands.add_parser("code", parents=[common]).set_defaults(run=code)
+    commands.add_parser("noise", parents=[common]).set_defaults(run=noise)
 
     command = commands.add_parser("wake", parents=[common])
     command.add_argument("--en-rise", type=number, required=True)

@@ -403,3 +403,111 @@ def test_input_faults(tmp_path, bench, files, fault):
     files(tmp_path)
     spoil(tmp_path, *fault)
     fails(run(tmp_path, bench))
+
+
+# noise
+
+PNP = "q.xdut.xcore.x31.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+PFET = "m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5"
+NFET = "m.xdut.xtrim.xn0.msky130_fd_pr__nfet_g5v0d10v5"
+BODY = "r.xdut.xcore.x27.x0.rbody"
+HEAD = "r.xdut.xcore.x27.x0.rhead"
+
+# shares of the output power in percent, by device and generator, as ngspice names them
+NOISE_PARTS = {
+    f"_{PNP}": 50.0, f"_{PNP}_ib": 30.0, f"_{PNP}_ic": 20.0,
+    f".{PFET}": 25.0, f".{PFET}.id": 5.0, f".{PFET}.1overf": 20.0,
+    f"_{BODY}": 10.0, f"_{BODY}_thermal": 10.0,
+    f"_{HEAD}": 5.0, f"_{HEAD}_thermal": 5.0,
+    f".{NFET}": 9.99, f".{NFET}.id": -0.01, f".{NFET}.1overf": 10.0,
+    "_rt4": 0.01, "_rt4_thermal": 0.01,
+}
+
+
+def noise_band(folder, name, total, parts=NOISE_PARTS):
+    # ngspice puts the plot's scale first and writes it again among the vectors
+    columns = [f"onoise_total_{PNP}_ic", "onoise_total", "inoise_total"]
+    values = [total * parts[f"_{PNP}_ic"] / 100, total, 3 * total]
+    columns += [f"onoise_total{part}" for part in parts]
+    values += [total * share / 100 for share in parts.values()]
+    write(folder, name, columns, [values])
+
+
+def noise_files(folder):
+    f = np.logspace(-1, 5, 121)
+    write(folder, "noise_density.dat", ["frequency", "density"], [(x, 1e-6 / math.sqrt(x)) for x in f])
+    noise_band(folder, "noise_0p1_10hz.dat", 4e-10)
+    noise_band(folder, "noise_10hz_100khz.dat", 1e-8)
+    (folder / "run.log").write_text("Using SPARSE 1.3 as Direct Linear Solver\nnoise_10hz_nv = 316\n")
+
+
+def noise_figures(result):
+    assert result.returncode == 0, result.stderr
+    found = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line]
+    return {name: float(value) for name, value in found}
+
+
+def test_noise_shares(tmp_path):
+    noise_files(tmp_path)
+    result = run(tmp_path, "noise")
+    values = noise_figures(result)
+    expected = {"poly": 15.0, "pnp": 50.0, "pfet": 25.0, "nfet": 9.99, "bench": 0.01, "other": 0.0}
+    for band in ("0p1_10hz", "10hz_100khz"):
+        for kind, share in expected.items():
+            assert values[f"{kind}_{band}_pct"] == pytest.approx(share, rel=1e-6, abs=1e-12)
+        assert values[f"most_negative_{band}_pct"] == pytest.approx(-0.01, rel=1e-6)
+    ranked = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\s+\d+\s+\S+\s+\w+\s+\S+ %", line)]
+    assert [row[1:3] for row in ranked[:5]] == [["xdut.xcore.x31", "pnp"], ["xdut.xopamp.xm1", "pfet"],
+                                                ["xdut.xcore.x27.x0", "poly"], ["xdut.xtrim.xn0", "nfet"], ["rt4", "bench"]]
+    assert len(ranked) == 10
+    assert float(ranked[0][3]) == pytest.approx(50.0, rel=1e-4)
+    assert "xdut.xtrim.xn0" in result.stdout.split("negative generators, 10 Hz to 100 kHz: 1")[1]
+
+
+def test_noise_no_negative(tmp_path):
+    noise_files(tmp_path)
+    parts = dict(NOISE_PARTS, **{f".{NFET}": 10.0, f".{NFET}.id": 0.0})
+    noise_band(tmp_path, "noise_0p1_10hz.dat", 4e-10, {name: share * 100 / 100.01 for name, share in parts.items()})
+    values = noise_figures(run(tmp_path, "noise"))
+    assert values["most_negative_0p1_10hz_pct"] == 0
+    assert values["nfet_0p1_10hz_pct"] == pytest.approx(1000 / 100.01, rel=1e-6)
+
+
+def without(word, scale=1.0):
+    return lambda parts: {key: value * scale for key, value in parts.items() if word not in key}
+
+
+NOISE_FAULTS = {
+    "missing density": ("noise_density.dat", None),
+    "missing band": ("noise_10hz_100khz.dat", None),
+    "missing log": ("run.log", None),
+    "klu": ("run.log", lambda lines: ["Using KLU as Direct Linear Solver"]),
+    "no solver named": ("run.log", lambda lines: lines[1:]),
+    "short sweep": ("noise_density.dat", lambda lines: lines[:-1]),
+    "garbled density": ("noise_density.dat", set_field(3, 1, "1e-6x")),
+    "garbled share": ("noise_0p1_10hz.dat", set_field(1, 5, "2.0e-10x")),
+    "no total": ("noise_0p1_10hz.dat", lambda lines: [lines[0].replace("onoise_total ", "onoise_totl ")] + lines[1:]),
+    "header only": ("noise_10hz_100khz.dat", lambda lines: lines[:1]),
+    "short row": ("noise_10hz_100khz.dat", lambda lines: [lines[0], " ".join(lines[1].split()[:-1])]),
+    "scale disagrees": ("noise_10hz_100khz.dat", set_field(1, 0, "1e-30")),
+}
+
+NOISE_PART_FAULTS = {
+    "nan generator": lambda parts: dict(parts, **{f".{NFET}.id": math.nan}),
+    "device left out": without(PFET),
+    "no poly resistors": without(".x27.", scale=100 / 85),
+}
+
+
+@pytest.mark.parametrize("fault", NOISE_FAULTS)
+def test_noise_input_faults(tmp_path, fault):
+    noise_files(tmp_path)
+    spoil(tmp_path, *NOISE_FAULTS[fault])
+    fails(run(tmp_path, "noise"))
+
+
+@pytest.mark.parametrize("fault", NOISE_PART_FAULTS)
+def test_noise_part_faults(tmp_path, fault):
+    noise_files(tmp_path)
+    noise_band(tmp_path, "noise_10hz_100khz.dat", 1e-8, NOISE_PART_FAULTS[fault](NOISE_PARTS))
+    fails(run(tmp_path, "noise"))

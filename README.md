@@ -151,7 +151,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top netlist |
-| `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop, core, code), `measure.py`, which reads the settling, peak, current, drift and loop figures from their data, and `crossings.toml` |
+| `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop, noise, core, code), `measure.py`, which reads the settling, peak, current, drift and loop figures and the noise shares from their data, and `crossings.toml` |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
 | `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |
 | `tests/` | tests of `measure.py` and the planted faults (`tests/faults/`) |

@@ -1,5 +1,5 @@
-# SOPAR: typical-corner characterization (make), the drawn core (make layout) and sign-off
-# with the tests (make test). Results go to build/.
+# SOPAR: typical-corner characterization (make), the drawn core (make layout), sign-off with
+# the tests (make test) and the datasheet's curves (make plots). Results go to build/.
 
 BENCHES := drift wake ramp startup psrr loop
 CONFIG  := signoff/sopar.toml
@@ -14,7 +14,12 @@ CROSS     := build/crossings
 CROSS_CORNERS := ff_low_supply ss_passives_low ff_passives_high
 CODE_CORNERS  := tt_code0 tt_code31 ss_code0 ss_code31
 
-.PHONY: all char layout layout-png test signoff pytest crossings clean $(BENCHES:%=char-%)
+PLOTS     := build/plots
+YIELD     := build/yield
+PLOT_RUNS := drift-tt drift-ss drift-ff drift-sf drift-fs wake-tt wake-ss wake-ff psrr-tt loop-tt noise-tt
+
+.PHONY: all char layout layout-png test signoff pytest crossings plots plot-tools clean \
+	$(BENCHES:%=char-%) $(PLOT_RUNS:%=plot-%)
 
 all: char
 
@@ -76,6 +81,25 @@ crossings:
 	    echo "bench $$b failed at $$c, see $(CROSS)/$$b-$$c.log"; fi; \
 	done < $(CROSS)/runs | tee $(CROSS)/summary.txt; \
 	! grep -q "^bench .* failed at" $(CROSS)/summary.txt
+
+# the datasheet's curves: one signoff sim a bench and corner, then doc/plots.py writes doc/*.png.
+# The mismatch histogram reads the drift lists of make yield.
+plots: yield plot-tools $(PLOT_RUNS:%=plot-%)
+	$(PYTHON) doc/plots.py --runs $(PLOTS) --yield $(YIELD)
+
+plot-tools:
+	$(PYTHON) -m pip install --quiet matplotlib
+
+# the drift deck trims at 27 C and sweeps temperature itself, so it runs once a corner, at 27 C
+# and 3.0 V. A row missed at a corner that it does not bind (current_on at ff) makes signoff sim
+# exit 1, so a run is judged by the figures that it printed, and doc/plots.py checks its data.
+$(PLOT_RUNS:%=plot-%): plot-%:
+	@mkdir -p $(PLOTS)
+	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	at=""; [ $$bench = drift ] && at="--at temp=27 --at vdd=3.0"; \
+	signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 $$at --out $(PLOTS)/$* > $(PLOTS)/$*.log 2>&1; \
+	grep -qE "^$$bench $$corner[^:]*: [a-z_0-9]+=" $(PLOTS)/$*.log || \
+	  { cat $(PLOTS)/$*.log; echo "bench $$bench printed no figures at $$corner"; exit 1; }
 
 clean:
 	rm -rf build

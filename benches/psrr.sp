@@ -14,6 +14,8 @@ xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let v_r2a_mv = (v(xdut.vbg) - v(xdut.a))*1e3
 let vref_v = v(vref)
@@ -24,5 +26,6 @@ let rejection = -db(v(vref))
 let psrr_db = rejection[0]
 let psrr_10k_db = rejection[40]
 print psrr_db psrr_10k_db
+wrdata psrr.dat rejection
 .endc
 .end

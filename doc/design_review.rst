@@ -226,14 +226,16 @@ Review of the first transistor circuit
      - minor
      - VREF is the tap of a divider, about 17 kOhm; its output resistance and the load it may
        drive are for the datasheet.
-     - not built: the datasheet is on the pending list.
-     - open
+     - benches/zout.sp, ``signoff sim benches/datasheet.toml zout --corner C --samples 0`` at
+       the five corners, extracted core: 15.0 (ff) to 18.5 kOhm (ss), so at most 65 nA of DC
+       load or at least 18.5 MOhm to VSS for 0.1%. Stated in doc/datasheet.md.
+     - handled
    * - C6
      - minor
      - Open-loop gain and supply current off the plan's budget; no row misses.
      - loop a0_db 52.4 to 54.3 dB (A_ol near 75 dB against the plan's 90); wake iq_ua 35.1 uA
-       at tt, 47.0 at ff. The current rose by 1.7 uA with the 6 uA tail (C1). The datasheet
-       is to state both.
+       at tt, 47.0 at ff. The current rose by 1.7 uA with the 6 uA tail (C1). Both are
+       stated in doc/datasheet.md.
      - open (budget lines; the rows are met)
 
 Review of the next steps

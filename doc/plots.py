@@ -1,0 +1,290 @@
+# generated doc/vref_temperature.png, trim.png, wake.png, psrr.png, loop.png, noise.png and mismatch.png from the runs of make plots
+import argparse
+import glob
+import math
+import os
+import sys
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+DRIFT_CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+WAKE_CORNERS = ["tt", "ss", "ff"]
+SIZE = (6.4, 4.0)
+DPI = 100
+DRIFT_LIMIT = 60.0
+
+
+class Failure(Exception):
+    pass
+
+
+def fail(message):
+    raise Failure(message)
+
+
+# reading
+
+def run_file(runs, bench, corner, name):
+    pattern = os.path.join(runs, f"{bench}-{corner}", "spec", bench, "*", name)
+    found = sorted(glob.glob(pattern))
+    if len(found) != 1:
+        what = "no" if not found else f"{len(found)}"
+        fail(f"{what} files match {pattern}; run make plots to make them")
+    return found[0]
+
+
+def read_table(path, names=None, columns=None, least=2):
+    """Columns of a whitespace table with a header line, by name or, without names, by count."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    if len(lines) < 1 + least:
+        fail(f"{path}: {len(lines) - 1 if lines else 0} data rows, need at least {least}")
+
+    header = [label.lower() for label in lines[0].replace(",", " ").split()]
+    if columns is not None and len(header) != columns:
+        fail(f"{path}: header {lines[0].strip()!r} has {len(header)} columns, expected {columns}")
+    indices = list(range(len(header)))
+    if names is not None:
+        indices = []
+        for name in names:
+            found = [i for i, label in enumerate(header) if label in (name, f"v({name})")]
+            if len(found) != 1:
+                fail(f"{path}: {'no' if not found else 'ambiguous'} column {name} in header {lines[0].strip()!r}")
+            indices.append(found[0])
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.replace(",", " ").split()
+        if len(fields) != len(header):
+            fail(f"{path}:{number}: {len(fields)} fields for {len(header)} columns")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            fail(f"{path}:{number}: not a number in {line.strip()!r}")
+        if not all(math.isfinite(value) for value in values):
+            fail(f"{path}:{number}: not finite: {line.strip()!r}")
+        rows.append(values)
+    table = np.array(rows)
+    return [table[:, i] for i in indices]
+
+
+def increasing(path, axis, what):
+    if np.any(np.diff(axis) <= 0):
+        fail(f"{path}: {what} is not strictly increasing")
+    return axis
+
+
+def frequency_axis(path, frequency):
+    if frequency[0] <= 0:
+        fail(f"{path}: frequency must be positive")
+    return increasing(path, frequency, "frequency")
+
+
+def within(path, values, low, high, what):
+    if np.any(values < low) or np.any(values > high):
+        fail(f"{path}: {what} from {values.min():g} to {values.max():g}, outside {low:g} to {high:g}")
+
+
+def save(figure, folder, name):
+    path = os.path.join(folder, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py"})
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# curves
+
+def temperature(args):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in DRIFT_CORNERS:
+        path = run_file(args.runs, "drift", corner, "temp.dat")
+        temp, vref, drop = read_table(path, ["temp-sweep", "vref", "vr2a"], least=20)
+        increasing(path, temp, "temperature")
+        if temp[0] > -40 + 0.01 or temp[-1] < 85 - 0.01:
+            fail(f"{path}: sweep from {temp[0]:g} to {temp[-1]:g} C does not cover -40 to 85 C")
+        if np.any(drop <= 0.1):
+            fail(f"{path}: {drop.min():g} V across R2a, core not running")
+        within(path, vref, 1.0, 1.4, "VREF")
+        kept = read_table(run_file(args.runs, "drift", corner, "kept.dat"), ["code"], least=1)[0]
+        axes.plot(temp, vref, label=f"{corner}, code {int(kept[0])}")
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("VREF (V)")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%.4f"))
+    axes.set_title("VREF over temperature, trimmed at 27 °C, 3.0 V")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small")
+    save(figure, args.doc, "vref_temperature.png")
+
+
+def trim(args):
+    path = run_file(args.runs, "drift", "tt", "trim_ref.dat")
+    code, vref = read_table(path, ["code", "vref"], least=32)
+    order = np.argsort(code)
+    code, vref = code[order], vref[order]
+    if list(np.rint(code).astype(int)) != list(range(32)) or np.any(np.abs(code - np.rint(code)) > 1e-9):
+        fail(f"{path}: codes must be 0 to 31, each once")
+    within(path, vref, 1.0, 1.4, "VREF")
+    kept = int(read_table(run_file(args.runs, "drift", "tt", "kept.dat"), ["code"], least=1)[0][0])
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(code, vref, "o-", markersize=3)
+    axes.plot([kept], [vref[kept]], "s", color="tab:red", label=f"kept code {kept}")
+    axes.axhline(1.2, color="gray", linewidth=0.8)
+    axes.set_xlabel("trim code (TRIM4..TRIM0)")
+    axes.set_ylabel("VREF (V)")
+    axes.set_title("Trim transfer at 27 °C, 3.0 V, tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small")
+    save(figure, args.doc, "trim.png")
+
+
+def wake(args):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in WAKE_CORNERS:
+        path = run_file(args.runs, "wake", corner, "wake.dat")
+        t, vref, en = read_table(path, ["time", "vref", "en"], least=100)
+        increasing(path, t, "time")
+        threshold = 0.5 * en.max()
+        rising = np.flatnonzero((en[:-1] < threshold) & (en[1:] >= threshold))
+        if en.max() < 1.0 or not rising.size:
+            fail(f"{path}: EN never rises")
+        start = t[rising[0]]
+        shown = (t >= start - 2e-6) & (t <= start + 14e-6)
+        within(path, vref[shown], -0.1, 2.0, "VREF")
+        axes.plot(1e6 * (t[shown] - start), vref[shown], label=corner)
+    axes.axvline(10, color="gray", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("time from EN rising (µs)")
+    axes.set_ylabel("VREF (V)")
+    axes.set_title("Wake-up after a long power-down, 3 pF load")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small")
+    save(figure, args.doc, "wake.png")
+
+
+def psrr(args):
+    path = run_file(args.runs, "psrr", "tt", "psrr.dat")
+    frequency, rejection = read_table(path, ["frequency", "rejection"], least=10)
+    frequency_axis(path, frequency)
+    within(path, rejection, -20, 200, "rejection")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogx(frequency, rejection)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Supply rejection at VREF, tt, 3.0 V")
+    axes.grid(True, which="both", alpha=0.3)
+    save(figure, args.doc, "psrr.png")
+
+
+def loop(args):
+    path = run_file(args.runs, "loop", "tt", "loop.dat")
+    frequency, real, imaginary = read_table(path, ["frequency", "t_re", "t_im"], least=10)
+    frequency_axis(path, frequency)
+    gain = real + 1j * imaginary
+    if np.any(gain == 0):
+        fail(f"{path}: loop gain of zero")
+    db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if db[0] <= 0 or db.min() >= 0:
+        fail(f"{path}: loop gain does not fall through 0 dB")
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    top.semilogx(frequency, db)
+    top.axhline(0, color="gray", linewidth=0.8)
+    top.set_ylabel("|T| (dB)")
+    top.set_title("Loop gain at the op-amp output, tt, 3.0 V")
+    bottom.semilogx(frequency, phase)
+    bottom.axhline(-180, color="gray", linewidth=0.8)
+    bottom.set_ylabel("phase (°)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axes in (top, bottom):
+        axes.grid(True, which="both", alpha=0.3)
+    save(figure, args.doc, "loop.png")
+
+
+def noise(args):
+    path = run_file(args.runs, "noise", "tt", "noise_density.dat")
+    frequency, density = read_table(path, columns=2, least=10)
+    frequency_axis(path, frequency)
+    if np.any(density <= 0):
+        fail(f"{path}: noise density not positive")
+    within(path, density, 1e-12, 1e-3, "noise density")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.loglog(frequency, 1e9 * density)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density at VREF (nV/√Hz)")
+    axes.set_title("Output noise density, tt, 3.0 V")
+    axes.grid(True, which="both", alpha=0.3)
+    save(figure, args.doc, "noise.png")
+
+
+def drift_values(path, least):
+    values = read_table(path, ["drift_ppm"], columns=1, least=least)[0]
+    within(path, values, 0, 1e4, "drift")
+    return values
+
+
+def mismatch(args):
+    model = drift_values(os.path.join(args.yields, "model_drift.csv"), 100)
+    samples = drift_values(os.path.join(args.yields, "samples_drift.csv"), 10)
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    top = max(model.max(), samples.max(), DRIFT_LIMIT) * 1.05
+    bins = np.linspace(0, top, 41)
+    axes.hist(model, bins=bins, density=True, alpha=0.5, label=f"model, {len(model)} samples")
+    axes.hist(samples, bins=bins, density=True, histtype="step", linewidth=1.5,
+              label=f"transistors, {len(samples)} samples")
+    axes.axvline(DRIFT_LIMIT, color="tab:red", linewidth=0.8, label="limit")
+    axes.set_xlabel("drift after trim at 27 °C (ppm/°C)")
+    axes.set_ylabel("density (1/(ppm/°C))")
+    axes.set_title("Mismatch drift, tt, 3.0 V")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small")
+    save(figure, args.doc, "mismatch.png")
+
+
+# command line
+
+CURVES = {
+    "temperature": temperature,
+    "trim": trim,
+    "wake": wake,
+    "psrr": psrr,
+    "loop": loop,
+    "noise": noise,
+    "mismatch": mismatch,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="plots.py")
+    parser.add_argument("--runs", default="build/plots", help="folder of the signoff sim runs")
+    parser.add_argument("--yield", dest="yields", default="build/yield", help="folder of the drift lists")
+    parser.add_argument("--doc", default="doc", help="folder for the pictures")
+    parser.add_argument("curves", nargs="*", metavar="CURVE",
+                        help=f"some of {', '.join(CURVES)}; all when none is given")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.curves if name not in CURVES]
+    if unknown:
+        parser.error(f"unknown curve {', '.join(unknown)}; choose from {', '.join(CURVES)}")
+
+    try:
+        for name in args.curves or list(CURVES):
+            CURVES[name](args)
+    except Failure as error:
+        print(f"plots.py: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,7 +18,7 @@ PLOTS     := build/plots
 YIELD     := build/yield
 PLOT_RUNS := drift-tt drift-ss drift-ff drift-sf drift-fs wake-tt wake-ss wake-ff psrr-tt loop-tt noise-tt
 
-.PHONY: all char layout layout-png test signoff pytest crossings plots plot-tools clean \
+.PHONY: all char layout layout-png test signoff pytest crossings yield plots plot-tools clean \
 	$(BENCHES:%=char-%) $(PLOT_RUNS:%=plot-%)
 
 all: char
@@ -81,6 +81,18 @@ crossings:
 	    echo "bench $$b failed at $$c, see $(CROSS)/$$b-$$c.log"; fi; \
 	done < $(CROSS)/runs | tee $(CROSS)/summary.txt; \
 	! grep -q "^bench .* failed at" $(CROSS)/summary.txt
+
+# trim yield of the model over 10,000 mismatch draws at tt, against the 50 transistor samples of
+# drift_matching; the model takes its parameters from a model bench run made here
+yield: layout
+	@rm -rf $(YIELD) && mkdir -p $(YIELD)
+	@signoff sim $(CONFIG) model --corner tt --samples 0 --out $(YIELD)/model > $(YIELD)/model.log 2>&1 || \
+	  { cat $(YIELD)/model.log; echo "model bench failed at tt"; exit 1; }
+	@signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0 --out $(YIELD)/drift > $(YIELD)/drift.log 2>&1 || \
+	  { cat $(YIELD)/drift.log; echo "drift bench failed at tt"; exit 1; }
+	@$(PYTHON) model/yield.py $(YIELD)/model/spec/model/tt/model.json $(YIELD)/drift/spec/values.csv \
+	  --out $(YIELD) > $(YIELD)/summary.txt || { cat $(YIELD)/summary.txt; exit 1; }
+	@cat $(YIELD)/summary.txt
 
 # the datasheet's curves: one signoff sim a bench and corner, then doc/plots.py writes doc/*.png.
 # The mismatch histogram reads the drift lists of make yield.

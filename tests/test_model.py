@@ -1,0 +1,313 @@
+import importlib.util
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MODEL = Path(__file__).resolve().parents[1] / "model"
+sys.path.insert(0, str(MODEL))
+import sopar_model as model  # noqa: E402
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"sopar_{name}", MODEL / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("bench")
+trim_yield = load("yield")
+
+CELSIUS = np.arange(-40.0, 85.5, 1.0)
+T = model.kelvin(CELSIUS)
+R2A = 280e3
+R2B = 270e3
+
+
+def flat(value):
+    return model.Table((T[0], T[-1]), (value, value))
+
+
+def ideal_parameters(eta=1.0, r2b=R2B, v_eb0=0.65):
+    """a core with no base current, offset or piecewise current, and resistors with no
+    temperature coefficient: the leg currents are PTAT, so with eta = 1 V_EB is exactly
+    linear in T and the zero-TC output is V_G0"""
+    r1 = R2A * model.R1_UNITS / model.R2A_UNITS
+    delta = model.thermal_voltage(model.T0) * math.log(model.Q2_UNITS / model.Q1_UNITS * r2b / R2A)
+    i0 = delta / r1 * r2b / R2A / model.Q1_UNITS
+    v_g0 = v_eb0 + r2b / r1 * delta
+    pnp = model.Pnp(v_g0=v_g0, v_eb0=v_eb0, eta=eta, n0=1.0, n1=0.0, i0=i0)
+    beta = model.Beta("power", 1e12, 0.0)
+    rows = tuple(tuple(r2b for _ in T) for _ in range(model.CODES))
+    return model.Parameters(
+        pnp=pnp, beta=model.BetaPair(beta, beta, 1e-6, 1e-7),
+        r2a=model.Resistor(R2A, 0.0, 0.0), r_b=model.Resistor(34e3, 0.0, 0.0), divider=1.0,
+        r2b=model.TrimTable(tuple(T), rows),
+        piecewise=model.Piecewise(flat(0.0), flat(0.3), flat(1e-6)),
+        offset=flat(0.0)), v_g0
+
+
+# the core equations
+
+def test_zero_tc_core_gives_v_g0_and_no_drift():
+    parameters, v_g0 = ideal_parameters()
+    solution = model.solve(parameters, CELSIUS, 15)
+    assert np.max(np.abs(solution.v_bg - v_g0)) < 1e-9
+    assert model.box_drift(CELSIUS, solution.v_ref) < 1e-3
+
+
+def test_zero_tc_core_bends_with_eta():
+    # the legs stay PTAT, so one more eta leaves exactly one more -kT/q ln(T/T0) in V_BG
+    parameters, v_g0 = ideal_parameters(eta=2.0)
+    solution = model.solve(parameters, CELSIUS, 15)
+    expected = v_g0 - model.thermal_voltage(T) * np.log(T / model.T0)
+    assert np.max(np.abs(solution.v_bg - expected)) < 1e-9
+    assert model.box_drift(CELSIUS, solution.v_ref) > 10
+
+
+def test_ptat_term_uses_the_unit_ratio_of_eight():
+    parameters, v_g0 = ideal_parameters()
+    solution = model.solve(parameters, [27.0], 15)
+    vt = model.thermal_voltage(model.T0)
+    r1 = R2A * model.R1_UNITS / model.R2A_UNITS
+    assert solution.i_b[0] == pytest.approx(vt * math.log(8 * R2B / R2A) / r1, rel=1e-9)
+    assert solution.i_a[0] == pytest.approx(solution.i_b[0] * R2B / R2A, rel=1e-9)
+    assert solution.v_bg[0] == pytest.approx(v_g0, abs=1e-9)
+
+
+def test_offset_lowers_the_output_by_the_noise_gain():
+    parameters, _ = ideal_parameters()
+    r1 = R2A * model.R1_UNITS / model.R2A_UNITS
+    gain = 1 + R2B / r1
+    base = model.solve(parameters, [27.0], 15).v_bg[0]
+    for offset in (1e-3, -1e-3):
+        solution = model.solve(parameters, [27.0], 15, model.Draw(offset=offset))
+        i_a, i_b = solution.i_a[0], solution.i_b[0]
+        delta = model.thermal_voltage(model.T0) * math.log(8 * i_a / i_b)
+        assert i_b * r1 == pytest.approx(delta - offset, rel=1e-9)
+        assert i_a * R2A == pytest.approx(i_b * R2B - offset, rel=1e-9)
+        # the leg currents fall with it, which adds a few percent of kT/q terms
+        assert -1.15 * gain < (solution.v_bg[0] - base) / offset < -gain
+
+
+def test_base_current_lifts_the_output_by_r_b_times_it():
+    parameters, _ = ideal_parameters()
+    beta = model.Beta("power", 20.0, 0.0)
+    finite = model.Parameters(**{**parameters.__dict__, "beta": model.BetaPair(beta, beta, 1e-6, 1e-7)})
+    solution = model.solve(finite, [27.0], 15)
+    assert solution.terms["v_base"][0] == pytest.approx(34e3 * (solution.i_a[0] + solution.i_b[0]) / 21, rel=1e-9)
+    assert solution.v_nb[0] > 0
+
+
+def test_piecewise_current_adds_into_the_base_node():
+    parameters, _ = ideal_parameters()
+    with_branch = model.Parameters(**{**parameters.__dict__,
+                                      "piecewise": model.Piecewise(flat(100e-9), flat(0.3), flat(1e-6))})
+    solution = model.solve(with_branch, [27.0], 15)
+    assert solution.terms["v_pw"][0] == pytest.approx(34e3 * 100e-9, rel=1e-9)
+
+
+def test_piecewise_mirror_error_is_clamped_at_the_floor():
+    table = model.Table((T[0], T[-1]), (5e-9, 105e-9))
+    piecewise = model.Piecewise(table, flat(0.3), flat(1e-6))
+    pnp, _ = ideal_parameters()[0].pnp, None
+    hot = np.array([T[-1]])
+    assert piecewise.current(hot, pnp)[0] == pytest.approx(105e-9)
+    assert piecewise.current(hot, pnp, mirror_error=0.05)[0] == pytest.approx(155e-9)
+    assert piecewise.current(hot, pnp, mirror_error=-0.5)[0] == pytest.approx(5e-9)
+
+
+def test_a_code_outside_the_trim_fails():
+    parameters, _ = ideal_parameters()
+    with pytest.raises(model.ModelError):
+        model.solve(parameters, CELSIUS, 32)
+
+
+def test_a_temperature_outside_the_tables_fails():
+    parameters, _ = ideal_parameters()
+    with pytest.raises(model.ModelError):
+        model.solve(parameters, [100.0], 15)
+
+
+# figures
+
+def test_box_drift_of_a_line_in_both_directions():
+    for slope in (50e-6, -50e-6):
+        v = 1.2 + slope * (CELSIUS - 27)
+        assert model.box_drift(CELSIUS, v) == pytest.approx(1e6 * 50e-6 / 1.2, rel=1e-9)
+
+
+def test_box_drift_of_a_parabola_takes_the_extremes_wherever_they_lie():
+    for peak in (-10.0, 60.0):
+        v = 1.2 - 1e-7 * (CELSIUS - peak) ** 2
+        far = max(abs(-40 - peak), abs(85 - peak))
+        room = 1.2 - 1e-7 * (27 - peak) ** 2
+        assert model.box_drift(CELSIUS, v) == pytest.approx(1e6 * 1e-7 * far ** 2 / (room * 125), rel=1e-9)
+
+
+def test_box_drift_needs_a_point_at_27_and_rising_temperatures():
+    with pytest.raises(model.ModelError):
+        model.box_drift(np.array([-40.0, 85.0]), np.array([1.2, 1.2]))
+    with pytest.raises(model.ModelError):
+        model.box_drift(CELSIUS[::-1], np.full(len(CELSIUS), 1.2))
+
+
+def test_nearest_code_in_both_orders():
+    values = 1.19 + 0.001 * np.arange(32)
+    assert model.nearest_code(values) == 10
+    assert model.nearest_code(values[::-1]) == 21
+    with pytest.raises(model.ModelError):
+        model.nearest_code(values[:31])
+    with pytest.raises(model.ModelError):
+        model.nearest_code(np.where(np.arange(32) == 3, np.nan, values))
+
+
+def test_trim_picks_the_code_nearest_1v2():
+    parameters, v_g0 = ideal_parameters()
+    rows = tuple(tuple(R2B * (1 + 0.003 * (code - 15)) for _ in T) for code in range(model.CODES))
+    trimmed = model.Parameters(**{**parameters.__dict__, "r2b": model.TrimTable(tuple(T), rows)})
+    outputs = [model.solve(trimmed, [27.0], code).v_ref[0] for code in range(model.CODES)]
+    assert int(model.trim(trimmed)) == int(np.argmin(np.abs(np.array(outputs) - 1.2)))
+    assert outputs[31] > outputs[0]
+
+
+# fits
+
+def test_meijer_fit_recovers_its_parameters():
+    pnp = model.Pnp(v_g0=1.12, v_eb0=0.68, eta=5.4, n0=1.009, n1=3e-5, i0=1e-6)
+    high = 1e-6 * (T / model.T0)
+    low = 0.125e-6 * (T / model.T0) ** 1.1
+    fitted, residual = model.fit_pnp(T, high, pnp.v_eb(T, high), low, pnp.v_eb(T, low), 1e-6)
+    assert residual < 1e-7
+    assert fitted.eta == pytest.approx(5.4, abs=1e-3)
+    assert fitted.v_g0 == pytest.approx(1.12, abs=1e-5)
+    assert fitted.n0 == pytest.approx(1.009, abs=1e-6)
+
+
+def test_beta_fits_take_each_law_exactly_and_miss_the_other():
+    power = 14.0 * (T / model.T0) ** 1.84
+    fitted, residual = model.fit_beta(T, power, "power")
+    assert residual < 1e-9 and fitted.slope == pytest.approx(1.84) and fitted.beta0 == pytest.approx(14.0)
+    _, other = model.fit_beta(T, power, "exponential")
+    assert other > 0.01
+
+    exponential = 14.0 * np.exp(500 * (1 / model.T0 - 1 / T))
+    fitted, residual = model.fit_beta(T, exponential, "exponential")
+    assert residual < 1e-9 and fitted.slope == pytest.approx(500)
+    assert fitted(T[-1]) > fitted(T[0])
+
+
+def test_beta_between_two_currents():
+    pair = model.BetaPair(model.Beta("power", 16.0, 0.0), model.Beta("power", 8.0, 0.0), 1e-6, 0.25e-6)
+    assert pair(model.T0, 0.5e-6) == pytest.approx(16.0 * 0.5 ** 0.5)
+    assert pair(model.T0, 1e-6) == pytest.approx(16.0)
+
+
+def test_resistor_fit_is_quadratic():
+    r = 8.5e3 * (1 + 5e-4 * (T - model.T0) + 1.2e-6 * (T - model.T0) ** 2)
+    fitted, residual = model.fit_resistor(T, r)
+    assert residual < 1e-12
+    assert fitted.tc1 == pytest.approx(5e-4) and fitted.tc2 == pytest.approx(1.2e-6)
+
+
+# reading simulation output
+
+def write(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
+
+
+def test_read_table_fails_on_missing_or_garbled_output(tmp_path):
+    path = tmp_path / "pnp.dat"
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, ["veb_high"])
+    write(path, ["temp-sweep", "veb_high"], [(-40, 0.8), (85, 0.5)])
+    assert bench.read_table(path, ["veb_high"])["veb_high"][1] == pytest.approx(0.5)
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, ["veb_low"])
+    path.write_text("temp-sweep veb_high\n-40 0.8\n85 nan\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, ["veb_high"])
+    path.write_text("temp-sweep veb_high\n-40 0.8\n85\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, ["veb_high"])
+    path.write_text("temp-sweep veb_high\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, ["veb_high"])
+
+
+def test_a_temperature_grid_with_a_gap_fails():
+    with pytest.raises(bench.BenchError):
+        bench.temperature_grid(np.delete(CELSIUS, 60), "circuit.dat")
+    assert len(bench.temperature_grid(CELSIUS.copy(), "circuit.dat")) == len(CELSIUS)
+
+
+def test_the_bench_needs_its_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
+
+
+def test_a_failing_deck_fails_the_bench(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run(tmp_path, "broken", "broken deck\nv1 a 0 1\nr1 a 0 1k\n.control\ndc vnone 0 1 0.1\n.endc\n.end\n")
+
+
+# trim yield
+
+def test_yield_reads_exactly_fifty_samples(tmp_path):
+    path = tmp_path / "values.csv"
+    rows = ["row,where,value,unit,netlist", "drift,tt,7.5,ppm/C,schematic"]
+    rows += [f"drift_matching,tt sample {k},{10 + k},ppm/C,schematic" for k in range(1, 51)]
+    path.write_text("\n".join(rows) + "\n")
+    samples = trim_yield.read_samples(path)
+    assert len(samples) == 50 and samples.max() == 60
+    path.write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_samples(path)
+    path.write_text("\n".join(rows[:-1] + ["drift_matching,tt sample 50,garbled,ppm/C,schematic"]) + "\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_samples(path)
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_samples(tmp_path / "missing.csv")
+
+
+def test_yield_refuses_a_record_of_another_corner(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps({"corner": "ss", "parameters": {}, "opamp_transconductance": {},
+                                "mirror_gm_over_i": {}}))
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_record(path)
+    path.write_text("{")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_record(path)
+
+
+def test_worst_of_groups_in_both_orders():
+    values = np.arange(100.0)
+    assert list(trim_yield.worst_of_groups(values)) == [49.0, 99.0]
+    assert list(trim_yield.worst_of_groups(values[::-1])) == [99.0, 49.0]
+
+
+def test_offset_sigma_of_the_pair_alone():
+    gm = {"gm_pair": 40e-6, "gm_top": 1e-30, "gm_bottom": 1e-30, "gds_bottom": 30e-6}
+    assert trim_yield.offset_sigma(gm) == pytest.approx(math.sqrt(2) * trim_yield.SIGMA_VTH_PAIR, rel=1e-6)
+    gm["gm_top"] = 30e-6
+    assert trim_yield.offset_sigma(gm) > math.sqrt(2) * trim_yield.SIGMA_VTH_PAIR
+
+
+def test_yield_of_the_ideal_core_round_trips_through_its_record():
+    parameters, _ = ideal_parameters()
+    from dataclasses import asdict
+    record = {"corner": "tt", "parameters": asdict(parameters),
+              "opamp_transconductance": {"gm_pair": 40e-6, "gm_top": 28e-6, "gm_bottom": 13e-6,
+                                         "gds_bottom": 33e-6},
+              "mirror_gm_over_i": {"gm_pfet": 8.0, "gm_nfet": 15.0}}
+    result = trim_yield.run_yield(json.loads(json.dumps(record)), count=200)
+    assert result["drift"].shape == (200,)
+    assert np.all(result["drift"] >= 0)
+    assert np.all((result["code"] >= 0) & (result["code"] < 32))

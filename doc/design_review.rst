@@ -72,7 +72,8 @@ First review
      - drift_matching, 50 samples at tt, 3.0 V: worst 58.0 ppm/C against 60 with the core
        extracted (50.3 with its schematic, ``signoff sim ... drift --corner tt --schematic``).
        The margin is not robust: a netlist that only reorders the mismatch draws read 63.0
-       (doc/failures.md, "Mismatch drift close to its limit").
+       (doc/failures.md, "Mismatch drift close to its limit"). ``make yield``: the model's
+       offset is 0.49 mV, 0.40 mV of it from the nfet mirror, against the plan's 0.30.
      - handled; margin open
    * - DR7
      - serious
@@ -109,9 +110,10 @@ First review
      - serious
      - The pnp's XTI mismatch was missing. Q1 is two units and Q2 sixteen, each a separate
        instance.
-     - drift_matching as in DR6. The split of the pnp term from the offset term by the model's
-       trim yield needs the model, which is not built.
-     - handled for the row; model split not built
+     - drift_matching as in DR6. ``make yield`` splits the terms over 10,000 draws: alone,
+       the pnp IS and XTI term gives a mean drift of 10.0 ppm/C and the op-amp offset 15.9,
+       against 7.6 with no mismatch.
+     - handled
    * - DR12
      - minor
      - The current table counted the legs and divider twice. The second stage's source is
@@ -268,11 +270,15 @@ Review of the next steps
        the schematic gives 54.14 to 54.28 mV too.
      - handled
    * - P4
-     - The exponential beta(T) misses the card's power law by about 0.2 mV.
-     - not built: the model is the next part of the work.
-     - not yet run
+     - The exponential beta(T) misses the card's power law by about 0.2 mV. The model fits
+       both laws to the pnp unit's simulated beta and uses the better one.
+     - model bench at tt: beta misses the power law by at most 0.28% and the exponential law
+       by 3.27%; model_agreement 0.038 mV with the power law, 0.254 mV with the exponential.
+     - handled
    * - P5
      - No trim code turns every nfet_g5v0d10v5 off, so a ``.noise`` figure must show each
        device's share.
-     - not built: the noise deck comes with the model.
-     - not yet run
+     - noise bench at tt, code 31 (every segment switch open): eight fully-on
+       nfet_g5v0d10v5 give a negative thermal part, the largest -1.2e-5% of the 10 Hz to
+       100 kHz power; none gives nan. The poly resistors give 17% of that band.
+     - handled

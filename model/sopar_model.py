@@ -24,6 +24,15 @@ CARD_XTI = 5.0
 CARD_TNOM = ZERO_CELSIUS + 30.0
 
 
+# output noise at VREF at tt and code 31: an estimate from ngspice's .noise on the whole
+# circuit (noise bench, signoff sim signoff/sopar.toml noise --corner tt of 2026-12-25, core
+# extracted). Devices are silent in a transient, so the model carries these figures.
+NOISE_DENSITY_10HZ = 12.55e-6       # V/sqrt(Hz)
+NOISE_DENSITY_1KHZ = 1.379e-6
+NOISE_RMS_0P1_10HZ = 84.4e-6        # V
+NOISE_RMS_10HZ_100KHZ = 198.0e-6
+
+
 class ModelError(Exception):
     pass
 

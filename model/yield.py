@@ -150,6 +150,31 @@ def run_yield(record, count=DRAWS, seed=SEED):
             "sigma_offset": sigma_os, "sigma_unit": unit, "sigma_mirror": sigma_mirror}
 
 
+TERMS = {
+    "op-amp offset": ("offset",),
+    "pnp IS and XTI": ("m_is_q1", "m_is_q2"),
+    "pnp beta": ("m_beta_q1", "m_beta_q2"),
+    "resistor ratios": ("m_r2a", "m_r2b", "m_r1", "m_rb", "m_divider"),
+    "knee voltage": ("m_knee",),
+    "piecewise mirrors": ("m_mirror",),
+}
+
+
+def contributions(record, count=DRAWS, seed=SEED):
+    """the drift with one group of mismatch terms drawn and the others at zero"""
+    parameters = model.parameters_from_record(record)
+    unit = unit_sigma(parameters.r2a(model.T0) / model.R2A_UNITS)
+    full = draws(count, unit, offset_sigma(record["opamp_transconductance"]),
+                 mirror_sigma(record["mirror_gm_over_i"]), seed)
+    celsius = np.arange(-40.0, 85.5, 1.0)
+    result = {}
+    for term, fields in TERMS.items():
+        draw = model.Draw(**{field: getattr(full, field) for field in fields})
+        codes = model.trim(parameters, draw)
+        result[term] = model.box_drift(celsius, model.solve(parameters, celsius, codes, draw).v_ref)
+    return result
+
+
 def write_column(path, name, values):
     Path(path).write_text(name + "\n" + "".join(f"{value:.6g}\n" for value in values))
 
@@ -157,7 +182,8 @@ def write_column(path, name, values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim yield of the SOPAR model over mismatch draws")
     parser.add_argument("record", help="model.json of a model bench run at tt")
-    parser.add_argument("samples", help="values.csv of a drift run at tt with its 50 samples")
+    parser.add_argument("samples", help="values.csv of a drift run at tt with its 50 samples, core extracted")
+    parser.add_argument("--schematic-samples", help="values.csv of the same run with the core's schematic")
     parser.add_argument("--out", required=True, help="folder for the drift lists")
     parser.add_argument("--draws", type=int, default=DRAWS)
     args = parser.parse_args(argv)
@@ -165,6 +191,7 @@ def main(argv=None):
     try:
         record = read_record(args.record)
         samples = read_samples(args.samples)
+        schematic = read_samples(args.schematic_samples) if args.schematic_samples else None
         result = run_yield(record, args.draws)
     except (YieldError, model.ModelError) as error:
         print(f"yield: {error}", file=sys.stderr)
@@ -187,8 +214,16 @@ def main(argv=None):
           f"worst of {GROUP} over {len(worst)} groups: median {np.median(worst):.1f}, "
           f"highest {worst.max():.1f} ppm/C")
     print(f"{'drift, ppm/C':<24}{'mean':>8}{'sigma':>8}{'worst':>8}")
-    for name, stats in ((f"model, {args.draws} draws", model_stats), (f"transistors, {GROUP} samples", sample_stats)):
+    rows = [(f"model, {args.draws} draws", model_stats), (f"{GROUP} samples, extracted", sample_stats)]
+    if schematic is not None:
+        rows.append((f"{GROUP} samples, schematic", statistics(schematic)))
+    for name, stats in rows:
         print(f"{name:<24}{stats['mean']:8.1f}{stats['sigma']:8.1f}{stats['worst']:8.1f}")
+
+    print(f"{'one term alone, ppm/C':<24}{'mean':>8}{'sigma':>8}{'worst':>8}")
+    for term, values in contributions(record, args.draws).items():
+        stats = statistics(values)
+        print(f"{term:<24}{stats['mean']:8.1f}{stats['sigma']:8.1f}{stats['worst']:8.1f}")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -52,7 +52,9 @@ With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell
 | sopar_start | EN VBG A B PB ENB VDD VSS | EN buffer, PTAT bias cell with start-up, BOOST one-shot and the fast charge of A and B, pull-downs |
 | sopar_trim | TRIM4..TRIM0 T5 T4 T3 T2 T1 B VDD VSS | pin buffers and the segment switches |
 
-TRIM4 is the most significant bit, and a higher code gives a higher output.
+TRIM4 is the most significant bit, and a higher code gives a higher output. SOPAR has no
+digital logic (the trim pins drive static switches), so it has no synthesis, logic bench or
+OpenROAD flow.
 
 ## Layout
 
@@ -94,7 +96,7 @@ and are given at the worst of 2.4, 3.0 and 3.6 V. Rows marked *project* are the 
 | current_off | ≤ 100 nA | 0.26 | 0.16 | 2.71 | 0.16 | 0.17 | 2.71 | met |
 | psrr | ≥ 50 dB | 77.2 | 62.1 | 70.8 | 61.4 | 60.5 | 69.1 | met |
 | phase_margin | ≥ 55° | 68.5 | 74.9 | 62.5 | 72.7 | 70.3 | 71.0 | met |
-| model_agreement | ≤ 0.5 mV | | | | | | | open: the model is not built |
+| model_agreement | ≤ 0.5 mV | 0.038 | | | | | | met (model against the transistors) |
 | drift_typical_stretch | ≤ 12 ppm/°C | 7.58 | | | | | | met (stretch) |
 | wake_enable_stretch | ≤ 3 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | missed (stretch) |
 | wake_supply_stretch | ≤ 3 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | met at sf only (stretch) |
@@ -104,6 +106,8 @@ and are given at the worst of 2.4, 3.0 and 3.6 V. Rows marked *project* are the 
 | startup_skew_plus (project) | 1.14 to 1.26 V | 1.1910 | 1.1896 | 1.1912 | 1.1956 | 1.1875 | 1.1929 | met |
 | startup_skew_minus (project) | 1.14 to 1.26 V | 1.2155 | 1.2141 | 1.2158 | 1.2207 | 1.2119 | 1.2175 | met |
 | psrr_working_point, loop_working_point (project) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
+| model_drift (project) | ≤ 12 ppm/°C | 7.57 (model) | | | | | | met |
+| noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2509 | | | | | | met |
 | ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.14 to 54.28 over the five corners, extracted | | | | | | met |
 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
@@ -111,6 +115,16 @@ the core extracted, are met at every corner with the extracted core. The wake an
 equal the final values: VREF approaches its value from below. The mismatch row is met with a
 small margin (58.0 against 60 ppm/°C; 50.3 with the core's schematic). A netlist that only
 reorders the fixed-seed mismatch draws read 63.0, so the margin is open (`doc/failures.md`).
+
+The Python model (`model/`) takes its parameters from block simulations that its own bench
+makes at the run's corner, and follows the transistors within 0.038 mV from −40 to 85 °C at tt
+(0.254 mV with the reference paper's exponential β law instead of the kit's power law). Over
+10,000 mismatch draws at tt (`make yield`), every draw trims to within 0.5% of 1.200 V, 96.1%
+drift at most 40 ppm/°C, and the worst of 50 draws passes the matching row's 60 ppm/°C in
+90.5% of sets; the model's mean and σ of the drift (18.5 and 9.9 ppm/°C) lie below both
+50-sample transistor sets (22.9 and 11.9 extracted, 20.6 and 10.0 with the core's schematic).
+The noise at VREF, an estimate from `.noise` at tt, is 84 µV rms from 0.1 to 10 Hz, nearly
+all pnp flicker noise. The datasheet (`doc/datasheet.md`) gives these figures with their runs.
 
 The `*_working_point` rows hold the psrr and loop benches to an operating point with VREF
 inside the trim window, because an operating point in the core's zero state would ignore the
@@ -139,6 +153,7 @@ Other targets:
     make layout     # the drawn core into build/layout/sopar_core.gds
     make layout-png # doc/layout.png from the built GDS, with KLayout's Python module ($PYTHON_EXE)
     make crossings  # every bench at the crossings and the extreme codes, into build/crossings/
+    make yield      # the model's trim yield over 10,000 mismatch draws, against the 50 transistor samples
     make plots      # the datasheet's curves, doc/*.png, from signoff sim runs in build/plots/ and make yield
 
 CI runs `.ci/run`, which installs what it uses and then runs `make test`.
@@ -153,7 +168,8 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top netlist |
 | `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop, noise, core, code, zout, wake_short), `measure.py`, which reads the settling, peak, current, drift and loop figures and the noise shares from their data, `crossings.toml`, and `datasheet.toml` with the two benches that only the datasheet uses |
+| `model/` | `sopar_model.py`, the Python model of the core, `bench.py`, the model bench that simulates its parameters and compares it with the whole circuit, and `yield.py`, the trim yield |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
 | `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |
-| `tests/` | tests of `measure.py` and the planted faults (`tests/faults/`) |
+| `tests/` | tests of `measure.py` and of the model, and the planted faults (`tests/faults/`) |
 | `doc/` | `datasheet.md`, the reference manual for integration, with its curves (`*.png`, generated by `plots.py` in `make plots`), review table, design failures, crossings, layout picture |

@@ -81,7 +81,10 @@ extracted, no wire resistance) and the other four leaves from their netlists wit
 wire loads, which is written *extracted core* below. signoff's own tables call these figures
 "on the schematic", because not every leaf is drawn. The row ptat_r1 comes from
 `signoff sim signoff/sopar_core.toml core --corner C --samples 0` of 2026-12-25 at each corner
-C, also with the core extracted.
+C, also with the core extracted. model_agreement and model_drift come from
+`signoff sim signoff/sopar.toml model --corner tt --samples 0` of 2026-12-25 (in `make yield`),
+and noise_working_point from `signoff sim signoff/sopar.toml noise --corner tt --samples 0` of
+the same day (in `make plots`).
 
 | Corner | Transistors | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -109,7 +112,7 @@ project's own, and *stretch* rows gate nothing.
 | current_off | ≤ 100 nA | 0.26 | 0.16 | 2.71 | 0.16 | 0.17 | 2.71 | extracted core |
 | psrr (DC) | ≥ 50 dB | 77.2 | 62.1 | 70.8 | 61.4 | 60.5 | 69.1 | extracted core |
 | phase_margin | ≥ 55° | 68.5 | 74.9 | 62.5 | 72.7 | 70.3 | 71.0 | extracted core |
-| model_agreement | ≤ 0.5 mV | | | | | | | model |
+| model_agreement | ≤ 0.5 mV | 0.038 | | | | | | model against extracted core |
 | drift_typical_stretch (stretch) | ≤ 12 ppm/°C | 7.58 | | | | | | extracted core |
 | wake_enable_stretch (stretch) | ≤ 3 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | extracted core |
 | wake_supply_stretch (stretch) | ≤ 3 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | extracted core |
@@ -120,6 +123,8 @@ project's own, and *stretch* rows gate nothing.
 | startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2155 | 1.2141 | 1.2158 | 1.2207 | 1.2119 | 1.2175 | extracted core |
 | psrr_working_point (project) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | extracted core |
 | loop_working_point (project) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | extracted core |
+| model_drift (project) | ≤ 12 ppm/°C | 7.57 | | | | | | model |
+| noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2509 | | | | | | extracted core |
 | ptat_r1 (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.21 | 54.28 | 54.15 | 54.14 | 54.28 | | extracted core |
 
 Every binding row is met at every corner in that run. The stretch rows wake_enable_stretch
@@ -206,6 +211,37 @@ a slow supply ramp the BOOST timer is held until the bias cell runs, and the sta
 show VREF inside the trim window 100 µs after a 1 ms ramp, with the input pair skewed either
 way.
 
+## Noise
+
+The noise figures are an estimate from ngspice's `.noise` on the whole circuit at tt and
+3.0 V, because ngspice has no noise in a transient. They are taken at code 31, where every
+segment switch is open, because a fully-on nfet_g5v0d10v5 gives negative thermal noise in the
+kit's models. At that code the trim buffers' pull-downs and the EN and BOOST pull-downs are
+still fully on, and the bench prints every device's share so that they can be seen. Run:
+`signoff sim signoff/sopar.toml noise --corner tt --samples 0` of 2026-12-25 (in
+`make plots`), extracted core. VREF is 1.2509 V at that code.
+
+| Figure | Value | Unit |
+|---|---|---|
+| Density at 10 Hz | 12.6 | µV/√Hz |
+| Density at 1 kHz | 1.38 | µV/√Hz |
+| Integrated, 0.1 to 10 Hz | 84.4 | µV rms |
+| Integrated, 10 Hz to 100 kHz | 198 | µV rms |
+
+| Share of the output noise power | 0.1 to 10 Hz | 10 Hz to 100 kHz |
+|---|---|---|
+| pnp | 93.5% | 40.9% |
+| nfet | 6.2% | 23.1% |
+| pfet | 0.2% | 18.7% |
+| poly resistors | 0.01% | 17.3% |
+
+Below 10 Hz the noise is the flicker noise of the core's pnps, as the kit's card gives it, and
+the two Q1 units give 21% each. Above it the input pair and the nfet mirror of the op-amp and
+the thermal noise of R1 and R2 join in. Eight fully-on nfet_g5v0d10v5 devices give a negative
+thermal part, the largest of them (the TRIM0 buffer's pull-down) −1.2 × 10⁻⁵% of the power from
+10 Hz to 100 kHz, and none gives nan, so the figures are not lowered by them. A chopped op-amp
+would remove the op-amp's share but not the pnps', so the low-frequency figure would stay.
+
 ## Curves
 
 The curves are drawn by `doc/plots.py` from the runs of `make plots` of 2026-12-25. Each run
@@ -240,16 +276,14 @@ Magnitude and phase of the op-amp loop gain at tt, with the 3 pF load, from the 
 
 ![Noise density](noise.png)
 
-Output noise density at VREF at tt, from the noise bench (`noise_density.dat`, noise run at
-tt). This picture is not generated yet, because the noise bench is not part of the sign-off
-configuration yet.
+Output noise density at VREF at tt and code 31, from the noise bench (`noise_density.dat`,
+noise run at tt). It is an estimate from `.noise`.
 
 ![Mismatch drift](mismatch.png)
 
-Distribution of the drift after trim of the mismatch samples at tt, 3.0 V, from the model
-against the transistors (`build/yield/model_drift.csv` and `samples_drift.csv`, from
-`make yield`). This picture is not generated yet, because the model and `make yield` are not
-built yet.
+Distribution of the drift after trim at tt and 3.0 V, from 10,000 draws of the model against
+the 50 fixed-seed samples of the transistors with the core extracted
+(`build/yield/model_drift.csv` and `samples_drift.csv`, from `make yield`).
 
 ![The drawn core](layout.png)
 
@@ -270,7 +304,9 @@ with η between 3 and 4 (3.45 typical). The kit's card for this pnp sets XTI = 5
 EG = 1.125 V, so η is near 5. The leg currents are nearly PTAT (α near 1, a little less
 because res_high_po has a positive temperature coefficient), so the curvature term is about
 4·V_T·ln T, about 1.6 times the paper's 2.45·V_T·ln T, and both correction terms must be
-larger. With these card values the zero-TC VBG is about 1.235 V, and the divider Rd1:Rd2 of
+larger. Fitted to the simulated pnp unit at 1 µA and 0.125 µA, η is 5.41 with an emission
+coefficient of 1.009 (see Model and trim yield). With these card values the zero-TC VBG is
+about 1.235 V, and the divider Rd1:Rd2 of
 2:68 maps it to 1.200 V.
 
 **β(T).** The paper takes β(T) = β∞·exp(−ΔE_G/kT) (equation 4), so its base-current term
@@ -284,7 +320,10 @@ T^(1 − XTB), that is T^−0.7, which bends the cold end up. β is not trimmed,
 models it is set by the n-well sheet parameter, so it moves from about 8 at sf to about 34 at
 fs (about 19 at tt). The PTAT trim turns a change of V_NB into a slope error, so V_NB is held
 near 8 mV at 27 °C, the base-current term corrects only part of the curvature, and the
-piecewise branch carries most of it. The worst drift corners are therefore sf and fs.
+piecewise branch carries most of it. The worst drift corners are therefore sf and fs. Fitted
+to the pnp unit's simulated β at tt, the power law is within 0.28% over −40 to 85 °C and the
+exponential law within 3.27%, and with the exponential law the model would miss the
+transistors by 0.254 mV instead of 0.038 mV.
 
 **Substrate collector.** The collector of pnp_05v5 is the p-substrate, tied to VSS. The
 paper's core senses and feeds back the collector currents of its npn pair (section 2,
@@ -300,3 +339,88 @@ difference between a copy of the PTAT current that feeds it and a copy of the cu
 base node. Half of it is passed into NB above a knee near 45 °C.
 
 ## Model and trim yield
+
+The Python model (`model/sopar_model.py`) solves the core's equations for one trim code and
+one mismatch draw at every temperature. The op-amp holds V_A − V_B at its offset V_os, so
+
+    I_B·R1 = V_EB1(I_A/2) − V_EB2(I_B/16) − V_os,    I_A·R2a = I_B·R2b − V_os
+    V_NB   = R_B·(I_A/(β1 + 1) + I_B/(β2 + 1) + I_PW)
+    VBG    = V_NB + V_EB1 + I_A·R2a,                   VREF = VBG·Rd2/(Rd1 + Rd2)
+
+V_EB of one unit follows the Meijer form, V_EB = V_G0(1 − T/T0) + V_EB0·T/T0 +
+n(T)·(kT/q)·[ln(I_C/I_0) − η·ln(T/T0)], with an emission coefficient n(T) linear in T. β
+of each unit is a power law in T at two emitter currents, and ln β is interpolated in ln I_E
+between them. R2b with its segment switches, R2a, R_B and the divider ratio are taken from
+the simulated core and trim switches, and R1 from R2a by unit count (3.25 units against 33).
+I_PW is the piecewise branch's simulated current, moved by a mismatch of the knee voltage (as
+half the knee transistor's collector current) and of the branch's mirrors (as a share of
+their bias current, passed only while positive). V_os(T) is the op-amp's systematic offset.
+
+The model bench (`model/bench.py`, bench `model`) simulates every parameter at the run's
+corner in its own run, through signoff's header and netlists: one pnp unit at 1 µA and
+0.125 µA with its base current, the core's resistors and the trim switches at all 32 codes,
+and the piecewise branch into NB held at 9.5 mV. It then solves the model without an offset,
+simulates the op-amp with its inputs, output and load current at that working point to find
+V_os(T), and solves again. It also simulates the whole circuit, trimmed at 27 °C as the drift
+bench trims it, and compares VREF from −40 to 85 °C in 1 °C steps. Its decks run at a relative
+tolerance of 10⁻⁶, because the default left up to 0.2 mV of VREF unconverged.
+
+| Figure at tt (model bench) | Value |
+|---|---|
+| Largest difference from the transistors, −40 to 85 °C (model_agreement) | 0.038 mV |
+| The same with the exponential β law | 0.254 mV |
+| Model's drift at the kept code (model_drift) | 7.57 ppm/°C |
+| Transistors' drift in the same run | 7.58 ppm/°C |
+| Kept code, transistors and model | 15 and 15 |
+| η, n at 27 °C, V_G0 | 5.41, 1.0092, 1.117 V |
+| Largest residual of the V_EB fit, both currents | 3.2 µV |
+| β at 1 µA and 27 °C, and its power-law exponent | 14.25, 1.843 |
+| Largest residual of β, power law and exponential law | 0.28% and 3.27% |
+| V_os at 27 °C | 210 µV |
+| V_NB at 27 °C | 9.31 mV |
+| I_PW at 85 °C | 110 nA |
+
+Run: `signoff sim signoff/sopar.toml model --corner tt --samples 0` of 2026-12-25 (in
+`make yield`), whole circuit with the core extracted. The fitted η of 5.41 contains the kit's
+XTI of 5 and the part of the leg currents' temperature law that the fit assigns to it. The
+exponential β law misses the pnp's simulated β by up to 3.27% over −40 to 85 °C, which moves
+V_NB by about 0.2 mV, so the model uses the power law. The planted fault knee_mirror_ratio
+(the branch's diode copy without its m = 2) keeps model_agreement at 0.038 mV but raises the
+model's drift to 28.5 ppm/°C, and the model_drift row catches it.
+
+`make yield` runs the model over 10,000 mismatch draws at tt and 3.0 V (seed 1), each trimmed
+at 27 °C to the code nearest 1.200 V. The spreads are the kit's per-unit mismatch: pnp IS
+(with XTI, which the card scales with it) 0.22% and BF 2.5%, res_high_po 0.31% a unit (body
+and head), the op-amp's input pair and its nfet mirror (0.49 mV at the input, from the
+kit's threshold mismatch and the transconductances that the bench simulates), the knee
+voltage (1.4%, from the bias cell's ΔV_GS and the knee resistor ratio) and the branch's
+mirrors (5.5% of their bias current). Other devices' mismatch is not drawn. Run: `make yield`
+of 2026-12-25, parameters from its own model bench run.
+
+| Trim yield, model, 10,000 draws | Value |
+|---|---|
+| VREF within ±0.5% of 1.200 V at 27 °C | 100.00% |
+| Drift at most 40 ppm/°C | 96.1% |
+| Drift at most 12 ppm/°C (stretch) | 30.8% |
+| Worst of 50 draws at most 60 ppm/°C (drift_matching) | 90.5% of sets |
+| Median worst of 50 draws | 47.8 ppm/°C |
+
+| Drift after trim, ppm/°C | Mean | σ | Worst |
+|---|---|---|---|
+| Model, 10,000 draws | 18.5 | 9.9 | 82.2 |
+| Transistors, 50 samples, core extracted | 22.9 | 11.9 | 58.0 |
+| Transistors, 50 samples, core schematic | 20.6 | 10.0 | 50.3 |
+| Model, op-amp offset alone | 15.9 | 8.7 | 58.3 |
+| Model, pnp IS and XTI alone | 10.0 | 3.4 | 27.2 |
+| Model, knee voltage alone | 9.5 | 3.1 | 36.9 |
+| Model, piecewise mirrors alone | 9.4 | 3.2 | 28.4 |
+| Model, pnp β alone | 7.6 | 0.3 | 8.9 |
+| Model, resistor ratios alone | 7.6 | 0.7 | 9.2 |
+
+The two transistor sets are the same circuit with the core's extraction and its schematic,
+which draw the same devices in another order, and they differ by 10% in mean and 17% in σ.
+The model's mean and σ lie 10% and 1% below the schematic set and 19% and 17% below the
+extracted one. Mismatch of the devices that the model does not draw (the bias mirrors and the
+op-amp's second stage, among others) is left out, so its yield is more likely high than low.
+The op-amp offset is the largest term, and the worst of 50 draws passes the matching row's
+60 ppm/°C in nine sets of ten.

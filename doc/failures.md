@@ -178,7 +178,35 @@ line says otherwise.
   which sample set a netlist gets decides whether it reads 50, 58 or 63 ppm/C. The extracted netlist names each resistor unit as the kit's
   fixed-width res_high_po_1p41 device where the schematic uses res_high_po with w=1.41, and
   orders the devices differently; which of the two moves the figure has not been traced.
-- State: met with the signed-off netlist, but with no margin that a change of netlist can
-  be trusted to keep. The split between the op-amp offset, the pnp and the resistor terms
-  is for the model's trim yield over large mismatch sets (the next part of the work), which
-  is what can show the true worst case and where the margin must come from.
+- Read since: the kit's res_high_po_1p41 is a wrapper that instantiates res_high_po with
+  w=1.41, with the same mismatch, so the two sample sets differ only in the order of the draws.
+- Model (`make yield`, 10,000 draws at tt, each trimmed at 27 C): mean 18.5 and standard
+  deviation 9.9 ppm/C, against 22.9 and 11.9 for the 50 extracted samples and 20.6 and 10.0
+  for the 50 schematic ones. The worst of 50 draws exceeds 60 ppm/C in 9.5% of sets (median
+  47.8). Alone, the op-amp offset (0.49 mV, most of it from the nfet mirror referred to the
+  input) gives a mean of 15.9 ppm/C; the pnp IS and XTI term 10.0, the knee voltage 9.5 and
+  the piecewise mirrors 9.4, against 7.6 with no mismatch.
+- State: met with the signed-off netlist, with a one-in-ten chance over draw orders of a
+  miss. The margin must come from the op-amp's mirror: its nfet stack refers about 0.40 mV
+  of the 0.49 mV to the input. Kept in signoff/pending as drift_matching_margin.
+
+## Model agreement
+- Seen: model bench (`signoff sim signoff/sopar.toml model --corner tt`), first run:
+  error_mv 0.639 against 0.5, the model 0.6 mV low at every temperature, with V_NB 0.6 mV
+  low.
+- Cause: the bench measured R_B on a second core whose VBG was tied to NB, so the divider's
+  70 units sat in parallel with R_B's 4 and read 5% low.
+- Fix: VBG and the legs of that core have their own source. error_mv 0.103.
+- Seen next: 0.103 mV, with the model's branch current taken as half the knee transistor's
+  collector current (from the knee's simulated V_EB) plus the current at -40 C. A branch
+  whose mirror ratio was wrong would then not move the model at all (the knee's V_EB barely
+  changes), so the model could not follow the circuit.
+- Fix: the model takes the branch's simulated current and moves it only by mismatch of the
+  knee and of the mirrors. error_mv 0.038 at tt; with the exponential beta law instead of the
+  power law, 0.254.
+- Also met: with ngspice's default reltol of 1e-3, a whole-circuit temperature sweep in 5 C
+  steps landed 0.14 to 0.20 mV away from the same sweep in 1 C steps from -25 C upwards (an
+  unconverged operating point); the model bench's decks run at reltol 1e-6. At the default of
+  50 Newton steps one point of the op-amp's offset servo fell back to gmin stepping and gave
+  VBG = -0.49 V at 81 C; the decks allow 500 steps, and the bench fails if the servo leaves
+  VBG more than 1 mV from its target.

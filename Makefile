@@ -18,7 +18,7 @@ PLOTS     := build/plots
 YIELD     := build/yield
 PLOT_RUNS := drift-tt drift-ss drift-ff drift-sf drift-fs wake-tt wake-ss wake-ff psrr-tt loop-tt noise-tt
 
-.PHONY: all char layout layout-png test signoff pytest crossings yield plots plot-tools clean \
+.PHONY: all char layout layout-png test signoff pytest crossings yield plots plot-tools datasheet-runs clean \
 	$(BENCHES:%=char-%) $(PLOT_RUNS:%=plot-%)
 
 all: char
@@ -98,6 +98,19 @@ yield: layout
 	  --schematic-samples $(YIELD)/drift-schematic/spec/values.csv --out $(YIELD) > $(YIELD)/summary.txt || \
 	  { cat $(YIELD)/summary.txt; exit 1; }
 	@cat $(YIELD)/summary.txt
+
+# the output resistance and the 100 ns power-down of the datasheet, at the five locked corners
+DATASHEET_RUNS := $(foreach b,zout wake_short,$(foreach c,tt ss ff sf fs,$(b)-$(c)))
+
+datasheet-runs: layout
+	@mkdir -p build/datasheet
+	@status=0; for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%-*}; corner=$${run##*-}; \
+	  signoff sim benches/datasheet.toml $$bench --corner $$corner --samples 0 --out build/datasheet/$$run \
+	    > build/datasheet/$$run.log 2>&1; \
+	  grep -E "^$$bench $$corner[^:]*: [a-z_0-9]+=" build/datasheet/$$run.log || \
+	    { echo "bench $$bench printed no figures at $$corner"; status=1; }; \
+	done; exit $$status
 
 # the datasheet's curves: one signoff sim a bench and corner, then doc/plots.py writes doc/*.png.
 # The mismatch histogram reads the drift lists of make yield.

@@ -11,6 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "benches"))
+import measure  # noqa: E402
+
 DRIFT_CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 WAKE_CORNERS = ["tt", "ss", "ff"]
 SIZE = (6.4, 4.0)
@@ -37,42 +40,16 @@ def run_file(runs, bench, corner, name):
     return found[0]
 
 
-def read_table(path, names=None, columns=None, least=2):
-    """Columns of a whitespace table with a header line, by name or, without names, by count."""
+def read_table(path, names, least=2):
+    """named columns of a wrdata table, read by measure.py, with at least `least` rows"""
     try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        fail(f"{path}: {error.strerror}")
-    if len(lines) < 1 + least:
-        fail(f"{path}: {len(lines) - 1 if lines else 0} data rows, need at least {least}")
-
-    header = [label.lower() for label in lines[0].replace(",", " ").split()]
-    if columns is not None and len(header) != columns:
-        fail(f"{path}: header {lines[0].strip()!r} has {len(header)} columns, expected {columns}")
-    indices = list(range(len(header)))
-    if names is not None:
-        indices = []
-        for name in names:
-            found = [i for i, label in enumerate(header) if label in (name, f"v({name})")]
-            if len(found) != 1:
-                fail(f"{path}: {'no' if not found else 'ambiguous'} column {name} in header {lines[0].strip()!r}")
-            indices.append(found[0])
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.replace(",", " ").split()
-        if len(fields) != len(header):
-            fail(f"{path}:{number}: {len(fields)} fields for {len(header)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            fail(f"{path}:{number}: not a number in {line.strip()!r}")
-        if not all(math.isfinite(value) for value in values):
-            fail(f"{path}:{number}: not finite: {line.strip()!r}")
-        rows.append(values)
-    table = np.array(rows)
-    return [table[:, i] for i in indices]
+        table = measure.read_table(os.path.dirname(path), os.path.basename(path), names)
+    except measure.Failure as error:
+        fail(str(error))
+    rows = len(table[names[0]])
+    if rows < least:
+        fail(f"{path}: {rows} data rows, need at least {least}")
+    return [table[name] for name in names]
 
 
 def increasing(path, axis, what):
@@ -212,7 +189,7 @@ def loop(args):
 
 def noise(args):
     path = run_file(args.runs, "noise", "tt", "noise_density.dat")
-    frequency, density = read_table(path, columns=2, least=10)
+    frequency, density = read_table(path, ["frequency", "density"], least=10)
     frequency_axis(path, frequency)
     if np.any(density <= 0):
         fail(f"{path}: noise density not positive")
@@ -228,7 +205,7 @@ def noise(args):
 
 
 def drift_values(path, least):
-    values = read_table(path, ["drift_ppm"], columns=1, least=least)[0]
+    values = read_table(path, ["drift_ppm"], least=least)[0]
     within(path, values, 0, 1e4, "drift")
     return values
 

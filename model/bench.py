@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import subprocess
 import sys
@@ -9,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 import sopar_model as model  # noqa: E402
 
 COLD, HOT, STEP = -40, 85, 1
@@ -261,32 +262,12 @@ def run(folder, name, text):
 
 
 def read_table(path, names):
-    """columns of a wrdata file by name; any missing, short or unreadable row fails"""
+    """columns of a wrdata file by name, read by measure.py; any missing, short or unreadable
+    row fails"""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        fail(f"{path}: {error.strerror}")
-    lines = [line for line in lines if line.strip()]
-    if len(lines) < 2:
-        fail(f"{path}: no data rows")
-    header = lines[0].split()
-    for name in names:
-        if header.count(name) != 1:
-            fail(f"{path}: {'no' if name not in header else 'repeated'} column {name}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            fail(f"{path}:{number}: {len(fields)} fields for {len(header)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            fail(f"{path}:{number}: not a number in: {line.strip()}")
-        if not all(math.isfinite(value) for value in values):
-            fail(f"{path}:{number}: not finite: {line.strip()}")
-        rows.append(values)
-    table = np.array(rows)
-    return {name: table[:, header.index(name)] for name in names}
+        return measure.read_table(str(Path(path).parent), Path(path).name, names)
+    except measure.Failure as error:
+        fail(str(error))
 
 
 def temperature_grid(celsius, path, step=STEP):

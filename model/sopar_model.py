@@ -129,6 +129,13 @@ class Resistor:
         return self.r0 * (1 + self.tc1 * dt + self.tc2 * dt * dt)
 
 
+def simulated_range(grid, t):
+    grid = np.asarray(grid)
+    if np.min(t) < grid[0] - 1e-9 or np.max(t) > grid[-1] + 1e-9:
+        raise ModelError(f"temperature outside the simulated {grid[0]:.2f} to {grid[-1]:.2f} K")
+    return grid
+
+
 @dataclass(frozen=True)
 class Table:
     """a simulated quantity against temperature in kelvin, linear between points"""
@@ -136,10 +143,7 @@ class Table:
     y: tuple
 
     def __call__(self, t):
-        grid = np.asarray(self.t)
-        if np.min(t) < grid[0] - 1e-9 or np.max(t) > grid[-1] + 1e-9:
-            raise ModelError(f"temperature outside the simulated {grid[0]:.2f} to {grid[-1]:.2f} K")
-        return np.interp(t, grid, np.asarray(self.y))
+        return np.interp(t, simulated_range(self.t, t), np.asarray(self.y))
 
 
 # the piecewise branch: its mirror passes half the knee transistor's collector current into
@@ -171,9 +175,7 @@ class TrimTable:
     r: tuple               # one row a code
 
     def __call__(self, code, t):
-        grid = np.asarray(self.t)
-        if np.min(t) < grid[0] - 1e-9 or np.max(t) > grid[-1] + 1e-9:
-            raise ModelError(f"temperature outside the simulated {grid[0]:.2f} to {grid[-1]:.2f} K")
+        grid = simulated_range(self.t, t)
         rows = np.array([np.interp(np.ravel(t), grid, row) for row in np.asarray(self.r)])
         rows = rows.reshape((CODES,) + np.shape(t))
         return rows[np.asarray(code)]

@@ -17,7 +17,8 @@ and B to a replica pnp's V_EB, so both legs conduct at once instead of charging 
 R2b. VREF rises to its value without overshoot at every corner: its highest value after enable
 and on a 10 µs supply ramp is its final value (rows wake_peak and ramp_peak). BOOST fires once
 at each rising edge of EN; its timing capacitor is emptied by an nfet while EN is low, so a
-power-down of 1 µs re-arms it (row wake_short_off; 1 µs is the shortest off time simulated).
+power-down of 1 µs re-arms it (row wake_short_off), and so did one of 100 ns, the shortest
+simulated (`make datasheet-runs`).
 With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell runs.
 
 ## Block diagram
@@ -153,6 +154,7 @@ Other targets:
     make layout     # the drawn core into build/layout/sopar_core.gds
     make layout-png # doc/layout.png from the built GDS, with KLayout's Python module ($PYTHON_EXE)
     make crossings  # every bench at the crossings and the extreme codes, into build/crossings/
+    make datasheet-runs  # output resistance and the 100 ns power-down at the five corners, for the datasheet
     make yield      # the model's trim yield over 10,000 mismatch draws, against the 50 transistor samples
     make plots      # the datasheet's curves, doc/*.png, from signoff sim runs in build/plots/ and make yield
 

@@ -158,7 +158,8 @@ The figures below come from `benches/zout.sp`, the whole circuit at the mid code
 3 pF load and a test current source at VREF. It finds the output resistance from a 1 Hz AC
 current and from a DC sweep of ±200 nA, derives the largest DC load for 0.1% error and the
 smallest resistor to VSS for the same error, and then connects that resistor and reads the
-error again. Run: `signoff sim benches/datasheet.toml zout --corner C --samples 0` of
+error again. Run: `signoff sim benches/datasheet.toml zout --corner C --samples 0` (in
+`make datasheet-runs`) of
 2026-12-25 at each corner C, extracted core.
 
 | Figure | tt | ss | ff | sf | fs | Unit |

@@ -74,8 +74,9 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 
 ## Results
 
-Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c; `make test`
-took 3 min 54 s on 8 cores. The core is simulated from its extracted layout
+Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c, which ends
+SIGNOFF PASS, as does `signoff/sopar_core.toml`; `.ci/run` on a fresh clone took 4 min 51 s
+on 8 cores. The core is simulated from its extracted layout
 (capacitance extracted, no wire resistance) and the other four leaves from their netlists with
 estimated wire loads; signoff's tables call every figure "on the schematic" because not every
 leaf is drawn. Corners: tt 3.0 V, 27 °C; ss 2.4 V, −40 °C, resistors and capacitors high; ff

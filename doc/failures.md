@@ -186,9 +186,11 @@ line says otherwise.
   47.8). Alone, the op-amp offset (0.49 mV, most of it from the nfet mirror referred to the
   input) gives a mean of 15.9 ppm/C; the pnp IS and XTI term 10.0, the knee voltage 9.5 and
   the piecewise mirrors 9.4, against 7.6 with no mismatch.
-- State: met with the signed-off netlist, with a one-in-ten chance over draw orders of a
-  miss. The margin must come from the op-amp's mirror: its nfet stack refers about 0.40 mV
-  of the 0.49 mV to the input. Kept in signoff/pending as drift_matching_margin.
+- State: met with the signed-off netlist. The model puts the chance that another order of
+  the draws misses at about one in ten, and it draws fewer devices than the circuit has, so
+  the chance is more likely higher. The margin must come from the op-amp's mirror, whose nfet
+  stacks refer about 0.40 mV of the 0.49 mV to the input. Kept in signoff/pending as
+  drift_matching_margin.
 
 ## Model agreement
 - Seen: model bench (`signoff sim signoff/sopar.toml model --corner tt`), first run:

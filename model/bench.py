@@ -29,10 +29,6 @@ OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
 LOOSE = "option reltol=1e-3 vntol=1e-6 abstol=1e-12"
 TIGHT = "option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
 
-PINS = """vdd VDD 0 {vdd}
-ren VDD EN 1k
-"""
-
 CIRCUIT = """SOPAR model bench: whole circuit, trimmed at 27 C and 3.0 V, over temperature at {{vdd}}
 .include {header}
 .include {netlist}
@@ -357,6 +353,20 @@ def opamp_offset(folder, celsius, first):
 
 # the bench
 
+def largest_difference(model_v, circuit_v):
+    model_v, circuit_v = np.asarray(model_v), np.asarray(circuit_v)
+    if model_v.shape != circuit_v.shape or model_v.size == 0:
+        fail("model and circuit sweeps differ in length")
+    return float(np.max(np.abs(model_v - circuit_v)))
+
+
+def better_law(residuals):
+    """the beta law with the smaller largest residual"""
+    if set(residuals) != {"power", "exponential"}:
+        fail(f"beta fits of {sorted(residuals)}, not the power and exponential laws")
+    return min(residuals, key=residuals.get)
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -387,13 +397,13 @@ def main():
     piecewise, ipw, knee_error, mirror_gm = piecewise_parameters(folder, pnp)
     laws = {law: max(beta_fits["high", law][1], beta_fits["low", law][1])
             for law in ("power", "exponential")}
-    law = min(laws, key=laws.get)
+    law = better_law(laws)
     beta = model.BetaPair(beta_fits["high", law][0], beta_fits["low", law][0], I_HIGH, I_LOW)
 
     no_offset = model.Table((model.kelvin(COLD), model.kelvin(HOT)), (0.0, 0.0))
     parameters = model.Parameters(pnp, beta, r2a, r_b, divider, r2b, piecewise, no_offset)
     first = model.solve(parameters, celsius, code)
-    i_load = first.i_a + first.i_b + first.v_bg / (r2a(first.t) * 70 / model.R2A_UNITS)
+    i_load = first.i_a + first.i_b + first.v_bg / (r2a(first.t) * (model.RD1_UNITS + model.RD2_UNITS) / model.R2A_UNITS)
     run(folder, "opamp", OPAMP.format(
         **paths, **sweep, v_b=pwl_points(celsius, first.v_a), v_bg=pwl_points(celsius, first.v_bg),
         i_load=pwl_points(celsius, i_load), v_bg0=f"{first.v_bg[np.argmin(np.abs(celsius - 27))]:.6f}"))
@@ -401,14 +411,15 @@ def main():
 
     parameters = model.Parameters(pnp, beta, r2a, r_b, divider, r2b, piecewise, offset)
     solution = model.solve(parameters, celsius, code)
-    error = solution.v_ref - circuit["vref"]
+    error = largest_difference(solution.v_ref, circuit["vref"])
     other = "exponential" if law == "power" else "power"
     other_beta = model.BetaPair(beta_fits["high", other][0], beta_fits["low", other][0], I_HIGH, I_LOW)
-    other_error = model.solve(replace(parameters, beta=other_beta), celsius, code).v_ref - circuit["vref"]
+    other_error = largest_difference(model.solve(replace(parameters, beta=other_beta), celsius, code).v_ref,
+                                     circuit["vref"])
     room = np.argmin(np.abs(celsius - model.ROOM))
     model_code = int(model.trim(parameters))
 
-    figure("error_mv", 1e3 * np.max(np.abs(error)))
+    figure("error_mv", 1e3 * error)
     figure("drift_ppm", model.box_drift(celsius, solution.v_ref))
     figure("vref_v", solution.v_ref[room])
     figure("code", code)
@@ -423,7 +434,7 @@ def main():
     figure("beta_xtb", beta_fits["high", "power"][0].slope)
     figure("beta_power_fit_pct", 100 * laws["power"])
     figure("beta_exponential_fit_pct", 100 * laws["exponential"])
-    figure(f"error_{other}_beta_mv", 1e3 * np.max(np.abs(other_error)))
+    figure(f"error_{other}_beta_mv", 1e3 * other_error)
     figure("ipw_85_na", 1e9 * ipw[-1])
     figure("knee_error_na", 1e9 * knee_error)
     figure("offset_27_uv", 1e6 * offset(model.T0))

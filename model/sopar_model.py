@@ -17,12 +17,12 @@ Q2_UNITS = 16
 R2A_UNITS = 33
 R1_UNITS = 3.25
 R2B_FIXED_UNITS = 31
-SEGMENT_UNITS = (2.0, 1.0, 0.5, 0.25, 0.125)
+RD1_UNITS = 2
+RD2_UNITS = 68
 
 # the kit's pnp card: XTI moves with the IS mismatch draw, about its 30 C reference
 CARD_XTI = 5.0
 CARD_TNOM = ZERO_CELSIUS + 30.0
-
 
 # output noise at VREF at tt and code 31: an estimate from ngspice's .noise on the whole
 # circuit (noise bench, signoff sim signoff/sopar.toml noise --corner tt of 2026-12-25, core

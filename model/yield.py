@@ -67,7 +67,8 @@ def draws(count, unit, sigma_os, sigma_mirror, seed=SEED):
         return rng.normal(0.0, sigma, size=(count, 1))
 
     sigma_r1 = unit * math.sqrt(3 + (0.25 / 2) ** 2) / model.R1_UNITS
-    sigma_divider = 2 / 70 * unit * math.sqrt(1 / 68 + 1 / 2)
+    total = model.RD1_UNITS + model.RD2_UNITS
+    sigma_divider = model.RD1_UNITS / total * unit * math.sqrt(1 / model.RD2_UNITS + 1 / model.RD1_UNITS)
     sigma_knee = math.hypot(SIGMA_BIAS_DVGS / BIAS_DVGS,
                             math.hypot(SIGMA_KNEE_UNIT / math.sqrt(20), SIGMA_KNEE_UNIT / math.sqrt(3)))
     return model.Draw(
@@ -175,6 +176,19 @@ def contributions(record, count=DRAWS, seed=SEED):
     return result
 
 
+def yields(drift, value):
+    """shares of draws that meet each row; the matching row needs all of a set of 50"""
+    drift, value = np.asarray(drift, dtype=float), np.asarray(value, dtype=float)
+    if drift.shape != value.shape or drift.size == 0:
+        raise YieldError("drift and value lists differ in length")
+    return {
+        "value": float(np.mean(np.abs(value - model.TARGET) <= VALUE_BAND * model.TARGET)),
+        "drift": float(np.mean(drift <= DRIFT_LIMIT)),
+        "stretch": float(np.mean(drift <= STRETCH_LIMIT)),
+        "matching": float(np.mean(drift <= MATCHING_LIMIT)) ** GROUP,
+    }
+
+
 def write_column(path, name, values):
     Path(path).write_text(name + "\n" + "".join(f"{value:.6g}\n" for value in values))
 
@@ -197,20 +211,19 @@ def main(argv=None):
         print(f"yield: {error}", file=sys.stderr)
         return 1
 
-    drift, value = result["drift"], result["value"]
-    value_ok = np.abs(value - model.TARGET) <= VALUE_BAND * model.TARGET
+    drift = result["drift"]
+    shares = yields(drift, result["value"])
     worst = worst_of_groups(drift)
     model_stats, sample_stats = statistics(drift), statistics(samples)
-    matching = float(np.mean(drift <= MATCHING_LIMIT)) ** GROUP
 
     print(f"SOPAR trim yield, model, tt, 3.0 V, {args.draws} draws (seed {SEED}), each trimmed at 27 C")
     print(f"mismatch per unit: res_high_po {100 * result['sigma_unit']:.3f} %, "
           f"op-amp offset {1e3 * result['sigma_offset']:.3f} mV, "
           f"piecewise mirrors {100 * result['sigma_mirror']:.2f} % of I_P")
-    print(f"value within 0.5 % at 27 C: {100 * np.mean(value_ok):.2f} %")
-    print(f"drift at most {DRIFT_LIMIT:g} ppm/C: {100 * np.mean(drift <= DRIFT_LIMIT):.2f} %")
-    print(f"drift at most {STRETCH_LIMIT:g} ppm/C (stretch): {100 * np.mean(drift <= STRETCH_LIMIT):.2f} %")
-    print(f"worst of {GROUP} at most {MATCHING_LIMIT:g} ppm/C: {100 * matching:.1f} % of fixed-seed runs; "
+    print(f"value within 0.5 % at 27 C: {100 * shares['value']:.2f} %")
+    print(f"drift at most {DRIFT_LIMIT:g} ppm/C: {100 * shares['drift']:.2f} %")
+    print(f"drift at most {STRETCH_LIMIT:g} ppm/C (stretch): {100 * shares['stretch']:.2f} %")
+    print(f"worst of {GROUP} at most {MATCHING_LIMIT:g} ppm/C: {100 * shares['matching']:.1f} % of fixed-seed runs; "
           f"worst of {GROUP} over {len(worst)} groups: median {np.median(worst):.1f}, "
           f"highest {worst.max():.1f} ppm/C")
     print(f"{'drift, ppm/C':<24}{'mean':>8}{'sigma':>8}{'worst':>8}")

@@ -252,6 +252,21 @@ def test_the_bench_needs_its_environment(monkeypatch):
         bench.environment()
 
 
+def test_largest_difference_takes_either_sign_in_both_orders():
+    circuit = np.full(5, 1.2)
+    for errors in ([0.1e-3, -0.4e-3, 0.2e-3, 0, 0], [0, 0, 0.2e-3, -0.4e-3, 0.1e-3], [0.4e-3, 0, 0, 0, -0.1e-3]):
+        assert bench.largest_difference(circuit + np.array(errors), circuit) == pytest.approx(0.4e-3)
+    with pytest.raises(bench.BenchError):
+        bench.largest_difference(circuit[:4], circuit)
+
+
+def test_better_law_in_both_orders():
+    assert bench.better_law({"power": 0.003, "exponential": 0.03}) == "power"
+    assert bench.better_law({"power": 0.03, "exponential": 0.003}) == "exponential"
+    with pytest.raises(bench.BenchError):
+        bench.better_law({"power": 0.003})
+
+
 def test_a_failing_deck_fails_the_bench(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run(tmp_path, "broken", "broken deck\nv1 a 0 1\nr1 a 0 1k\n.control\ndc vnone 0 1 0.1\n.endc\n.end\n")
@@ -291,6 +306,19 @@ def test_worst_of_groups_in_both_orders():
     values = np.arange(100.0)
     assert list(trim_yield.worst_of_groups(values)) == [49.0, 99.0]
     assert list(trim_yield.worst_of_groups(values[::-1])) == [99.0, 49.0]
+
+
+def test_yields_count_each_limit():
+    drift = np.array([10.0, 30.0, 50.0, 70.0])
+    value = np.array([1.2, 1.2061, 1.1939, 1.2059])
+    shares = trim_yield.yields(drift, value)
+    assert shares["value"] == pytest.approx(0.5)
+    assert shares["drift"] == pytest.approx(0.5)
+    assert shares["stretch"] == pytest.approx(0.25)
+    assert shares["matching"] == pytest.approx(0.75 ** 50)
+    assert trim_yield.yields(drift[::-1], value[::-1]) == shares
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.yields(drift[:3], value)
 
 
 def test_offset_sigma_of_the_pair_alone():

@@ -69,6 +69,16 @@ def within(path, values, low, high, what):
         fail(f"{path}: {what} from {values.min():g} to {values.max():g}, outside {low:g} to {high:g}")
 
 
+def finish(figure, axes, args, name, xlabel, ylabel, title, which="major", legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which=which, alpha=0.3)
+    if legend:
+        axes.legend(fontsize="small")
+    save(figure, args.doc, name)
+
+
 def save(figure, folder, name):
     path = os.path.join(folder, name)
     figure.tight_layout()
@@ -92,13 +102,9 @@ def temperature(args):
         within(path, vref, 1.0, 1.4, "VREF")
         kept = read_table(run_file(args.runs, "drift", corner, "kept.dat"), ["code"], least=1)[0]
         axes.plot(temp, vref, label=f"{corner}, code {int(kept[0])}")
-    axes.set_xlabel("temperature (°C)")
-    axes.set_ylabel("VREF (V)")
     axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%.4f"))
-    axes.set_title("VREF over temperature, trimmed at 27 °C, 3.0 V")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize="small")
-    save(figure, args.doc, "vref_temperature.png")
+    finish(figure, axes, args, "vref_temperature.png", "temperature (°C)",
+           "VREF (V)", "VREF over temperature, trimmed at 27 °C, 3.0 V")
 
 
 def trim(args):
@@ -115,12 +121,8 @@ def trim(args):
     axes.plot(code, vref, "o-", markersize=3)
     axes.plot([kept], [vref[kept]], "s", color="tab:red", label=f"kept code {kept}")
     axes.axhline(1.2, color="gray", linewidth=0.8)
-    axes.set_xlabel("trim code (TRIM4..TRIM0)")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title("Trim transfer at 27 °C, 3.0 V, tt")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize="small")
-    save(figure, args.doc, "trim.png")
+    finish(figure, axes, args, "trim.png", "trim code (TRIM4..TRIM0)",
+           "VREF (V)", "Trim transfer at 27 °C, 3.0 V, tt")
 
 
 def wake(args):
@@ -138,12 +140,8 @@ def wake(args):
         within(path, vref[shown], -0.1, 2.0, "VREF")
         axes.plot(1e6 * (t[shown] - start), vref[shown], label=corner)
     axes.axvline(10, color="gray", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("time from EN rising (µs)")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title("Wake-up after a long power-down, 3 pF load")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize="small")
-    save(figure, args.doc, "wake.png")
+    finish(figure, axes, args, "wake.png", "time from EN rising (µs)",
+           "VREF (V)", "Wake-up after a long power-down, 3 pF load")
 
 
 def psrr(args):
@@ -154,11 +152,8 @@ def psrr(args):
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.semilogx(frequency, rejection)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    axes.set_title("Supply rejection at VREF, tt, 3.0 V")
-    axes.grid(True, which="both", alpha=0.3)
-    save(figure, args.doc, "psrr.png")
+    finish(figure, axes, args, "psrr.png", "frequency (Hz)",
+           "PSRR (dB)", "Supply rejection at VREF, tt, 3.0 V", which="both", legend=False)
 
 
 def loop(args):
@@ -197,11 +192,8 @@ def noise(args):
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog(frequency, 1e9 * density)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("noise density at VREF (nV/√Hz)")
-    axes.set_title("Output noise density, tt, 3.0 V")
-    axes.grid(True, which="both", alpha=0.3)
-    save(figure, args.doc, "noise.png")
+    finish(figure, axes, args, "noise.png", "frequency (Hz)",
+           "noise density at VREF (nV/√Hz)", "Output noise density, tt, 3.0 V", which="both", legend=False)
 
 
 def drift_values(path, least):
@@ -221,12 +213,8 @@ def mismatch(args):
     axes.hist(samples, bins=bins, density=True, histtype="step", linewidth=1.5,
               label=f"transistors, {len(samples)} samples")
     axes.axvline(DRIFT_LIMIT, color="tab:red", linewidth=0.8, label="limit")
-    axes.set_xlabel("drift after trim at 27 °C (ppm/°C)")
-    axes.set_ylabel("density (1/(ppm/°C))")
-    axes.set_title("Mismatch drift, tt, 3.0 V")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize="small")
-    save(figure, args.doc, "mismatch.png")
+    finish(figure, axes, args, "mismatch.png", "drift after trim at 27 °C (ppm/°C)",
+           "density (1/(ppm/°C))", "Mismatch drift, tt, 3.0 V")
 
 
 # command line

@@ -20,75 +20,37 @@ V_LEG = 0.69               # A and B at 27 C, for the switches' and mirrors' wor
 V_LEG_SLOPE = -1.85e-3
 V_BG = 1.235
 V_NB = 9.5e-3
+MIN_R2A = 0.1              # volts across R2a of a core in its working state
 
 # ngspice's default reltol of 1e-3 leaves up to 0.2 mV of VREF unconverged in a coarse
 # temperature sweep, which is most of the agreement budget. At the default of 50 Newton
 # steps a sweep point of the op-amp's servo fell back to gmin stepping and landed at
 # VBG = -0.49 V, so the sweeps get 500
 OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
-LOOSE = "option reltol=1e-3 vntol=1e-6 abstol=1e-12"
 TIGHT = "option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
 
-CIRCUIT = """SOPAR model bench: whole circuit, trimmed at 27 C and 3.0 V, over temperature at {{vdd}}
-.include {header}
-.include {netlist}
-.include {root}/cells/sopar.spice
+# the whole circuit is the drift bench's own deck, given the run's models and netlists and a
+# tight tolerance from the kept code on; its code search keeps the default, since it needs
+# only the order of the outputs and is slow at tight tolerances
+DRIFT_DECK = "benches/drift.sp"
+DRIFT_TOP = ".include cells/sopar.spice\n"
+DRIFT_KEPT = "alter vcode dc=$kept\nop\n"
 
-vdd VDD 0 {{vdd}}
-vcode CODE 0 0
-ren VDD EN 1k
-bt4 D4 0 V = v(VDD)*(floor(v(CODE)/16+0.01) - 2*floor(v(CODE)/32+0.01))
-bt3 D3 0 V = v(VDD)*(floor(v(CODE)/8+0.01) - 2*floor(v(CODE)/16+0.01))
-bt2 D2 0 V = v(VDD)*(floor(v(CODE)/4+0.01) - 2*floor(v(CODE)/8+0.01))
-bt1 D1 0 V = v(VDD)*(floor(v(CODE)/2+0.01) - 2*floor(v(CODE)/4+0.01))
-bt0 D0 0 V = v(VDD)*(floor(v(CODE)+0.01) - 2*floor(v(CODE)/2+0.01))
-rt4 D4 TRIM4 1k
-rt3 D3 TRIM3 1k
-rt2 D2 TRIM2 1k
-rt1 D1 TRIM1 1k
-rt0 D0 TRIM0 1k
 
-xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
-cload VREF 0 3p
+def circuit_deck(root, header, netlist):
+    path = Path(root) / DRIFT_DECK
+    try:
+        text = path.read_text()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    for anchor in (DRIFT_TOP, DRIFT_KEPT):
+        if text.count(anchor) != 1:
+            fail(f"{path}: no single line {anchor.splitlines()[0]!r} to build the model bench's deck on")
+    title, rest = text.split("\n", 1)
+    rest = rest.replace(DRIFT_TOP, f".include {header}\n.include {netlist}\n.include {root}/cells/sopar.spice\n")
+    rest = rest.replace(DRIFT_KEPT, f"{TIGHT}\n{DRIFT_KEPT}")
+    return f"{title}, for the model bench\n{rest}"
 
-.control
-set wr_singlescale
-set wr_vecnames
-let supply = @vdd[dc]
-
-* the code search needs only the order of the outputs, and is slow at tight tolerances
-{loose}
-option temp=27
-alter vdd dc=3.0
-dc vcode 0 31 1
-let vref = v(vref)
-let best = 0
-let k = 1
-while k < 32
-  if abs(vref[k] - 1.2) < abs(vref[best] - 1.2)
-    let best = k
-  end
-  let k = k + 1
-end
-set kept = $&best
-
-{tight}
-alter vdd dc=$&supply
-alter vcode dc=$kept
-op
-let code = $kept
-wrdata kept.dat code
-
-dc temp {cold} {hot} {step}
-let vref = v(vref)
-let vbg = v(xdut.vbg)
-let va = v(xdut.a)
-let vb = v(xdut.b)
-let vnb = v(xdut.nb)
-wrdata circuit.dat vref vbg va vb vnb
-.endc
-.end
-"""
 
 PNP = """SOPAR model bench: one pnp unit at the two leg currents, base and collector grounded
 .include {header}
@@ -375,12 +337,11 @@ def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
     root = os.getcwd()
-    sweep = {"cold": COLD, "hot": HOT, "step": STEP, "table_step": TABLE_STEP, "options": OPTIONS,
-             "loose": LOOSE, "tight": TIGHT}
+    sweep = {"cold": COLD, "hot": HOT, "step": STEP, "table_step": TABLE_STEP, "options": OPTIONS}
     paths = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "root": root}
     legs = {"v_bg": V_BG, "v_leg": V_LEG, "v_leg_slope": V_LEG_SLOPE, "v_nb": V_NB}
 
-    run(folder, "circuit", CIRCUIT.format(**paths, **sweep))
+    run(folder, "circuit", circuit_deck(root, paths["header"], paths["netlist"]))
     run(folder, "pnp", PNP.format(**paths, **sweep, i_high=I_HIGH, i_low=I_LOW))
     run(folder, "resistors", RESISTORS.format(**paths, **sweep, **legs))
     run(folder, "piecewise", PIECEWISE.format(**paths, **sweep, **legs))
@@ -389,8 +350,10 @@ def main():
     if len(kept) != 1 or kept[0] != np.rint(kept[0]) or not 0 <= kept[0] < model.CODES:
         fail("kept.dat: no trim code")
     code = int(kept[0])
-    circuit = read_table(Path(folder) / "circuit.dat", ["temp-sweep", "vref"])
-    celsius = temperature_grid(circuit["temp-sweep"], "circuit.dat")
+    circuit = read_table(Path(folder) / "temp.dat", ["temp-sweep", "vref", "vr2a"])
+    celsius = temperature_grid(circuit["temp-sweep"], "temp.dat")
+    if np.min(circuit["vr2a"]) < MIN_R2A:
+        fail(f"temp.dat: {1e3 * np.min(circuit['vr2a']):.3g} mV across R2a, the core is not running")
 
     pnp, veb_residual, beta_fits = pnp_parameters(folder)
     r2a, r_b, divider, r2b = resistor_parameters(folder)
@@ -426,6 +389,7 @@ def main():
     figure("model_code", model_code)
     figure("circuit_drift_ppm", model.box_drift(celsius, circuit["vref"]))
     figure("circuit_vref_v", circuit["vref"][room])
+    figure("v_r2a_mv", 1e3 * circuit["vr2a"][room])
     figure("eta", pnp.eta)
     figure("v_g0_v", pnp.v_g0)
     figure("emission", pnp.n0)

@@ -267,6 +267,19 @@ def test_better_law_in_both_orders():
         bench.better_law({"power": 0.003})
 
 
+def test_circuit_deck_is_the_drift_deck_with_a_tight_sweep(tmp_path):
+    deck = bench.circuit_deck(str(MODEL.parent), "/h.spice", "/n.spice")
+    drift = (MODEL.parent / "benches" / "drift.sp").read_text()
+    assert deck.count(".include /h.spice\n.include /n.spice\n") == 1
+    assert deck.index(bench.TIGHT) < deck.index("alter vcode dc=$kept") < deck.index("dc temp")
+    assert deck.index("dc vcode 0 31 1") < deck.index(bench.TIGHT)
+    assert deck.count("wrdata temp.dat") == drift.count("wrdata temp.dat") == 1
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "drift.sp").write_text(drift.replace("alter vcode dc=$kept\n", ""))
+    with pytest.raises(bench.BenchError):
+        bench.circuit_deck(str(tmp_path), "/h.spice", "/n.spice")
+
+
 def test_a_failing_deck_fails_the_bench(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run(tmp_path, "broken", "broken deck\nv1 a 0 1\nr1 a 0 1k\n.control\ndc vnone 0 1 0.1\n.endc\n.end\n")

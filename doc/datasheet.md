@@ -362,8 +362,9 @@ corner in its own run, through signoff's header and netlists: one pnp unit at 1 
 0.125 µA with its base current, the core's resistors and the trim switches at all 32 codes,
 and the piecewise branch into NB held at 9.5 mV. It then solves the model without an offset,
 simulates the op-amp with its inputs, output and load current at that working point to find
-V_os(T), and solves again. It also simulates the whole circuit, trimmed at 27 °C as the drift
-bench trims it, and compares VREF from −40 to 85 °C in 1 °C steps. Its decks run at a relative
+V_os(T), and solves again. It also runs the drift bench's own deck on the whole circuit,
+trimmed at 27 °C, checks that the legs run (at least 0.1 V across R2a at every temperature),
+and compares VREF from −40 to 85 °C in 1 °C steps. Its decks run at a relative
 tolerance of 10⁻⁶, because the default left up to 0.2 mV of VREF unconverged.
 
 | Figure at tt (model bench) | Value |

@@ -18,6 +18,9 @@ NOISE_BANDS = (("0p1_10hz", "0.1 Hz to 10 Hz"), ("10hz_100khz", "10 Hz to 100 kH
 NOISE_KINDS = ("poly", "pnp", "pfet", "nfet", "bench", "other")
 NOISE_MADE = ("poly", "pnp", "pfet", "nfet")
 NOISE_TOTAL = "onoise_total"
+NOISE_GROUPS = ("q1", "q2", "qk", "replicas", "rb")
+CORE_PATH = ("xdut", "xcore")
+Q1_UNITS, Q2_UNITS, RB_UNITS = 2, 16, 4
 SUM_TOL = 1e-3
 FREQ_TOL = 1e-6
 TOP = 10
@@ -444,7 +447,67 @@ def element_kind(name):
     return "other", ".".join(parts[1:])
 
 
-def noise_shares(folder, band, heading):
+def core_devices(folder):
+    """Q1, Q2 and R_B of the core by the nets they join, read from the run's cells.spice,
+    since the extracted core numbers its devices anew"""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "sopar_core"]]
+    if len(starts) != 1:
+        fail(f"{path}: {len(starts)} subcircuits sopar_core")
+    ports = set(lines[starts[0]].lower().split()[2:])
+    pnps, resistors = {}, []
+    for line in lines[starts[0] + 1:]:
+        words = line.lower().split()
+        if words[:1] == [".ends"]:
+            break
+        if len(words) < 5 or not words[0].startswith("x"):
+            continue
+        if "pnp" in words[4]:
+            pnps[words[0]] = words[3]
+        elif "res_high_po" in words[4]:
+            resistors.append((words[0], words[1], words[2]))
+    else:
+        fail(f"{path}: sopar_core has no .ends")
+
+    # R_B runs from NB to VSS through nets that are not ports
+    rb, net, used = set(), "nb", set()
+    while net != "vss":
+        steps = [r for r in resistors if net in r[1:] and r[0] not in used]
+        if len(steps) != 1:
+            fail(f"{path}: {len(steps)} resistors leave net {net} on the way from NB to VSS")
+        name, a, b = steps[0]
+        used.add(name)
+        rb.add(name)
+        net = b if a == net else a
+        if net in ports and net != "vss":
+            fail(f"{path}: the resistor chain from NB reaches port {net}")
+    groups = {"q1": {n for n, e in pnps.items() if e == "a"}, "q2": {n for n, e in pnps.items() if e == "e2"},
+              "rb": rb}
+    for group, count in (("q1", Q1_UNITS), ("q2", Q2_UNITS), ("rb", RB_UNITS)):
+        if len(groups[group]) != count:
+            fail(f"{path}: {len(groups[group])} devices of {group}, not {count}")
+    return groups
+
+
+def noise_group(instance, core):
+    parts = instance.split(".")
+    if tuple(parts[:2]) == CORE_PATH and len(parts) > 2:
+        for group in ("q1", "q2", "rb"):
+            if parts[2] in core[group]:
+                return group
+    if instance == "xdut.xpwl.xqk":
+        return "qk"
+    if instance.startswith("xdut.xstart.xqr"):
+        return "replicas"
+    return None
+
+
+def noise_shares(folder, band, heading, core):
     filename = f"noise_{band}.dat"
     path = os.path.join(folder, filename)
     total, devices, generators = noise_sources(path, read_scalars(folder, filename))
@@ -458,12 +521,27 @@ def noise_shares(folder, band, heading):
     for kind in NOISE_MADE:
         if kinds[kind] <= 0:
             fail(f"{path}: the {kind} devices give no noise")
+    groups, found = dict.fromkeys(NOISE_GROUPS, 0.0), set()
+    for (instance, kind), value in instances.items():
+        group = noise_group(instance, core)
+        if group:
+            groups[group] += value
+            found.add(group)
+    missing = [group for group in NOISE_GROUPS if group not in found]
+    if missing:
+        fail(f"{path}: no noise from {' '.join(missing)}")
 
     lines = [f"largest shares of the output noise power, {heading} ({1e6 * math.sqrt(total):.4g} uV rms):"]
     ranked = sorted(instances.items(), key=lambda item: (-item[1], item[0]))
     for rank, ((instance, kind), value) in enumerate(ranked[:TOP], start=1):
         lines.append(f"{rank:4d}  {instance:<32} {kind:<6} {100 * value / total:9.4f} %")
     lines += [figure(f"{kind}_{band}_pct", 100 * kinds[kind] / total) for kind in NOISE_KINDS]
+    lines += [figure(f"{group}_{band}_pct", 100 * groups[group] / total) for group in NOISE_GROUPS]
+
+    # the kit puts the pnp's flicker noise in its base current, which R_B turns into a voltage
+    flicker = sum(value for (name, generator), value in generators.items()
+                  if generator == "1overf" and element_kind(name)[0] == "pnp")
+    lines.append(figure(f"pnp_flicker_{band}_pct", 100 * flicker / total))
 
     negative = sorted((value, name, generator) for (name, generator), value in generators.items() if value < 0)
     lines.append(f"negative generators, {heading}: {len(negative) or 'none'}")
@@ -480,8 +558,9 @@ def noise(args):
     folder = data_folder(args)
     solver(folder)
     lines = [density_sweep(folder)]
+    core = core_devices(folder)
     for band, heading in NOISE_BANDS:
-        lines += noise_shares(folder, band, heading)
+        lines += noise_shares(folder, band, heading, core)
     return lines
 
 

@@ -6,9 +6,12 @@
 * ramp, where 4 uA left the source 0.3 us in which to carry VREF to 1.30 V
 xmt VDD PB TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 3600 um2 each for 0.2 mV of offset per device; 3 uA each
-xm1 X1 INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=180 l=20 nf=6 ad=17.4 as=20.3 pd=122 ps=142
-xm2 X2 INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=180 l=20 nf=6 ad=17.4 as=20.3 pd=122 ps=142
+* input pair, 3600 um2 each for 0.2 mV of offset per device, 3 uA each. W/L 36 keeps it
+* near weak inversion, so its gm (about 50 uS) refers the mirror's threshold mismatch to the
+* input at a third less than a W/L of 9 would. The body stays at VDD: tied to TAIL, the
+* pair's n-well loads TAIL at enable and VREF overshot to 1.5 V
+xm1 X1 INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=10 nf=12 ad=104.4 as=104.4 pd=367 ps=427
+xm2 X2 INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=10 nf=12 ad=104.4 as=104.4 pd=367 ps=427
 
 * mirror load, two 15/10 in series: strong inversion keeps gm_n/gm_p low, and the
 * gate area is kept small because the X2 pole gives a slow settling doublet
@@ -33,12 +36,20 @@ xm6 SO PBF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=48 ad=0.58 as=0.58 pd=
 xm6c OUT INP SO VDD sky130_fd_pr__pfet_g5v0d10v5 w=108 l=1 nf=4 ad=23.5 as=31.3 pd=163 ps=218
 xrf PB PBF VSS sky130_fd_pr__res_high_po w=0.35 l=175
 
-* balance of the leg nodes: A carries the pair's gate and 0.1 pF of lead capacitance, B the
-* pair's gate, the on trim switches and 1 pF of lead; 2 pF at A gives both legs the same
-* R2*C (about 1.7 us) while the pnps are still off, so B does not lag A on the way up and
-* the loop does not drive VBG past its value. In the working state the lag it gives A is a
-* lead in the feedback B - A, so the phase margin rises
+* supply-ripple balance: the pair's gate-to-body capacitance couples VDD into A and B
+* alike, and B's higher impedance (about 35k against 14k) turns that into a differential
+* error that the loop corrects at VBG, so the rejection fell from about 20 Hz. xcv adds
+* 3.3 pF from VDD to A, which makes the two injections equal as voltages (at least 42 dB
+* at 10 kHz at every corner with code 31, against 24 to 32 dB without it)
+xcv VDD INP sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* leg balance at enable: while the pnps are off, A and B charge through R2a and R2b, and
+* they must rise together or the loop drives VBG past its value. A carries xcv and xca,
+* B the pair's gate, the on trim switches, 1 pF of lead and xcb. xca (2 pF) also shunts A
+* near the loop's crossover, which keeps the rejection positive there; xcb is the most
+* that B can take before the rejection dips below 0 dB near 1 MHz
 xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * Miller capacitor, 0.7 pF, with its nulling resistor (two core units, above 1/gm5)
 xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7

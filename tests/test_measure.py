@@ -412,10 +412,14 @@ PFET = "m.xdut.xopamp.xm1.msky130_fd_pr__pfet_g5v0d10v5"
 NFET = "m.xdut.xtrim.xn0.msky130_fd_pr__nfet_g5v0d10v5"
 BODY = "r.xdut.xcore.x27.x0.rbody"
 HEAD = "r.xdut.xcore.x27.x0.rhead"
+Q2 = "q.xdut.xcore.x100.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+QK = "q.xdut.xpwl.xqk.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+REPLICA = "q.xdut.xstart.xqr1.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
 
 # shares of the output power in percent, by device and generator, as ngspice names them
 NOISE_PARTS = {
-    f"_{PNP}": 50.0, f"_{PNP}_ib": 30.0, f"_{PNP}_ic": 20.0,
+    f"_{PNP}": 50.0, f"_{PNP}_1overf": 25.0, f"_{PNP}_ib": 5.0, f"_{PNP}_ic": 20.0,
+    f"_{Q2}": 0.0, f"_{QK}": 0.0, f"_{REPLICA}": 0.0,
     f".{PFET}": 25.0, f".{PFET}.id": 5.0, f".{PFET}.1overf": 20.0,
     f"_{BODY}": 10.0, f"_{BODY}_thermal": 10.0,
     f"_{HEAD}": 5.0, f"_{HEAD}_thermal": 5.0,
@@ -433,7 +437,22 @@ def noise_band(folder, name, total, parts=NOISE_PARTS):
     write(folder, name, columns, [values])
 
 
+def core_netlist(q1_emitter="A", q1_units=2, branch=False):
+    # the extracted core's form: devices renumbered, R_B's inner nets named by position
+    lines = [".subckt sopar_core VBG A B NB T5 T4 T3 T2 T1 VREF VSS"]
+    lines += [f"X{n} VSS NB {q1_emitter} sky130_fd_pr__pnp_05v5_W3p40L3p40" for n in (31, 56, 57)[:q1_units]]
+    lines += [f"X{100 + n} VSS NB e2 sky130_fd_pr__pnp_05v5_W3p40L3p40" for n in range(16)]
+    lines += ["X1 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40"]
+    chain = ["NB", "net_1", "net_2", "net_3", "VSS"]
+    lines += [f"X{n} {a} {b} VSS sky130_fd_pr__res_high_po_1p41 l=36" for n, a, b in zip((27, 40, 50, 60), chain, chain[1:])]
+    lines += ["X70 VBG net_4 VSS sky130_fd_pr__res_high_po_1p41 l=36", "X71 net_4 A VSS sky130_fd_pr__res_high_po_1p41 l=36"]
+    if branch:
+        lines += ["X80 net_2 B VSS sky130_fd_pr__res_high_po_1p41 l=36"]
+    return "\n".join(lines + [".ends sopar_core", ".subckt sopar_opamp INP INN OUT", ".ends", ""])
+
+
 def noise_files(folder):
+    (folder / "cells.spice").write_text(core_netlist())
     f = np.logspace(-1, 5, 121)
     write(folder, "noise_density.dat", ["frequency", "density"], [(x, 1e-6 / math.sqrt(x)) for x in f])
     noise_band(folder, "noise_0p1_10hz.dat", 4e-10)
@@ -459,9 +478,41 @@ def test_noise_shares(tmp_path):
     ranked = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\s+\d+\s+\S+\s+\w+\s+\S+ %", line)]
     assert [row[1:3] for row in ranked[:5]] == [["xdut.xcore.x31", "pnp"], ["xdut.xopamp.xm1", "pfet"],
                                                 ["xdut.xcore.x27.x0", "poly"], ["xdut.xtrim.xn0", "nfet"], ["rt4", "bench"]]
-    assert len(ranked) == 10
+    assert len(ranked) == 16
     assert float(ranked[0][3]) == pytest.approx(50.0, rel=1e-4)
     assert "xdut.xtrim.xn0" in result.stdout.split("negative generators, 10 Hz to 100 kHz: 1")[1]
+
+
+def test_noise_device_groups(tmp_path):
+    noise_files(tmp_path)
+    values = noise_figures(run(tmp_path, "noise"))
+    expected = {"q1": 50.0, "q2": 0.0, "qk": 0.0, "replicas": 0.0, "rb": 15.0, "pnp_flicker": 25.0}
+    for band in ("0p1_10hz", "10hz_100khz"):
+        for group, share in expected.items():
+            assert values[f"{group}_{band}_pct"] == pytest.approx(share, rel=1e-6, abs=1e-12)
+
+
+def test_noise_groups_follow_the_nets(tmp_path):
+    # Q1 and Q2 are told apart by their emitters, not by their numbers
+    noise_files(tmp_path)
+    swap = {" A ": " e2 ", " e2 ": " A "}
+    lines = [line.replace(next(k for k in swap if k in line), swap[next(k for k in swap if k in line)])
+             if line.startswith(("X31 ", "X56 ", "X100 ", "X101 ")) else line
+             for line in core_netlist().splitlines()]
+    (tmp_path / "cells.spice").write_text("\n".join(lines))
+    values = noise_figures(run(tmp_path, "noise"))
+    assert values["q1_0p1_10hz_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert values["q2_0p1_10hz_pct"] == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("netlist", [None, core_netlist(q1_units=3), core_netlist(branch=True), "* empty\n"])
+def test_noise_core_faults(tmp_path, netlist):
+    noise_files(tmp_path)
+    if netlist is None:
+        (tmp_path / "cells.spice").unlink()
+    else:
+        (tmp_path / "cells.spice").write_text(netlist)
+    fails(run(tmp_path, "noise"))
 
 
 def test_noise_no_negative(tmp_path):
@@ -496,6 +547,7 @@ NOISE_PART_FAULTS = {
     "nan generator": lambda parts: dict(parts, **{f".{NFET}.id": math.nan}),
     "device left out": without(PFET),
     "no poly resistors": without(".x27.", scale=100 / 85),
+    "no knee transistor": without(".xqk."),
 }
 
 

@@ -13,12 +13,18 @@ xmt VDD PB TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=12 ad=0.58 as=0.58 pd
 xm1 X1 INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=10 nf=12 ad=104.4 as=104.4 pd=367 ps=427
 xm2 X2 INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=10 nf=12 ad=104.4 as=104.4 pd=367 ps=427
 
-* mirror load, two 15/10 in series: strong inversion keeps gm_n/gm_p low, and the
-* gate area is kept small because the X2 pole gives a slow settling doublet
-xm3a X2 X2 N3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.6 ps=30.6
-xm3b N3 X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.6 ps=30.6
-xm4a X1 X2 N4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.6 ps=30.6
-xm4b N4 X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.6 ps=30.6
+* mirror load, four 30/10 in series a side: its threshold mismatch, referred to the input,
+* falls with the stack's length at a fixed overdrive (it was two 15/10, 0.40 mV of the 0.49),
+* and the overdrive is held so that X2 sits near X1, xm5's gate. Its gate area makes the X2
+* pole a doublet near 2 MHz, which the leg balance and a slower Miller capacitor carry
+xm3a X2 X2 N3A VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xm3b N3A X2 N3B VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xm3c N3B X2 N3C VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xm3d N3C X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xm4a X1 X2 N4A VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xm4b N4A X2 N4B VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xm4c N4B X2 N4C VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xm4d N4C X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 * second stage; the source feeds the core legs and the divider, so it is mirrored from the
 * PTAT bias and grows with the load at hot and low-resistance corners. Its gate is PBF, PB
@@ -29,8 +35,8 @@ xm4b N4 X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=10 ad=4.35 as=4.35 pd=30.
 * xm6c is a cascode whose gate is A, the pair's own input: it conducts only once VDD
 * reaches A plus a pfet V_SG plus xm6's saturation voltage, which is the headroom the input
 * pair and its tail need. On a slow supply ramp the source therefore cannot charge VBG while
-* the first stage is still starved; it is sized near the pair's current density (24 uA at
-* W/L 108 against 3 uA at 9), so the two need nearly the same V_SG
+* the first stage is still starved; at 24 uA and W/L 108 against the pair's 3 uA at 36 it
+* needs a little more V_SG than the pair, so it conducts just after the pair can
 xm5 OUT X1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=2 ad=3.9 as=3.9 pd=28.6 ps=28.6
 xm6 SO PBF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6c OUT INP SO VDD sky130_fd_pr__pfet_g5v0d10v5 w=108 l=1 nf=4 ad=23.5 as=31.3 pd=163 ps=218
@@ -46,15 +52,19 @@ xcv VDD INP sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * leg balance at enable: while the pnps are off, A and B charge through R2a and R2b, and
 * they must rise together or the loop drives VBG past its value. A carries xcv and xca,
 * B the pair's gate, the on trim switches, 1 pF of lead and xcb. xca (2 pF) also shunts A
-* near the loop's crossover, which keeps the rejection positive there; xcb is the most
-* that B can take before the rejection dips below 0 dB near 1 MHz
+* near the loop's crossover, which keeps the rejection positive there; capacitance at B
+* lowers it, so B gets only the 1.35 pF that brings its charging time to A's
 xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* Miller capacitor, 0.7 pF, with its nulling resistor (two core units, above 1/gm5)
-xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+* Miller capacitor, 0.76 pF, with its nulling resistor (two core units, above 1/gm5), and
+* lead capacitors from VBG to the legs (0.16 pF to B, 0.07 pF to A) that add phase at the
+* crossover, where the mirror's doublet takes some
+xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 xrz1 CC RZ VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrz2 RZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
+xclb OUT INN sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcla OUT INP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * zero-state escape: while OUT is below an nfet threshold, KS pulls X1 down harder than
 * the first stage's full tail can lift it, whatever the input offset or the lag of B

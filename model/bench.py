@@ -155,7 +155,9 @@ wrdata piecewise_gm.dat gm_pfet gm_nfet
 
 # the op-amp's offset moves with its load (about 30 uV per uA at tt), so it is simulated
 # at the inputs, output and load current that the model predicts without it; the servo
-# source sets A so that VBG sits at the predicted value
+# source sets A so that VBG sits at the predicted value. Its reach is limited to 50 mV
+# because with A far above B the cascode xm6c cuts the source off, and the load then holds
+# VBG at -0.5 V, a second solution that a sweep point at 85 C fell into
 OPAMP = """SOPAR model bench: op-amp input offset at the model's working point
 .include {header}
 .include {netlist}
@@ -163,7 +165,7 @@ OPAMP = """SOPAR model bench: op-amp input offset at the model's working point
 vdd VDD 0 {{vdd}}
 ren VDD EN 1k
 bcm B 0 V = pwl(temper, {v_b})
-bservo A 0 V = v(B) + pwl(temper, {v_bg}) - v(VBG)
+bservo A 0 V = v(B) + 0.05*tanh((pwl(temper, {v_bg}) - v(VBG))/0.05)
 bload VBG 0 I = pwl(temper, {i_load})
 xstart EN VBG A B PB ENB VDD 0 sopar_start
 xop A B VBG PB ENB VDD 0 sopar_opamp

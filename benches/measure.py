@@ -21,6 +21,9 @@ NOISE_TOTAL = "onoise_total"
 SUM_TOL = 1e-3
 FREQ_TOL = 1e-6
 TOP = 10
+PSRR_CODES = (0, 16, 31)
+PSRR_SPAN = (1.0, 10e6)
+PSRR_SPOT = 10e3
 
 
 class Failure(Exception):
@@ -345,6 +348,48 @@ def loop(args):
     return lines + [figure(f"gm{state}_db", -(gains[j - 1] + fraction * (gains[j] - gains[j - 1])))]
 
 
+# supply rejection
+
+def rejection_curve(folder, code):
+    name = f"psrr_code{code}.dat"
+    data = read_table(folder, name, ["frequency", "rejection"])
+    f, rejection = data["frequency"], data["rejection"]
+    if len(f) < 10:
+        fail(f"{name}: {len(f)} points, need 10")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        fail(f"{name}: frequency must be positive and strictly increasing")
+    for end, wanted in zip((f[0], f[-1]), PSRR_SPAN):
+        if abs(end / wanted - 1) > FREQ_TOL:
+            fail(f"{name}: sweep ends at {end:g} Hz, not {wanted:g} Hz")
+    spot = np.flatnonzero(np.abs(f / PSRR_SPOT - 1) <= FREQ_TOL)
+    if spot.size != 1:
+        fail(f"{name}: no point at {PSRR_SPOT:g} Hz")
+    lowest = int(np.argmin(rejection))
+    return rejection[0], rejection[spot[0]], rejection[lowest], f[lowest]
+
+
+def psrr(args):
+    folder = data_folder(args)
+    curves = {code: rejection_curve(folder, code) for code in PSRR_CODES}
+    lines = []
+    for code, (dc, spot, lowest, at) in curves.items():
+        lines += [
+            figure(f"psrr_code{code}_db", dc),
+            figure(f"psrr_10k_code{code}_db", spot),
+            figure(f"psrr_min_code{code}_db", lowest),
+            figure(f"psrr_min_code{code}_hz", at),
+        ]
+
+    # worst of the codes; the lowest point keeps its own frequency
+    worst = min(curves.values(), key=lambda curve: curve[2])
+    return lines + [
+        figure("psrr_db", min(curve[0] for curve in curves.values())),
+        figure("psrr_10k_db", min(curve[1] for curve in curves.values())),
+        figure("psrr_min_db", worst[2]),
+        figure("psrr_min_hz", worst[3]),
+    ]
+
+
 # noise
 
 def solver(folder):
@@ -520,6 +565,7 @@ def parser():
     commands.add_parser("drift", parents=[common]).set_defaults(run=drift)
     commands.add_parser("code", parents=[common]).set_defaults(run=code)
     commands.add_parser("noise", parents=[common]).set_defaults(run=noise)
+    commands.add_parser("psrr", parents=[common]).set_defaults(run=psrr)
 
     command = commands.add_parser("wake", parents=[common])
     command.add_argument("--en-rise", type=number, required=True)

@@ -19,6 +19,7 @@ WAKE_CORNERS = ["tt", "ss", "ff"]
 SIZE = (6.4, 4.0)
 DPI = 100
 DRIFT_LIMIT = 60.0
+PSRR_CODES = (0, 16, 31)
 
 
 class Failure(Exception):
@@ -145,15 +146,15 @@ def wake(args):
 
 
 def psrr(args):
-    path = run_file(args.runs, "psrr", "tt", "psrr.dat")
-    frequency, rejection = read_table(path, ["frequency", "rejection"], least=10)
-    frequency_axis(path, frequency)
-    within(path, rejection, -20, 200, "rejection")
-
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.semilogx(frequency, rejection)
+    for code in PSRR_CODES:
+        path = run_file(args.runs, "psrr", "tt", f"psrr_code{code}.dat")
+        frequency, rejection = read_table(path, ["frequency", "rejection"], least=10)
+        frequency_axis(path, frequency)
+        within(path, rejection, -20, 200, "rejection")
+        axes.semilogx(frequency, rejection, label=f"code {code}")
     finish(figure, axes, args, "psrr.png", "frequency (Hz)",
-           "PSRR (dB)", "Supply rejection at VREF, tt, 3.0 V", which="both", legend=False)
+           "PSRR (dB)", "Supply rejection at VREF, tt, 3.0 V", which="both")
 
 
 def loop(args):

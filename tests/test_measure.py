@@ -511,3 +511,88 @@ def test_noise_part_faults(tmp_path, fault):
     noise_files(tmp_path)
     noise_band(tmp_path, "noise_10hz_100khz.dat", 1e-8, NOISE_PART_FAULTS[fault](NOISE_PARTS))
     fails(run(tmp_path, "noise"))
+
+
+# supply rejection
+
+PSRR_FREQUENCIES = np.logspace(0, 7, 141)
+
+
+def rejection(dc, low, low_hz):
+    """Flat to 100 Hz, straight in log f down to low at low_hz, then back up to 20 dB at 10 MHz."""
+    def curve(f):
+        x = np.log10(f)
+        knee, bottom = 2.0, math.log10(low_hz)
+        falling = dc + (low - dc) * (x - knee) / (bottom - knee)
+        rising = low + (20 - low) * (x - bottom) / (7 - bottom)
+        return np.where(x <= knee, dc, np.where(x <= bottom, falling, rising))
+    return curve
+
+
+def at_10khz(dc, low, low_hz):
+    return dc + (low - dc) * (4 - 2) / (math.log10(low_hz) - 2)
+
+
+def psrr_files(folder, curves):
+    for code, curve in curves.items():
+        write(folder, f"psrr_code{code}.dat", ["frequency", "rejection"],
+              zip(PSRR_FREQUENCIES, curve(PSRR_FREQUENCIES)))
+
+
+PSRR_CURVES = {0: (60.0, -8.0, 1e6), 16: (70.0, -6.0, 10 ** 5.5), 31: (90.0, 2.0, 10 ** 6.5)}
+
+
+def test_psrr_each_code(tmp_path):
+    psrr_files(tmp_path, {code: rejection(*shape) for code, shape in PSRR_CURVES.items()})
+    values = figures(run(tmp_path, "psrr"))
+    for code, (dc, low, low_hz) in PSRR_CURVES.items():
+        assert values[f"psrr_code{code}_db"] == pytest.approx(dc, abs=1e-9)
+        assert values[f"psrr_10k_code{code}_db"] == pytest.approx(at_10khz(dc, low, low_hz), abs=1e-4)
+        assert values[f"psrr_min_code{code}_db"] == pytest.approx(low, abs=1e-4)
+        assert values[f"psrr_min_code{code}_hz"] == pytest.approx(low_hz, rel=1e-4)
+    assert values["psrr_db"] == pytest.approx(60, abs=1e-9)
+    assert values["psrr_10k_db"] == pytest.approx(min(at_10khz(*shape) for shape in PSRR_CURVES.values()), abs=1e-4)
+    assert values["psrr_min_db"] == pytest.approx(-8, abs=1e-4)
+    assert values["psrr_min_hz"] == pytest.approx(1e6, rel=1e-4)
+
+
+# each worst must come from whichever code holds it, first or last
+@pytest.mark.parametrize("worst, other", [(0, 31), (31, 0)])
+def test_psrr_worst_either_code(tmp_path, worst, other):
+    shapes = {worst: (55.0, -9.0, 10 ** 5.5), 16: (70.0, -3.0, 1e6), other: (75.0, -4.0, 10 ** 6.5)}
+    psrr_files(tmp_path, {code: rejection(*shape) for code, shape in shapes.items()})
+    values = figures(run(tmp_path, "psrr"))
+    assert values["psrr_db"] == pytest.approx(55, abs=1e-9)
+    assert values["psrr_10k_db"] == pytest.approx(at_10khz(*shapes[worst]), abs=1e-4)
+    assert values["psrr_min_db"] == pytest.approx(-9, abs=1e-4)
+    assert values["psrr_min_hz"] == pytest.approx(10 ** 5.5, rel=1e-4)
+
+
+def test_psrr_lowest_point_keeps_its_code(tmp_path):
+    # code 0 is lowest at DC and at 10 kHz, code 16 has the deepest dip at its own frequency
+    shapes = {0: (55.0, -2.0, 1e6), 16: (70.0, -7.0, 10 ** 6.5), 31: (90.0, 1.0, 10 ** 5.5)}
+    psrr_files(tmp_path, {code: rejection(*shape) for code, shape in shapes.items()})
+    values = figures(run(tmp_path, "psrr"))
+    assert values["psrr_db"] == pytest.approx(55, abs=1e-9)
+    assert values["psrr_min_db"] == pytest.approx(-7, abs=1e-4)
+    assert values["psrr_min_hz"] == pytest.approx(10 ** 6.5, rel=1e-4)
+
+
+PSRR_FAULTS = {
+    "missing code": ("psrr_code31.dat", None),
+    "missing column": ("psrr_code0.dat", lambda lines: [lines[0].replace("rejection", "reject")] + lines[1:]),
+    "garbled number": ("psrr_code16.dat", set_field(5, 1, "70x")),
+    "nan": ("psrr_code16.dat", set_field(5, 1, "nan")),
+    "short sweep": ("psrr_code0.dat", lambda lines: lines[:-1]),
+    "starts above 1 Hz": ("psrr_code31.dat", lambda lines: lines[:1] + lines[2:]),
+    "no 10 kHz": ("psrr_code0.dat", lambda lines: lines[:81] + lines[82:]),
+    "one point": ("psrr_code16.dat", lambda lines: lines[:2]),
+    "frequency falls": ("psrr_code0.dat", lambda lines: lines[:1] + lines[:0:-1]),
+}
+
+
+@pytest.mark.parametrize("fault", PSRR_FAULTS)
+def test_psrr_input_faults(tmp_path, fault):
+    psrr_files(tmp_path, {code: rejection(*shape) for code, shape in PSRR_CURVES.items()})
+    spoil(tmp_path, *PSRR_FAULTS[fault])
+    fails(run(tmp_path, "psrr"))

@@ -11,7 +11,7 @@ rt1 0 TRIM1 1k
 rt0 0 TRIM0 1k
 
 * the top netlist opened at VBG; vinj and iinj inject, vload senses the load side
-xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B VDD 0 sopar_trim
+xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
 xstart EN VBGL A B PB ENB VDD 0 sopar_start
 xopamp A B OUT PB ENB VDD 0 sopar_opamp
 xpwl PB NB ENB VDD 0 sopar_pwl

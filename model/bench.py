@@ -78,12 +78,14 @@ wrdata pnp.dat veb_high veb_low ib_high ib_low
 
 # the legs are held at one voltage, so the pnps carry nothing and each source current is
 # a resistance; a second core, with its legs and VBG on their own source, gives R_B alone
-# at the base node's own few mV
+# at the base node's own few mV. The switches' gate rail is fed from the bias line, so the
+# bias cell runs here as in the circuit
 RESISTORS = """SOPAR model bench: the core's resistors and the trim switches at every code
 .include {header}
 .include {netlist}
 
 vdd VDD 0 {{vdd}}
+ren VDD EN 1k
 vcode CODE 0 0
 bt4 TRIM4 0 V = v(VDD)*(floor(v(CODE)/16+0.01) - 2*floor(v(CODE)/32+0.01))
 bt3 TRIM3 0 V = v(VDD)*(floor(v(CODE)/8+0.01) - 2*floor(v(CODE)/16+0.01))
@@ -96,7 +98,8 @@ bleg LEG 0 V = {v_leg} + {v_leg_slope}*(temper - 27)
 va A LEG 0
 vb B LEG 0
 vnb NB LEG 0
-xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B VDD 0 sopar_trim
+xstart EN VBG A B PB ENB VDD 0 sopar_start
+xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
 xcore VBG A B NB T5 T4 T3 T2 T1 VREF 0 sopar_core
 
 vbase NB2 0 {v_nb}

@@ -15,8 +15,8 @@ xm2 X2 INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=10 nf=12 ad=104.4 as=10
 
 * mirror load, four 30/10 in series a side: its threshold mismatch, referred to the input,
 * falls with the stack's length at a fixed overdrive (it was two 15/10, 0.40 mV of the 0.49),
-* and the overdrive is held so that X2 sits near X1, xm5's gate. Its gate area makes the X2
-* pole a doublet near 2 MHz, which the leg balance and a slower Miller capacitor carry
+* and the overdrive is held so that X2 sits near X1, xm5's gate. Its gate area puts the X2
+* pole's doublet near 2 MHz, above the loop's crossover
 xm3a X2 X2 N3A VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xm3b N3A X2 N3B VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xm3c N3B X2 N3C VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
@@ -44,26 +44,29 @@ xrf PB PBF VSS sky130_fd_pr__res_high_po w=0.35 l=175
 
 * supply-ripple balance: the pair's gate-to-body capacitance couples VDD into A and B
 * alike, and B's higher impedance (about 35k against 14k) turns that into a differential
-* error that the loop corrects at VBG, so the rejection fell from about 20 Hz. xcv adds
-* 3.3 pF from VDD to A, which makes the two injections equal as voltages (at least 42 dB
-* at 10 kHz at every corner with code 31, against 24 to 32 dB without it)
-xcv VDD INP sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* error that the loop corrects at VBG, so the rejection fell from about 20 Hz. xmd, a
+* dummy of the pair's own device with its channel on TAIL and no current, adds the same
+* kind of coupling at A alone, so the two ripples on A and B are equal. A MIM capacitor
+* in its place (2.9 to 3.2 pF) left 36 to 38 dB at 10 kHz at the worst corner, because the
+* pair's weak-inversion gate capacitance moves with the transistor corner and the MIM
+* with the capacitor corner
+xmd TAIL INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=10 nf=20 ad=174 as=174 pd=600 ps=660
 
 * leg balance at enable: while the pnps are off, A and B charge through R2a and R2b, and
-* they must rise together or the loop drives VBG past its value. A carries xcv and xca,
-* B the pair's gate, the on trim switches, 1 pF of lead and xcb. xca (2 pF) also shunts A
-* near the loop's crossover, which keeps the rejection positive there; capacitance at B
-* lowers it, so B gets only the 1.35 pF that brings its charging time to A's
-xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* they must rise together or the loop drives VBG past its value. A carries xmd's gate and
+* xca, B the on trim switches, 1 pF of lead in the core and xcb. Both also shunt the legs
+* near the loop's crossover, where xca helps the rejection and xcb costs some of it
+xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* Miller capacitor, 0.76 pF, with its nulling resistor (two core units, above 1/gm5), and
-* lead capacitors from VBG to the legs (0.16 pF to B, 0.07 pF to A) that add phase at the
-* crossover, where the mirror's doublet takes some
-xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+* Miller capacitor, 1.15 pF, with its nulling resistor (two core units, above 1/gm5). It is
+* larger than the phase margin needs because the rejection near 0.8 MHz, the loop's
+* crossover, stays positive only with the lower bandwidth. The lead capacitors from VBG to
+* the legs (0.4 pF to B, 0.07 pF to A) keep B from lagging A at enable
+xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xrz1 CC RZ VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrz2 RZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
-xclb OUT INN sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xclb OUT INN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcla OUT INP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * zero-state escape: while OUT is below an nfet threshold, KS pulls X1 down harder than

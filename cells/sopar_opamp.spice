@@ -54,19 +54,22 @@ xmd TAIL INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=10 nf=20 ad=174 as=17
 
 * leg balance at enable: while the pnps are off, A and B charge through R2a and R2b, and
 * they must rise together or the loop drives VBG past its value. A carries xmd's gate and
-* xca, B the on trim switches, 1 pF of lead in the core and xcb. Both also shunt the legs
-* near the loop's crossover, where xca helps the rejection and xcb costs some of it
-xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* xca (1.6 pF), B the on trim switches, 1 pF of lead in the core and xcb (0.8 pF). Both
+* also shunt the legs near the loop's crossover, where xca helps the rejection and xcb
+* costs some of it. The sizes hold the peak at enable under 1.26 V at ff, 2.4 V, 85 C with
+* the passives low, where B leads A most
+xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Miller capacitor, 1.15 pF, with its nulling resistor (two core units, above 1/gm5). It is
-* larger than the phase margin needs because the rejection near 0.8 MHz, the loop's
-* crossover, stays positive only with the lower bandwidth. The lead capacitors from VBG to
-* the legs (0.4 pF to B, 0.07 pF to A) keep B from lagging A at enable
+* larger than the phase margin needs: with 0.76 pF the supply rejection dipped below 0 dB
+* near 0.7 MHz, just above the loop's crossover (0.3 to 0.5 MHz with 1.15 pF). The lead
+* capacitors from VBG to the legs (0.24 pF to B, 0.07 pF to A) keep B from lagging A at
+* enable
 xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xrz1 CC RZ VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrz2 RZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
-xclb OUT INN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xclb OUT INN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcla OUT INP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * zero-state escape: while OUT is below an nfet threshold, KS pulls X1 down harder than
@@ -75,14 +78,18 @@ xcla OUT INP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * OUT until the legs conduct and A > B takes over; once OUT is up, xmk2 holds KS low and
 * the sink is off. The pull goes through xmkd, a diode the size of xm5, so X1 stops at
 * xm5's own threshold, where xm5 mirrors no more than the kick's current, well under the
-* source's; the first stage then need not lift X1 from ground when the kick lets go
+* source's; the first stage then need not lift X1 from ground when the kick lets go. xmk3
+* is three times its first size: at 2.4 V and -40 C the pair, at W/L 36, held X1 against
+* a w=1 kick and VBG crawled up from 0.3 V for 10 us on the supply ramp
 xmk1 KS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 KS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmk3 X1 KS NKD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk3 X1 KS NKD VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmkd NKD NKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=2 ad=3.9 as=3.9 pd=28.6 ps=28.6
 
-* power-down
+* power-down; X2 is emptied too, since the long mirror stacks hold their gate for more than
+* 1 us, and a re-enable with X2 still high and X1 low let VBG run to 1.29 V
 xmpd X1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd2 X2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpk KS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated

@@ -30,8 +30,10 @@ First review
    * - DR1
      - serious
      - Trim switches in series with a leg move VREF with R_on. Only R2b is trimmed, by
-       binary segments at its B end, where the nfet switches have the most gate drive.
-     - psrr at every corner (60.5 dB at fs, the worst). value at 2.4 V: 1.2004 V at ss. The
+       binary segments at its B end, and since S2 the switches' gates run from a rail that
+       does not follow the supply.
+     - psrr at every corner and codes 0, 16 and 31 (62.2 dB at sf, the worst). value at
+       2.4 V: 1.1995 V at ss. The
        extreme codes 0 and 31 at ss, 2.4 V, -40 C (``make crossings``, doc/crossings.md):
        1.1537 and 1.2510 V, the same reach as at tt.
      - handled
@@ -39,14 +41,14 @@ First review
      - serious
      - Steps over 0.3% at some codes. Segments in R2b give nearly uniform steps, and each
        switch's R_on is the same share of its segment.
-     - drift bench, step_pct over all 32 codes at each supply: 0.2668% at tt, 0.2693% at sf
+     - drift bench, step_pct over all 32 codes at each supply: 0.2666% at tt, 0.2692% at sf
        3.6 V (the worst).
      - handled
    * - DR3
      - serious
      - A fast-charge release by a device threshold never lets go at ss. BOOST is a one-shot
        timed by a res_high_po and MIM RC, re-armed only while EN is low.
-     - wake bench, which prints boost_us: 2.68, 3.91, 1.99, 2.90, 3.47 and 2.87 us at tt, ss,
+     - wake bench, which prints boost_us: 2.69, 3.92, 2.00, 2.91, 3.48 and 2.89 us at tt, ss,
        ff, sf, fs and ff_passives_high.
      - handled
    * - DR4
@@ -54,8 +56,8 @@ First review
      - A pull-up on VBG fights the second stage. No device pulls VBG up: at first BOOST
        raised the second stage's source and tail; since C1 it lets two followers lift the leg
        nodes A and B to a replica V_EB instead, which stop sourcing below the working value.
-     - wake settle_us 4.50, 6.11, 3.40, 4.27, 5.09, 5.64 us (tt, ss, ff, sf, fs,
-       ff_passives_high); loop pm_deg 62.5 deg at ff, the worst. The boosted state of the
+     - wake settle_us 5.83, 8.34, 4.54, 5.77, 7.88, 7.43 us (tt, ss, ff, sf, fs,
+       ff_passives_high); loop pm_deg 73.3 deg at ff, the worst. The boosted state of the
        op-amp and its row phase_margin_boost went with the boost.
      - handled
    * - DR5
@@ -63,23 +65,22 @@ First review
      - A bias branch stacking a pfet diode, an nfet diode and a pnp needs 3 V at ss. The
        bias is a weak-inversion dV_GS/R cell with no such stack.
      - startup bench, the measured drop across the bias cell's resistor, v_rs_mv: 62.2 mV at
-       ss, 2.4 V, -40 C (80.1 at tt), with the output at 1.2019 V there.
+       ss, 2.4 V, -40 C (80.1 at tt), with the output at 1.2010 V there.
      - handled
    * - DR6
      - serious
      - The offset budget left out the sqrt(2) of the pair. Input devices are 3600 um2 each and
        the mirror load is kept in strong inversion.
-     - drift_matching, 50 samples at tt, 3.0 V: worst 58.0 ppm/C against 60 with the core
-       extracted (50.3 with its schematic, ``signoff sim ... drift --corner tt --schematic``).
-       The margin is not robust: a netlist that only reorders the mismatch draws read 63.0
-       (doc/failures.md, "Mismatch drift close to its limit"). ``make yield``: the model's
-       offset is 0.49 mV, 0.40 mV of it from the nfet mirror, against the plan's 0.30.
-     - handled; margin open
+     - drift_matching, 50 samples at tt, 3.0 V: worst 40.6 ppm/C against 60 with the core
+       extracted, after the op-amp was resized for S1 (58.0 before, and 63.0 for a netlist
+       that only reordered the draws). The op-amp's offset is @OFFSET@ (``make offset``),
+       above the 0.25 mV of the margin plan (S1).
+     - handled; offset budget open
    * - DR7
      - serious
      - Resistor heads break ratios over temperature and corners. Every resistor in a ratio is
        a combination of one unit geometry.
-     - drift row at every corner, worst 25.9 ppm/C at sf, 2.4 V; at the crossings with the
+     - drift row at every corner, worst 26.6 ppm/C at sf, 2.4 V; at the crossings with the
        resistors against the transistors 8.9 and 14.3 ppm/C (doc/crossings.md). At codes 0
        and 31 the drift is 130 to 137 ppm/C, the slope error of an untrimmed code, which no
        row judges.
@@ -88,23 +89,24 @@ First review
      - serious
      - trim_step and value at 2.4 and 3.6 V were taken at 3.0 V. The drift bench picks the
        code at 27 C and 3.0 V, then sweeps all codes again at the row's supply.
-     - drift bench at tt: vref_v 1.2003, 1.2001, 1.2001 V and step_pct 0.2655, 0.2664,
-       0.2668% at 2.4, 3.0 and 3.6 V, which differ as they must.
+     - drift bench at tt: vref_v 1.19939, 1.19942, 1.19946 V and step_pct 0.26652, 0.26654,
+       0.26655% at 2.4, 3.0 and 3.6 V, which differ as they must.
      - handled
    * - DR9
      - minor
      - At ss the 2.4 V crossing is the end of the ramp. The reference instant is computed as
        10 us x 2.4 / vdd.
-     - ramp bench at ss: settle_us 4.35 us, with no crossing measure.
+     - ramp bench at ss: settle_us 8.23 us, with no crossing measure.
      - handled
    * - DR10
      - serious
      - PSRR sizing left out the feedback factor and the unsuppressed paths. The plan cascodes
        the PB mirrors. The first circuit has plain long-channel mirrors, and the second
        stage's source is mirrored from the PTAT bias.
-     - psrr at every corner: 77.2, 62.1, 70.8, 61.4, 60.5, 69.1 dB (tt, ss, ff, sf, fs,
-       ff_passives_high). The loop gain is 53.6 dB at tt (a0_db), so the op-amp's open-loop
-       gain is near 75 dB, under the 90 dB that the plan budgets (C6).
+     - psrr at every corner, worst of codes 0, 16 and 31: 80.4, 71.3, 66.6, 62.2, 80.3,
+       66.0 dB (tt, ss, ff, sf, fs, ff_passives_high); the 80 dB of psrr_dc_margin is open
+       (S2). The loop gain is 52.8 dB at tt (a0_db), so the op-amp's open-loop gain is near
+       75 dB, under the 90 dB that the plan budgets (C6).
      - handled for the psrr row; open budget line for A_ol
    * - DR11
      - serious
@@ -118,13 +120,13 @@ First review
      - minor
      - The current table counted the legs and divider twice. The second stage's source is
        mirrored from the PTAT bias and counted once.
-     - wake iq_ua at tt: 35.1 uA against 40. Loop at ff: pm_deg 62.5.
+     - wake iq_ua at tt: 35.6 uA against 40. Loop at ff: pm_deg 73.3.
      - handled
    * - DR13
      - minor
      - The loop time constant at ss was budgeted too short.
-     - loop ugf_khz at ss: 614 kHz (727 at tt), above the 160 kHz that a 1 us time constant
-       needs. wake at ss: 6.11 us.
+     - loop ugf_khz at ss: 312 kHz (401 at tt), above the 160 kHz that a 1 us time constant
+       needs. wake at ss: 8.34 us.
      - handled
    * - DR14
      - minor
@@ -152,26 +154,26 @@ Second review
        whatever the offset.
      - startup bench, with EN following the 1 ms ramp, run with the input pair as it is and
        skewed by +1 mV and -1 mV on top of the corner (rows startup_skew_plus and
-       startup_skew_minus): 1.1875 to 1.2207 V over the six corners. Since C1 the kick
+       startup_skew_minus): 1.1867 to 1.2196 V over the six corners. Since C1 the kick
        stops X1 at the second stage's threshold through a diode rather than at ground.
      - handled
    * - R2
      - A power-down of 1 us could leave the one-shot's capacitor charged, so BOOST would not
        fire at the next enable. An nfet empties the capacitor in a few nanoseconds while EN is
        low, so 1 us off is enough.
-     - wake bench: on, off for 1 us, on again (row wake_short_off): 4.47, 6.02, 3.33, 4.21,
-       5.06, 5.50 us, and boost2_us 2.68, 3.90, 1.99, 2.90, 3.46, 2.88 us at tt, ss, ff, sf,
+     - wake bench: on, off for 1 us, on again (row wake_short_off): 5.05, 6.73, 3.86, 4.65,
+       5.58, 6.39 us, and boost2_us 2.69, 3.91, 2.00, 2.90, 3.47, 2.88 us at tt, ss, ff, sf,
        fs, ff_passives_high.
      - handled
    * - R3
      - The trim switches and the input pair load node B, and the lag of B behind A takes the
        phase margin below 55 deg (48.6 deg at tt in the first circuit). Lead capacitors from
        VBG to B and to A make each leg a compensated divider.
-     - loop bench with the transistor trim switches in place (row phase_margin): 62.5 to
-       74.9 deg. The planted fault no_lead_capacitor, which removed the capacitor at B, was
+     - loop bench with the transistor trim switches in place (row phase_margin): 73.3 to
+       85.7 deg, with the op-amp's own lead capacitors since S1. The planted fault no_lead_capacitor, which removed the capacitor at B, was
        caught at 17.3 deg (ff) while the core was a schematic; once the core is extracted a
-       patch on its netlist changes nothing, so the planted circuit fault is now
-       balance_cap_on_inn in the op-amp (C1).
+       patch on its netlist changes nothing, so the planted circuit faults are in the op-amp
+       (C1, S3).
      - handled
 
 Review of the first transistor circuit
@@ -197,16 +199,18 @@ Review of the first transistor circuit
        and B to a replica V_EB; a cascode gated by A keeps the source off until the input
        pair has headroom; the kick stops X1 at the second stage's threshold; the tail is
        6 uA. Nine attempts are recorded.
-     - rows wake_peak and ramp_peak (project, at most 1.26 V): 1.1997 to 1.2082 V over the
-       six corners, equal to the final values; wake_enable and wake_supply still met (6.11
-       and 7.40 us, the worst). The planted fault balance_cap_on_inn (the capacitor on B)
-       is caught by wake_peak.
+     - rows wake_peak and ramp_peak (project, at most 1.26 V): 1.1988 to 1.2074 V over the
+       six corners, at most 0.4 mV above the final values; wake_enable and wake_supply still
+       met (8.34 and 8.23 us, the worst, both at ss). The leg balance was sized again with
+       the op-amp of S1 and S3 (A 0.8 pF, B 1.35 pF, lead 0.4 pF to B); the planted fault
+       balance_cap_on_inn (the capacitor on B) no longer moves wake_peak (1.213 V) and is
+       caught by psrr_min instead (S8).
      - handled
    * - C2
      - serious
      - The pnp's beta is widest at sf and fs, which the plan did not cover. The lock adds sf
        and fs at 2.4 V, -40 C.
-     - drift row at sf and fs: 25.9 and 18.3 ppm/C (worst supply), against 40. The base-
+     - drift row at sf and fs: 26.6 and 18.8 ppm/C (worst supply), against 40. The base-
        current term is still sized at tt, so sf stays the worst corner.
      - handled
    * - C3
@@ -221,7 +225,7 @@ Review of the first transistor circuit
      - i_leg_ua and i_bias_ua divided a voltage by a typical resistance. The benches print
        what they measure: v_r2a_mv (the drop across R2a, on the core's ports) and v_rs_mv
        (across the bias cell's resistor, in sopar_start, which stays a schematic).
-     - drift, loop, psrr and startup benches: v_r2a_mv 550.4 mV at tt, 428.0 at ss, 657.0 at
+     - drift, loop, psrr and startup benches: v_r2a_mv 549.8 mV at tt, 427.2 at ss, 656.3 at
        ff; v_rs_mv 80.1, 62.2, 95.5 mV. Both move with the resistor corner.
      - handled
    * - C5
@@ -235,9 +239,9 @@ Review of the first transistor circuit
    * - C6
      - minor
      - Open-loop gain and supply current off the plan's budget; no row misses.
-     - loop a0_db 52.4 to 54.3 dB (A_ol near 75 dB against the plan's 90); wake iq_ua 35.1 uA
-       at tt, 47.0 at ff. The current rose by 1.7 uA with the 6 uA tail (C1). Both are
-       stated in doc/datasheet.md.
+     - loop a0_db 52.1 to 53.0 dB (A_ol near 75 dB against the plan's 90); wake iq_ua 35.6 uA
+       at tt, 47.7 at ff. The current rose by 1.7 uA with the 6 uA tail (C1) and by 0.5 uA
+       with the trim's gate rail (S2). Both are stated in doc/datasheet.md.
      - open (budget lines; the rows are met)
 
 Review of the next steps
@@ -281,4 +285,90 @@ Review of the next steps
      - noise bench at tt, code 31 (every segment switch open): eight fully-on
        nfet_g5v0d10v5 give a negative thermal part, the largest -1.2e-5% of the 10 Hz to
        100 kHz power; none gives nan. The poly resistors give 17% of that band.
+     - handled
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit that signed off was reviewed by reading its netlists, datasheet and waveforms and
+by short decks on a scratch copy (S1 to S8). S4, S5 and S7 (brown-out with EN held high, the
+first microsecond of the wake-up, the trim range) are the next margins and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 10
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Bench and run
+     - State
+   * - S1
+     - serious
+     - drift_matching was met by 2 ppm/°C (58.0 against 60), held by the op-amp's random
+       offset (0.49 mV, 0.40 of it from the nfet mirror). The pair keeps 3600 µm² a device
+       at W/L 36, so its gm rises and the mirror's share falls, and the mirror is four 30/10
+       devices a side; the Miller capacitor grows to 1.15 pF to carry the mirror's doublet.
+       The budget of 0.25 mV is not reached: the pair alone gives 0.28 mV, and a larger pair
+       couples more supply ripple into the legs than S3's balance holds (three attempts in
+       doc/failures.md). The model now takes the op-amp's whole offset from its own Monte
+       Carlo and draws the bias mirrors and the branch devices too.
+     - drift_matching 40.6 ppm/°C (sample 6). ``make offset``: @OFFSET@. ``make matching``
+       (200 samples): @MATCHING@. ``make yield``: @YIELD_DR@.
+     - open (offset above its budget; matching handled)
+   * - S2
+     - serious
+     - DC supply rejection at 2.4 V was set by the trim switches' gates on VDD (54.7 dB at
+       fs, code 0). The switches are native nfets driven from a rail VG (a PB copy into two
+       pnp junctions) that does not follow the supply, and the psrr bench runs codes 0, 16
+       and 31, each with a working window of its own.
+     - psrr bench: codes 0 and 16 within 2 dB of code 31 at every corner. psrr_dc_margin
+       (80 dB) is met at tt (80.4) and fs (80.3) and missed at ss (71.3), ff (66.6), sf
+       (62.2) and ff_passives_high (66.0), where the bias current's own 1.2 %/V reaches VREF
+       through the piecewise branch and the op-amp's tail and second stage. Three attempts in
+       doc/failures.md.
+     - open (pending)
+   * - S3
+     - serious
+     - Rejection fell from about 20 Hz: the pair's gate-to-body capacitance injects equal
+       supply currents into legs of unequal impedance. A dummy of the pair's device at A
+       gives both legs the same ripple at every corner; a MIM capacitor in its place did not
+       track the corners, and the pair's body on TAIL broke the start-up.
+     - row psrr_10k (at least 40 dB at 10 kHz, worst of three codes): 43.9 dB at ss, the
+       worst, 49.4 at ff. Planted fault ripple_dummy_on_inn (the dummy on B): 16 to 21 dB,
+       caught.
+     - handled
+   * - S4
+     - serious
+     - A supply dip with EN held high can leave VREF near zero for several µs.
+     - not built
+     - not yet run
+   * - S5
+     - minor
+     - The wake-up spends its first microsecond in the bias start-up.
+     - stretch rows only; the wake-up is slower than before the offset work (8.34 µs at ss
+       against 6.11)
+     - not yet run
+   * - S6
+     - minor
+     - The output noise is the pnps' base-current flicker through R_B and was not explained.
+       The noise bench prints the shares of Q1, Q2, QK, the replicas and R_B, found by their
+       nets in the extracted core, and the pnps' flicker share; the datasheet names the path
+       and the trade between R_B and noise.
+     - noise bench at tt, code 31: 82.1 µV rms from 0.1 to 10 Hz; Q1 44.4%, Q2 54.6%, the
+       pnp flicker generators 98.9%, R_B's own thermal noise 8e-5%, QK 3e-6%.
+     - handled
+   * - S7
+     - minor
+     - The trim range is −3.9 % to +4.2 % against about ±4.5 %.
+     - not built
+     - not yet run
+   * - S8
+     - serious
+     - Near the loop's crossover VREF carried two to three times the supply ripple (down to
+       −9.3 dB). The rail VG and the dummy at A remove most of it, and the Miller capacitor
+       of 1.15 pF keeps what is left below the supply's ripple.
+     - row psrr_min (at least 0 dB from 1 Hz to 10 MHz, three codes): 1.49 dB at sf
+       (0.71 MHz), the worst, 4.87 dB at ff_passives_high. Planted fault balance_cap_on_inn
+       (xca on B): −1.61 dB at sf, caught.
      - handled

@@ -3,20 +3,27 @@
 SOPAR is a 1.200 V curvature-compensated bandgap reference on SKY130, at transistor level, for
 the battery domain of a low-power radio SoC. It runs from 2.4 to 3.6 V on g5v0d10v5 devices, is
 trimmed once at 27 °C by a 5-bit code on pins, and is powered down between radio bursts. After
-enable it settles to within 0.1% in under 10 µs while driving a 3 pF load.
+enable it settles to within 0.1% in under 10 µs while driving a 3 pF load. The trim's segment
+switches are the one exception to the device family: they are native nfets (nfet_03v3_nvt)
+whose terminals never exceed 1.5 V, because no g5v0d10v5 switch can be turned on at −40 °C from
+a gate rail below a 2.4 V supply.
 
 The core is a voltage-mode cell with substrate pnp devices (1:8, as two and sixteen units). The
 base currents flow through a shared base resistor R_B, which adds an exponential β(T) term, and a
 piecewise branch driven from a PTAT node lifts the hot end. A two-stage Miller op-amp with a PMOS
-input pair closes the loop. The trim changes R2b alone, so one code sets both value and slope.
+input pair closes the loop. Its pair and long nfet mirror stacks are sized for a random offset
+of 0.31 mV, and a dummy of the pair's device at A gives both legs the same supply coupling, so
+the rejection holds above the loop's bandwidth. The trim changes R2b alone, so one code sets
+both value and slope; its switches take their gate drive from a rail derived from the bias, so
+their on-resistance does not follow the supply.
 The core (pnp array, ratio resistors and lead capacitors) is drawn in Magic and simulated from
 its extraction; the other blocks are hand-written netlists.
 
 At enable, a one-shot BOOST (the fast-charge path) lets two nfet followers lift the leg nodes A
 and B to a replica pnp's V_EB, so both legs conduct at once instead of charging through R2a and
 R2b. VREF rises to its value without overshoot at every corner: its highest value after enable
-and on a 10 µs supply ramp is its final value (rows wake_peak and ramp_peak). BOOST fires once
-at each rising edge of EN; its timing capacitor is emptied by an nfet while EN is low, so a
+and on a 10 µs supply ramp is at most 0.4 mV above its final value (rows wake_peak and
+ramp_peak). BOOST fires once at each rising edge of EN; its timing capacitor is emptied by an nfet while EN is low, so a
 power-down of 1 µs re-arms it (row wake_short_off), and so did one of 100 ns, the shortest
 simulated (`make datasheet-runs`).
 With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell runs.
@@ -41,17 +48,17 @@ With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell
       |            bases --- NB --- R_B --- VSS                                     |
       +--------------------------------- T5..T1, B ---------------------------------+
                                            ^
-                            [ sopar_trim ] <--- TRIM4..TRIM0 (segment switches)
+                     PB --> [ sopar_trim ] <--- TRIM4..TRIM0 (gate rail VG, segment switches)
 ```
 
 | Cell | Ports | Contents |
 |---|---|---|
 | sopar | VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF | top netlist, instances only |
 | sopar_core | VBG A B NB T5 T4 T3 T2 T1 VREF VSS | drawn: pnp array, R_B, unit res_high_po ratios with the R2b segments, output divider, lead capacitors |
-| sopar_opamp | INP INN OUT PB ENB VDD VSS | two-stage Miller op-amp, PMOS input pair, filtered source gate and headroom cascode, balance capacitor at A, zero-state kick |
+| sopar_opamp | INP INN OUT PB ENB VDD VSS | two-stage Miller op-amp, PMOS input pair with four-device nfet mirror stacks, filtered source gate and headroom cascode, supply-ripple dummy and balance capacitors at A and B, zero-state kick |
 | sopar_pwl | PB NB ENB VDD VSS | knee transistor on the PTAT node, its current mirrored into NB |
 | sopar_start | EN VBG A B PB ENB VDD VSS | EN buffer, PTAT bias cell with start-up, BOOST one-shot and the fast charge of A and B, pull-downs |
-| sopar_trim | TRIM4..TRIM0 T5 T4 T3 T2 T1 B VDD VSS | pin buffers and the segment switches |
+| sopar_trim | TRIM4..TRIM0 T5 T4 T3 T2 T1 B PB VDD VSS | gate rail VG (a PB copy into two pnp junctions), pin buffers on VG, native segment switches |
 
 TRIM4 is the most significant bit, and a higher code gives a higher output. SOPAR has no
 digital logic (the trim pins drive static switches), so it has no synthesis, logic bench or
@@ -75,58 +82,69 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 ## Results
 
 Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c, which ends
-SIGNOFF PASS, as does `signoff/sopar_core.toml`; `.ci/run` on a fresh clone took 4 min 51 s
-on 8 cores. The core is simulated from its extracted layout
-(capacitance extracted, no wire resistance) and the other four leaves from their netlists with
-estimated wire loads; signoff's tables call every figure "on the schematic" because not every
-leaf is drawn. Corners: tt 3.0 V, 27 °C; ss 2.4 V, −40 °C, resistors and capacitors high; ff
-3.6 V, 85 °C, low; sf and fs 2.4 V, −40 °C; ff_passives_high (a crossing kept in sign-off) ff,
-3.6 V, 85 °C, resistors and capacitors high. The drift, value and trim_step rows trim at 27 °C
-and are given at the worst of 2.4, 3.0 and 3.6 V. Rows marked *project* are the project's own.
+SIGNOFF OPEN with psrr_dc_margin as its one open row (in `signoff/pending`);
+`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took @CI_TIME@ on 8
+cores. The core is simulated from its extracted layout (capacitance extracted, no wire
+resistance) and the other four leaves from their netlists with estimated wire loads; signoff's
+tables call every figure "on the schematic" because not every leaf is drawn. Corners: tt 3.0 V,
+27 °C; ss 2.4 V, −40 °C, resistors and capacitors high; ff 3.6 V, 85 °C, low; sf and fs 2.4 V,
+−40 °C; ff_passives_high (a crossing kept in sign-off) ff, 3.6 V, 85 °C, resistors and
+capacitors high. The drift, value and trim_step rows trim at 27 °C and are given at the worst
+of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows marked
+*project* are the project's own.
 
 | Row | Limit | tt | ss | ff | sf | fs | ff_passives_high | State |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | ≤ 40 ppm/°C | 7.58 | | | | | | met |
-| drift | ≤ 40 ppm/°C | 7.68 | 8.38 | 8.32 | 25.9 | 18.3 | 14.3 | met |
-| drift_matching (50 samples) | ≤ 60 ppm/°C | 58.0 | | | | | | met |
-| value | 1.194 to 1.206 V | 1.2001 to 1.2003 | 1.2002 to 1.2004 | 1.2001 to 1.2004 | 1.1994 to 1.1996 | 1.2013 to 1.2016 | 1.1986 to 1.1987 | met |
-| trim_step | ≤ 0.3% | 0.2668 | 0.2665 | 0.2669 | 0.2693 | 0.2656 | 0.2678 | met |
-| wake_enable | ≤ 10 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | met |
-| wake_supply | ≤ 10 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | met |
-| startup | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
-| current_on | ≤ 40 µA | 35.1 | | | | | | met |
-| current_off | ≤ 100 nA | 0.26 | 0.16 | 2.71 | 0.16 | 0.17 | 2.71 | met |
-| psrr | ≥ 50 dB | 77.2 | 62.1 | 70.8 | 61.4 | 60.5 | 69.1 | met |
-| phase_margin | ≥ 55° | 68.5 | 74.9 | 62.5 | 72.7 | 70.3 | 71.0 | met |
-| model_agreement | ≤ 0.5 mV | 0.038 | | | | | | met (model against the transistors) |
-| drift_typical_stretch | ≤ 12 ppm/°C | 7.58 | | | | | | met (stretch) |
-| wake_enable_stretch | ≤ 3 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | missed (stretch) |
-| wake_supply_stretch | ≤ 3 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | met at sf only (stretch) |
-| wake_peak (project) | ≤ 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
-| ramp_peak (project) | ≤ 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
-| wake_short_off (project) | ≤ 10 µs | 4.47 | 6.02 | 3.33 | 4.21 | 5.06 | 5.50 | met |
-| startup_skew_plus (project) | 1.14 to 1.26 V | 1.1910 | 1.1896 | 1.1912 | 1.1956 | 1.1875 | 1.1929 | met |
-| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2155 | 1.2141 | 1.2158 | 1.2207 | 1.2119 | 1.2175 | met |
-| psrr_working_point, loop_working_point (project) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | met |
-| model_drift (project) | ≤ 12 ppm/°C | 7.57 (model) | | | | | | met |
-| noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2509 | | | | | | met |
-| ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.14 to 54.28 over the five corners, extracted | | | | | | met |
+| function_typical | ≤ 40 ppm/°C | 7.72 | | | | | | met |
+| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 8.98 | 26.6 | 18.8 | 9.25 | met |
+| drift_matching (50 samples) | ≤ 60 ppm/°C | 40.6 | | | | | | met |
+| value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | met |
+| trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | met |
+| wake_enable | ≤ 10 µs | 5.83 | 8.34 | 4.54 | 5.77 | 7.88 | 7.43 | met |
+| wake_supply | ≤ 10 µs | 4.60 | 8.23 | 4.62 | 3.81 | 5.88 | 7.06 | met |
+| startup | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
+| current_on | ≤ 40 µA | 35.6 | | | | | | met |
+| current_off | ≤ 100 nA | 0.24 | 0.15 | 1.55 | 0.15 | 0.16 | 1.55 | met |
+| psrr | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | met |
+| phase_margin | ≥ 55° | 80.1 | 85.7 | 73.3 | 80.5 | 80.8 | 85.1 | met |
+| model_agreement | ≤ 0.5 mV | 0.040 | | | | | | met (model against the transistors) |
+| drift_typical_stretch | ≤ 12 ppm/°C | 7.72 | | | | | | met (stretch) |
+| wake_enable_stretch | ≤ 3 µs | 5.83 | 8.34 | 4.54 | 5.77 | 7.88 | 7.43 | missed (stretch) |
+| wake_supply_stretch | ≤ 3 µs | 4.60 | 8.23 | 4.62 | 3.81 | 5.88 | 7.06 | missed (stretch) |
+| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2074 | 1.1988 | 1.2044 | met |
+| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2032 | 1.2074 | 1.1988 | 1.2044 | met |
+| wake_short_off (project) | ≤ 10 µs | 5.05 | 6.73 | 3.86 | 4.65 | 5.58 | 6.39 | met |
+| startup_skew_plus (project) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | met |
+| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2166 | met |
+| psrr_working_point, loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
+| psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
+| psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |
+| psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | missed at ss, ff, sf, ff_passives_high (pending) |
+| psrr_10k (project) | ≥ 40 dB | 46.5 | 43.9 | 49.4 | 45.8 | 44.9 | 47.0 | met |
+| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 4.07 | 3.17 | 4.64 | 1.49 | 3.60 | 4.87 | met |
+| model_drift (project) | ≤ 12 ppm/°C | 7.72 (model) | | | | | | met |
+| noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | met |
+| ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | @PTAT@ over the five corners, extracted | | | | | | met |
 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
-the core extracted, are met at every corner with the extracted core. The wake and ramp peaks
-equal the final values: VREF approaches its value from below. The mismatch row is met with a
-small margin (58.0 against 60 ppm/°C; 50.3 with the core's schematic). A netlist that only
-reorders the fixed-seed mismatch draws read 63.0, so the margin is open (`doc/failures.md`).
+the core extracted, are met at every corner with the extracted core. The mismatch row reads
+40.6 ppm/°C (sample 6); it read 58.0 before the op-amp's offset was reduced. Over 200
+fixed-seed samples (`make matching`) @MATCHING@. The op-amp's own offset is @OFFSET@
+(`make offset`), above the 0.25 mV that the margin plan budgets, and stays open in
+`signoff/pending` with the trade behind it in `doc/failures.md`.
+
+The DC supply rejection with margin (psrr_dc_margin, 80 dB) is met at tt and fs only. The trim
+switches no longer set it: codes 0 and 16 read within 2 dB of code 31, where every switch is
+open. What remains moves with the bias current itself (1.2 %/V), through the piecewise branch
+at ff and the op-amp's tail and second stage at ss and sf; three attempts are recorded in
+`doc/failures.md`. The locked psrr row (50 dB) is met with 12 dB to spare.
 
 The Python model (`model/`) takes its parameters from block simulations that its own bench
-makes at the run's corner, and follows the transistors within 0.038 mV from −40 to 85 °C at tt
-(0.254 mV with the reference paper's exponential β law instead of the kit's power law). Over
-10,000 mismatch draws at tt (`make yield`), every draw trims to within 0.5% of 1.200 V, 96.1%
-drift at most 40 ppm/°C, and the worst of 50 draws passes the matching row's 60 ppm/°C in
-90.5% of sets; the model's mean and σ of the drift (18.5 and 9.9 ppm/°C) lie below both
-50-sample transistor sets (22.9 and 11.9 extracted, 20.6 and 10.0 with the core's schematic).
-The noise at VREF, an estimate from `.noise` at tt, is 84 µV rms from 0.1 to 10 Hz, nearly
-all pnp flicker noise. The datasheet (`doc/datasheet.md`) gives these figures with their runs.
+makes at the run's corner, and follows the transistors within 0.040 mV from −40 to 85 °C at tt.
+@YIELD@ The noise at VREF, an estimate from `.noise` at tt with code 31, is 82 µV rms from 0.1 to
+10 Hz, 99% of it pnp flicker noise (Q1 44%, Q2 55%), which the kit puts in the base current
+and R_B turns into a voltage at the bases. The datasheet (`doc/datasheet.md`) gives these
+figures with their runs.
 
 The `*_working_point` rows hold the psrr and loop benches to an operating point with VREF
 inside the trim window, because an operating point in the core's zero state would ignore the
@@ -134,8 +152,8 @@ supply and the loop and could pass either row.
 
 The crossings of the specification's ranges (fast and hot at 2.4 V, passives against
 transistors, codes 0 and 31 at ss) are run outside CI by `make crossings` and recorded in
-`doc/crossings.md`; every row is met there, and the one crossing that once failed is now the
-ff_passives_high corner above.
+`doc/crossings.md`, with the one crossing that once failed kept as the ff_passives_high corner
+above. @CROSSINGS@
 
 Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Design failures
 met on the way are in `doc/failures.md`, and the review findings with the runs that show them

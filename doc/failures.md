@@ -190,7 +190,8 @@ line says otherwise.
   the draws misses at about one in ten, and it draws fewer devices than the circuit has, so
   the chance is more likely higher. The margin must come from the op-amp's mirror, whose nfet
   stacks refer about 0.40 mV of the 0.49 mV to the input. Kept in signoff/pending as
-  drift_matching_margin.
+  drift_matching_margin until the op-amp was resized (next sections); with the smaller
+  offset the row reads 40.6 ppm/C, and the entry was removed.
 
 ## Model agreement
 - Seen: model bench (`signoff sim signoff/sopar.toml model --corner tt`), first run:
@@ -212,3 +213,111 @@ line says otherwise.
   50 Newton steps one point of the op-amp's offset servo fell back to gmin stepping and gave
   VBG = -0.49 V at 81 C; the decks allow 500 steps, and the bench fails if the servo leaves
   VBG more than 1 mV from its target.
+
+## Op-amp offset against the matching margin (S1)
+- Seen: drift_matching 58.0 ppm/C against 60 (see above). The op-amp's random offset was
+  0.49 mV at its input, 0.28 mV of it from the input pair (3600 um2 a device) and about
+  0.40 mV from the nfet mirror (two 15/10 devices in series a side), referred to the input
+  by gm_n/gm_p.
+- Trade, from an offset deck of the op-amp alone (servo source on A, 210 kOhm load, 60
+  fixed-seed samples at tt, 3.0 V, 27 C; the same deck gives 0.548 mV for the old op-amp)
+  and the loop and wake benches at tt, ss and ff:
+  1. Input pair 720/10 (7200 um2) and mirror four 30/10 a side: 0.229 mV. The phase margin
+     fell to 40.3 deg at ff with the old compensation (65 to 82 deg with lead capacitors of
+     0.6 and 0.25 pF), and VREF peaked at 1.47 V after enable at ff (1.37 V with the lead
+     capacitors): the mirror's X2 node took about 1 us to recover after the zero-state kick.
+     The doubled gate-to-body capacitance also doubled the supply coupling into the legs that
+     S3 must balance, and no balance held 40 dB at 10 kHz at every corner (36.0 to 51.6 dB).
+     Not kept.
+  2. Input pair 720/10 and a degenerated mirror (one nfet and 11 to 15 core units a side):
+     0.26 to 0.28 mV. The units' drop put X2 0.30 to 0.34 V above X1 (xm5's gate), and the
+     pair's output conductance turned that into 1.1 to 1.25 mV of systematic offset. Not
+     kept.
+  3. Input pair 720/10 alone: 0.364 mV, with the same supply-coupling problem as 1. Not kept.
+  4. Kept: the pair keeps its 3600 um2 but at W/L 36 (360/10), nearer weak inversion, so its
+     gm rises from 38 to about 50 uS and the mirror's share falls; the mirror is four 30/10
+     devices a side, twice the length at the same overdrive. 0.3125 mV over 100 samples of
+     the same deck. The X2 doublet moves to about 2 MHz, and the leg balance and a Miller
+     capacitor of 1.15 pF (0.7 before) carry it: phase margin 73.3 deg at ff, the worst,
+     and no overshoot at enable (wake_peak at most 1.2074 V), at the price of a slower
+     wake-up (8.34 us at ss against 6.11).
+- State: the pair alone gives 0.28 mV at 3600 um2, so 0.25 mV needs a larger pair, and with
+  its body on VDD a larger pair means more supply coupling into the legs than the balance of
+  S3 holds at every corner. The pair's body on its source removes that coupling but loads
+  the tail with the pair's n-well at enable (see S3). The offset stays above 0.25 mV; its
+  figure from `make offset` is in the datasheet. drift_matching reads 40.6 ppm/C (sample
+  6) in the run of this circuit.
+
+## DC supply rejection at low supply (S2)
+- Seen: psrr bench at codes 0, 16 and 31 (1 Hz to 10 MHz, pins following the supply): DC
+  rejection 54.7 dB at fs and 56.9 at ss at code 0, because the segment switches' gates
+  followed VDD and their R_on sits in leg B.
+- Fix of the switch path: the trim inverters run from a rail VG (a PB unit into two stacked
+  substrate pnp junctions, 1.0 V at 85 C to 1.5 V at -40 C) and the switches are native
+  nfets, whose threshold suits a gate 0.43 to 0.72 V above the taps. Codes 0 and 16 now read
+  at most 2 dB below code 31, where every switch is open. Tried before it, each with the
+  six-corner psrr bench: VG as VBG plus one V_EB with g5v0d10v5 switches (R_on rose about
+  17 times at fs, where the switch sat at its threshold, and code 0 moved from 1.1610 to
+  1.1739 V); VG from an nfet diode on a pnp (the source left saturation at 2.4 V, -40 C and
+  VG followed VDD at -21 dB); native switches with the inverters on VBG (the wake-up grew to
+  9.4 to 11.8 us, since VBG starts from zero at each enable); VG precharged while EN is low
+  (VREF peaked at 1.36 V); switches of half the width (no faster).
+- Still seen: code 31 limits the DC rejection at 62.2 dB (sf), 66.0 (ff_passives_high),
+  66.6 (ff) and 71.3 dB (ss), against 80. At ff the piecewise branch's current into NB moves
+  13.5 nA per volt of supply (0.4 mV/V at NB through R_B); at ss and sf the op-amp's input
+  offset moves 9 and 38 uV per volt (previous op-amp), with its tail and second-stage sources at 0.20 to 0.27
+  V of headroom. Every PB-derived source moves with the supply, because the bias current
+  itself moves 1.2 %/V (bias cell alone at ff, 3.5 to 3.7 V).
+- Attempts on those paths, on scratch copies of the psrr deck at code 31:
+  1. Longer devices (l=8 in place of l=4 for the bias cell's pfets, the branch's PB copies
+     and the second stage's source; l=4 for the bias cell's nfets): the bias current still
+     moved 1.24 %/V. These 5 V devices' output conductance does not fall with length. The
+     branch's l=8 copies gained 4.5 dB at ff (71.8 dB); the source at l=8 slowed the
+     wake-up at fs to 17.8 us. Not kept.
+  2. Cascodes with ideal gate sources, as a diagnosis: on the bias cell's two mirrors and
+     the branch's PB copies, ff rose from 66.7 to 84.3 dB and ss and sf stayed at 71 and 63;
+     a cascode on the tail alone raised ss to 107 and sf to 95 dB but lowered ff to 64.8
+     and tt to 73.4 dB; all three together gave tt 75.0, ss 92.4, ff 75.7 and sf 89.2 dB.
+     The paths partly cancel each other today, so no one of them fixes every corner, and
+     cascodes biased within 2.4 V would also have to keep the bias cell's start-up. Not
+     built.
+  3. Input pair's body on its source: tt 88.4 and fs 87.0 dB, sf 60.7 and ff 67.8 dB, and
+     the start-up failures described under S3. Not kept.
+- State: open in signoff/pending as psrr_dc_margin, best figures above; the locked psrr row
+  (50 dB) is met at every corner (62.2 dB at sf).
+
+## Supply rejection above 20 Hz (S3)
+- Seen: 23 dB at 10 kHz at tt (code 16), falling 20 dB a decade from about 20 Hz. The input
+  pair's gate-to-body capacitance (body on VDD, weak inversion) puts equal supply currents
+  into A and B, whose impedances differ (about 14 against 35 kOhm), and the loop answers
+  the difference at VBG. The switch gates on VDD added a second path into leg B (removed
+  by the rail VG, above).
+- Attempts:
+  1. A MIM capacitor from VDD to A, sized so that the two leg ripples are equal: 55.6 dB at
+     tt with 3.3 pF, but the worst corner and code stayed at 35.8 to 38.4 dB for 2.9 to
+     3.3 pF, because the pair's capacitance follows the transistor corner and the MIM the
+     capacitor corner. Not kept.
+  2. The pair's body on its source (TAIL): at least 57.8 dB at 10 kHz at every corner and
+     code, and 10 to 15 dB more DC rejection at tt and fs. At enable VREF peaked at 1.37 to
+     2.0 V, and after the leg capacitors were balanced again (A 7.2 pF, lead 0.5 pF) the
+     supply ramp still peaked at 1.28 V (tt) and 1.31 V (ff): the pair's n-well, about 3.5
+     pF on TAIL, takes the 6 uA tail about 1 us to charge, and the second stage lifts VBG
+     meanwhile. A stronger zero-state kick and the cascode's gate on B fixed fs but not tt
+     and ff. Not kept.
+  3. Kept: a dummy of the pair's own device (600/10, its channel on TAIL and no current) at A
+     only, so that both legs see the same kind of coupling in the same ratio at every
+     corner: 43.9 dB at 10 kHz at ss, the worst corner and code, 49.4 dB at ff. Its gate
+     capacitance is part of A's balance at enable, which was sized again (A 0.8 pF to VSS,
+     B 1.35 pF, lead 0.4 pF to B).
+
+## Amplification of supply ripple near the crossover (S8)
+- Seen: the rejection from 1 Hz to 10 MHz fell to -6.8 to -9.3 dB at 0.6 to 1 MHz at codes 0
+  and 16, and -0.8 to -2.0 dB at code 31: near the loop's crossover VREF carried two to three
+  times the supply's ripple.
+- Cause: the same leg coupling as S3 and the switch gates on VDD, seen just above the loop's
+  crossover, where the loop no longer corrects it.
+- Fix: the rail VG and the dummy at A remove most of it. With a 0.76 pF Miller capacitor the
+  lowest rejection was still -1.27 dB at sf; a 1 pF capacitor at VBG did not help (-1.52 dB);
+  a Miller capacitor of 1.15 pF, which brings the loop's crossover from 0.61 to 0.40 MHz at tt
+  (0.31 to 0.49 MHz over the corners), gives at least 1.49 dB (sf, 0.71 MHz), the row
+  psrr_min.

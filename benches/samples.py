@@ -16,9 +16,10 @@ SAMPLE_WHERE = re.compile(r"^(.*\S) sample (\d+)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
-# ngspice's words for an operating point that its Newton, gmin and source stepping did not
-# find; a failed one silently becomes a transient one
-UNCONVERGED = ("transient op", "failed", "error", "abort", "singular", "too small")
+# ngspice's words for an operating point that Newton, gmin and source stepping did not find
+# (it then silently becomes a transient one) and for a run that stopped. A gmin stepping that
+# fails before source stepping succeeds is not among them.
+UNCONVERGED = ("transient op", "error", "abort", "singular", "too small", "iteration limit", "no convergence")
 
 
 class Failure(Exception):

@@ -37,12 +37,16 @@ def offset_run_folder(root, logs, where="tt_vdd_3.0"):
 
 def test_offset_of_a_good_sample():
     assert samples.judge_offset(log(-0.4123)) == (pytest.approx(-0.4123), None)
+    recovered = log(0.3, extra="Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                               "Note: Source stepping completed\n")
+    assert samples.judge_offset(recovered) == (pytest.approx(0.3), None)
 
 
 @pytest.mark.parametrize("text, reason", [
     (None, "no run log"),
     (log(extra="Warning: source stepping failed\nNote: Transient op started\n"), "not converged"),
     (log(extra="Error: no such vector offset\n"), "not converged"),
+    (log(extra="Warning: iteration limit reached\n"), "not converged"),
     (log(offset_mv=None), "no figure offset_mv"),
     (log(vbg_v=None), "no figure vbg_v"),
     (log().replace("offset_mv = 2.5", "offset_mv = x2.5"), "offset_mv garbled"),

@@ -16,9 +16,15 @@ CODE_CORNERS  := tt_code0 tt_code31 ss_code0 ss_code31
 
 PLOTS     := build/plots
 YIELD     := build/yield
+OFFSET    := build/offset
+MATCHING  := build/matching
+OFFSET_SAMPLES   := 100
+MATCHING_SAMPLES := 200
+JOBS      ?= 2
 PLOT_RUNS := drift-tt drift-ss drift-ff drift-sf drift-fs wake-tt wake-ss wake-ff psrr-tt loop-tt noise-tt
 
-.PHONY: all char layout layout-png test signoff pytest crossings yield plots plot-tools datasheet-runs clean \
+.PHONY: all char layout layout-png test signoff pytest crossings offset matching yield plots plot-tools \
+	datasheet-runs clean \
 	$(BENCHES:%=char-%) $(PLOT_RUNS:%=plot-%)
 
 all: char
@@ -81,6 +87,26 @@ crossings:
 	    echo "bench $$b failed at $$c, see $(CROSS)/$$b-$$c.log"; fi; \
 	done < $(CROSS)/runs | tee $(CROSS)/summary.txt; \
 	! grep -q "^bench .* failed at" $(CROSS)/summary.txt
+
+# the op-amp's own offset over fixed-seed mismatch samples at tt, 3.0 V, 27 C, outside CI. A
+# sample that misses the working-state row makes signoff sim exit 1; samples.py counts it as
+# not converged, and fails only when a sample is not accounted for
+offset: layout
+	@rm -rf $(OFFSET) && mkdir -p build
+	@signoff sim benches/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) --out $(OFFSET) \
+	  > build/offset.log 2>&1; \
+	$(PYTHON) benches/samples.py offset $(OFFSET) --samples $(OFFSET_SAMPLES) --summary $(OFFSET)/summary.txt || \
+	  { tail -5 build/offset.log; echo "offset run failed, see build/offset.log"; exit 1; }
+
+# the drift bench over fixed-seed mismatch samples at tt and 3.0 V, outside CI; its first 50
+# are drift_matching's. A sample over 60 ppm/C makes signoff sim exit 1, so the run is judged
+# by samples.py, which fails unless every sample has its drift
+matching: layout
+	@rm -rf $(MATCHING) && mkdir -p build
+	@signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0 --samples $(MATCHING_SAMPLES) -j $(JOBS) \
+	  --out $(MATCHING) > build/matching.log 2>&1; \
+	$(PYTHON) benches/samples.py matching $(MATCHING) --samples $(MATCHING_SAMPLES) --summary $(MATCHING)/summary.txt || \
+	  { tail -5 build/matching.log; echo "matching run failed, see build/matching.log"; exit 1; }
 
 # trim yield of the model over 10,000 mismatch draws at tt, against the 50 transistor samples of
 # drift_matching, with the core extracted and with its schematic (the two differ only in the order

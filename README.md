@@ -156,6 +156,8 @@ Other targets:
     make layout-png # doc/layout.png from the built GDS, with KLayout's Python module ($PYTHON_EXE)
     make crossings  # every bench at the crossings and the extreme codes, into build/crossings/
     make datasheet-runs  # output resistance and the 100 ns power-down at the five corners, for the datasheet
+    make offset     # the op-amp's own offset over 100 mismatch samples at tt, into build/offset/summary.txt
+    make matching   # the drift bench over 200 mismatch samples at tt and 3.0 V, into build/matching/summary.txt
     make yield      # the model's trim yield over 10,000 mismatch draws, against the 50 transistor samples
     make plots      # the datasheet's curves, doc/*.png, from signoff sim runs in build/plots/ and make yield
 

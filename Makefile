@@ -110,18 +110,21 @@ matching: layout
 
 # trim yield of the model over 10,000 mismatch draws at tt, against the 50 transistor samples of
 # drift_matching, with the core extracted and with its schematic (the two differ only in the order
-# of the fixed-seed draws); the model takes its parameters from a model bench run made here
-yield: layout
+# of the fixed-seed draws); the model takes its parameters from a model bench run made here and
+# the op-amp's offset from make offset
+yield: layout offset
 	@rm -rf $(YIELD) && mkdir -p $(YIELD)
 	@signoff sim $(CONFIG) model --corner tt --samples 0 --out $(YIELD)/model > $(YIELD)/model.log 2>&1 || \
 	  { cat $(YIELD)/model.log; echo "model bench failed at tt"; exit 1; }
-	@signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0 --out $(YIELD)/drift > $(YIELD)/drift.log 2>&1 || \
+	@signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0 -j $(JOBS) --out $(YIELD)/drift \
+	  > $(YIELD)/drift.log 2>&1 || \
 	  { cat $(YIELD)/drift.log; echo "drift bench failed at tt"; exit 1; }
-	@signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0 --schematic --out $(YIELD)/drift-schematic \
+	@signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0 --schematic -j $(JOBS) --out $(YIELD)/drift-schematic \
 	  > $(YIELD)/drift-schematic.log 2>&1 || \
 	  { cat $(YIELD)/drift-schematic.log; echo "drift bench failed at tt on the schematic"; exit 1; }
 	@$(PYTHON) model/yield.py $(YIELD)/model/spec/model/tt/model.json $(YIELD)/drift/spec/values.csv \
-	  --schematic-samples $(YIELD)/drift-schematic/spec/values.csv --out $(YIELD) > $(YIELD)/summary.txt || \
+	  --schematic-samples $(YIELD)/drift-schematic/spec/values.csv --offset-run $(OFFSET) \
+	  --offset-samples $(OFFSET_SAMPLES) --out $(YIELD) > $(YIELD)/summary.txt || \
 	  { cat $(YIELD)/summary.txt; exit 1; }
 	@cat $(YIELD)/summary.txt
 

@@ -136,12 +136,14 @@ xpwl PB NB ENB VDD 0 sopar_pwl
 .control
 set wr_singlescale
 set wr_vecnames
-save all @m.xpwl.xp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save all @m.xpwl.xp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpwl.xp1.msky130_fd_pr__pfet_g5v0d10v5[id] @q.xpwl.xqk.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 dc temp {cold} {hot} {step}
 let ipw = i(vnb)
 let veb_knee = v(xpwl.k) - v(xpwl.g)
 let bias = @m.xpwl.xp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-wrdata piecewise.dat ipw veb_knee bias
+let drive = @m.xpwl.xp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let emitter = @q.xpwl.xqk.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+wrdata piecewise.dat ipw veb_knee bias drive emitter
 
 * the mirrors' gm/I, which turn their threshold mismatch into a current error at D
 option temp=27
@@ -177,15 +179,6 @@ dc temp {cold} {hot} {step}
 let offset = v(a) - v(b)
 let vbg = v(vbg)
 wrdata opamp.dat offset vbg
-
-* transconductances that refer the mirror's thresholds to the input, at 27 C
-option temp=27
-op
-let gm_pair = @m.xop.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let gm_top = @m.xop.xm3a.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gm_bottom = @m.xop.xm3b.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gds_bottom = @m.xop.xm3b.msky130_fd_pr__nfet_g5v0d10v5[gds]
-wrdata opamp_gm.dat gm_pair gm_top gm_bottom gds_bottom
 .endc
 .end
 """
@@ -282,14 +275,17 @@ def resistor_parameters(folder):
 
 
 def piecewise_parameters(folder, pnp):
-    data = read_table(Path(folder) / "piecewise.dat", ["temp-sweep", "ipw", "veb_knee", "bias"])
+    data = read_table(Path(folder) / "piecewise.dat",
+                      ["temp-sweep", "ipw", "veb_knee", "bias", "drive", "emitter"])
     celsius = temperature_grid(data["temp-sweep"], "piecewise.dat")
     if np.any(data["bias"] <= 0):
         fail("piecewise.dat: the branch's bias current is not positive")
+    if np.any(data["emitter"] < 0) or np.any(data["drive"] <= data["emitter"]):
+        fail("piecewise.dat: the knee's emitter current is negative or not below its drive")
     t = model.kelvin(celsius)
-    piecewise = model.Piecewise(model.Table(tuple(t), tuple(data["ipw"])),
-                                model.Table(tuple(t), tuple(data["veb_knee"])),
-                                model.Table(tuple(t), tuple(-data["bias"])))
+    knee_resistor = data["veb_knee"] / (data["drive"] - data["emitter"])
+    piecewise = model.Piecewise(*(model.Table(tuple(t), tuple(values)) for values in
+                                  (data["ipw"], data["veb_knee"], data["bias"], knee_resistor, data["emitter"])))
     # how far the branch is from half the knee's collector current plus its floor at -40 C
     share = piecewise.knee_share(t, pnp)
     knee_error = np.max(np.abs(share + (data["ipw"][0] - share[0]) - data["ipw"]))
@@ -306,11 +302,7 @@ def opamp_offset(folder, celsius, first):
     gap = np.max(np.abs(data["vbg"] - first.v_bg))
     if gap > 1e-3:
         fail(f"opamp.dat: the servo left VBG {gap * 1e3:.3g} mV from its target")
-    gm = read_table(Path(folder) / "opamp_gm.dat", ["gm_pair", "gm_top", "gm_bottom", "gds_bottom"])
-    gm = {name: float(values[0]) for name, values in gm.items()}
-    if min(gm.values()) <= 0:
-        fail("opamp_gm.dat: a transconductance is not positive")
-    return model.Table(tuple(model.kelvin(celsius)), tuple(data["offset"])), gm
+    return model.Table(tuple(model.kelvin(celsius)), tuple(data["offset"]))
 
 
 # the bench
@@ -370,7 +362,7 @@ def main():
     run(folder, "opamp", OPAMP.format(
         **paths, **sweep, v_b=pwl_points(celsius, first.v_a), v_bg=pwl_points(celsius, first.v_bg),
         i_load=pwl_points(celsius, i_load), v_bg0=f"{first.v_bg[np.argmin(np.abs(celsius - 27))]:.6f}"))
-    offset, transconductance = opamp_offset(folder, celsius, first)
+    offset = opamp_offset(folder, celsius, first)
 
     parameters = model.Parameters(pnp, beta, r2a, r_b, divider, r2b, piecewise, offset)
     solution = model.solve(parameters, celsius, code)
@@ -412,7 +404,6 @@ def main():
         "circuit_vref": circuit["vref"].tolist(),
         "model_vref": solution.v_ref.tolist(),
         "parameters": asdict(parameters),
-        "opamp_transconductance": transconductance,
         "mirror_gm_over_i": mirror_gm,
     }
     (Path(folder) / "model.json").write_text(json.dumps(record, indent=1))

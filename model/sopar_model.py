@@ -148,22 +148,46 @@ class Table:
 
 # the piecewise branch: its mirror passes half the knee transistor's collector current into
 # NB, zero below the knee but for the few nA that the branch passes there. The model takes
-# the branch's simulated current. A mismatch of the knee's V_EB moves it by the change of
-# that half collector current, and a mismatch of its mirrors adds a share of their bias
-# current I_P to the difference at D, which the common-gate pfet passes only while positive
+# the branch's simulated current. A mismatch of the knee's drive (the PTAT copy into R_K
+# times R_K) or of QK's IS moves it by the change of that half collector current, and a
+# mismatch of its mirrors adds a share of their bias current I_P to the difference at D,
+# which the common-gate pfet passes only while positive
 
 @dataclass(frozen=True)
 class Piecewise:
     current_table: Table
     knee_v_eb: Table
-    bias: Table
+    bias: Table            # I_P/2, the current of the copy into D
+    knee_resistor: Table   # R_K
+    knee_emitter: Table    # QK's emitter current
 
-    def knee_share(self, t, pnp, knee_scale=0.0):
-        return 0.5 * pnp.collector_current(t, self.knee_v_eb(t) * (1 + knee_scale))
+    def knee_share(self, t, pnp):
+        return 0.5 * pnp.collector_current(t, self.knee_v_eb(t))
 
-    def current(self, t, pnp, knee_scale=0.0, mirror_error=0.0):
+    def knee_shift(self, t, pnp, drive_error=0.0, is_error=0.0, iterations=60):
+        """change of the knee's V_EB for a relative error of its drive and of QK's IS.
+
+        QK's emitter current is taken from R_K's node, so V + R_K I_E(V) = (1 + drive_error)
+        (V_0 + R_K I_E0), with I_E exponential about its simulated value. Above the knee this
+        cuts the shift several times; a plain scaling of V_EB would not."""
+        v_0, r_k, i_e0 = self.knee_v_eb(t), self.knee_resistor(t), self.knee_emitter(t)
+        slope = pnp.emission(t) * thermal_voltage(t)
+        load = r_k * i_e0 * (1 + np.asarray(is_error))
+        target = (1 + np.asarray(drive_error)) * (v_0 + r_k * i_e0) - v_0
+        shift = (target - load) / (1 + load / slope)
+        for _ in range(iterations):
+            pulled = load * np.exp(shift / slope)
+            step = (shift + pulled - target) / (1 + pulled / slope)
+            shift = shift - step
+            if np.max(np.abs(step)) < 1e-13:
+                return shift
+        raise ModelError("the knee voltage did not converge")
+
+    def current(self, t, pnp, knee_error=0.0, mirror_error=0.0, knee_is_error=0.0):
         simulated = self.current_table(t)
-        moved = self.knee_share(t, pnp, knee_scale) - self.knee_share(t, pnp)
+        shift = self.knee_shift(t, pnp, knee_error, knee_is_error)
+        moved = (0.5 * (1 + np.asarray(knee_is_error)) * pnp.collector_current(t, self.knee_v_eb(t) + shift)
+                 - self.knee_share(t, pnp))
         floor = min(self.current_table.y)
         return np.maximum(simulated + moved + mirror_error * self.bias(t), floor)
 
@@ -207,6 +231,7 @@ class Draw:
     m_rb: np.ndarray | float = 0.0
     m_divider: np.ndarray | float = 0.0
     m_knee: np.ndarray | float = 0.0
+    m_is_knee: np.ndarray | float = 0.0
     m_mirror: np.ndarray | float = 0.0
     offset: np.ndarray | float = 0.0
 
@@ -266,7 +291,7 @@ def solve(parameters, celsius, code, draw=None, iterations=40):
     v_eb1, beta1 = leg_v_eb(parameters, t, i_a, Q1_UNITS, draw.m_is_q1, draw.m_beta_q1)
     _, beta2 = leg_v_eb(parameters, t, i_b, Q2_UNITS, draw.m_is_q2, draw.m_beta_q2)
     i_base = Q1_UNITS * base(i_a / Q1_UNITS, beta1) + Q2_UNITS * base(i_b / Q2_UNITS, beta2)
-    i_pw = parameters.piecewise.current(t, parameters.pnp, draw.m_knee, draw.m_mirror)
+    i_pw = parameters.piecewise.current(t, parameters.pnp, draw.m_knee, draw.m_mirror, draw.m_is_knee)
     v_nb = r_b * (i_base + i_pw)
     v_a = v_nb + v_eb1
     v_bg = v_a + i_a * r2a
@@ -362,8 +387,8 @@ def parameters_from_record(record):
             r_b=Resistor(**p["r_b"]),
             divider=float(p["divider"]),
             r2b=TrimTable(tuple(p["r2b"]["t"]), tuple(map(tuple, p["r2b"]["r"]))),
-            piecewise=Piecewise(Table(**piecewise["current_table"]), Table(**piecewise["knee_v_eb"]),
-                                Table(**piecewise["bias"])),
+            piecewise=Piecewise(*(Table(**piecewise[name]) for name in
+                                  ("current_table", "knee_v_eb", "bias", "knee_resistor", "knee_emitter"))),
             offset=Table(**p["offset"]))
     except (KeyError, TypeError) as error:
         raise ModelError(f"model record: missing or malformed {error}") from None

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import samples  # noqa: E402
 import sopar_model as model  # noqa: E402
 
 DRAWS = 10000
@@ -17,21 +19,26 @@ VALUE_BAND = 0.005
 DRIFT_LIMIT = 40.0
 STRETCH_LIMIT = 12.0
 MATCHING_LIMIT = 60.0
+OFFSET_SAMPLES = 100
 
 # per-unit mismatch of the kit (sky130A combined models: the global matching switches and the
-# device cards), one standard deviation
+# device cards), one standard deviation. A MOS instance draws its threshold once, as
+# sw_mm_vth0/sqrt(W L), so a copy made with m= has the spread of a single unit
 SIGMA_IS = 0.13 * 1.662e-2                 # pnp IS, and XTI with it
 SIGMA_BETA = 0.45 * 5.537e-2               # pnp BF
 SIGMA_BODY = 2.06e-2 / math.sqrt(1.41 * 36)
 SIGMA_HEAD = 6.3e-2 / math.sqrt(1.41)
 HEAD_OHMS = 345.8312 / (1.409 + 0.1558)    # the unit's one contact head, no temperature coefficient
-SIGMA_VTH_PAIR = 1.2e-2 / math.sqrt(180 * 20)
-SIGMA_VTH_MIRROR = 8.2e-3 / math.sqrt(15 * 10)
-SIGMA_VTH_BRANCH_PFET = 1.2e-2 / math.sqrt(2 * 4)     # xp2 against the two units of xp1
-SIGMA_VTH_BRANCH_NFET = 8.2e-3 / math.sqrt(4 * 4)     # xmg2 against the two units of xmg1
+SIGMA_VTH_PFET = 1.2e-2 / math.sqrt(2 * 4)           # the 2/4 pfets on PB: xmp1, xmp2, xp1, xp2
+SIGMA_VTH_BIAS_NFET = 8.2e-3 / math.sqrt(40 * 2)     # the bias cell's pair, xmn1 and xmn2
+SIGMA_VTH_BRANCH_NFET = 8.2e-3 / math.sqrt(4 * 4)    # xmg1 and xmg2
 SIGMA_KNEE_UNIT = math.hypot(2.06e-2 / math.sqrt(0.35 * 25), 6.3e-2 / math.sqrt(0.35) * 0.029)
-SIGMA_BIAS_DVGS = 8.2e-3 / math.sqrt(40 * 2) * math.sqrt(1 + 1 / 8)
 BIAS_DVGS = 0.071                          # the bias cell's dV_GS across its three units
+
+# not drawn: the trim switches, whose R_on is 1% of their segment and its mismatch a few
+# percent of that, and the devices that are off in the working state (pull-downs, the fast
+# charge and its replica). The op-amp's offset comes from its own Monte Carlo (make offset),
+# which draws its bias cell apart from the branch's, although both take PB from one cell.
 
 
 class YieldError(Exception):
@@ -43,24 +50,24 @@ def unit_sigma(unit_ohms):
     return math.hypot((1 - head) * SIGMA_BODY, head * SIGMA_HEAD)
 
 
-def offset_sigma(gm):
-    """input-referred offset of the first stage: the pair's thresholds, and each mirror stack's
-    thresholds through the share of its current that they move, over the pair's gm"""
-    top = gm["gm_top"] * gm["gds_bottom"] / (gm["gm_top"] + gm["gds_bottom"])
-    bottom = gm["gm_bottom"] * gm["gm_top"] / (gm["gm_top"] + gm["gds_bottom"])
-    side = SIGMA_VTH_MIRROR * math.hypot(top, bottom) / gm["gm_pair"]
-    return math.sqrt(2 * SIGMA_VTH_PAIR ** 2 + 2 * side ** 2)
+def branch_errors(shift, gm_over_i):
+    """relative error of the knee's drive (PTAT copy into R_K, times R_K) and of the current
+    at D as a share of I_P/2, from each device's threshold shift (volts, sign raising its
+    current) and the relative errors of R_S and R_K.
+
+    The bias cell sets I_P R_S = n V_T ln(8 I_2/I_1) + V_GS(xmn1) - V_GS(xmn2), so its pfet
+    mirror enters through the nfets' n V_T. D carries xp2's copy less half of G's, which is
+    xp1's copy less QK's collector current: I_P itself and xmp1 cancel there."""
+    g_p, g_n = gm_over_i["gm_pfet"], gm_over_i["gm_nfet"]
+    n_vt = BIAS_DVGS / math.log(8)
+    bias = ((n_vt * g_p * (shift["xmp2"] - shift["xmp1"]) + shift["xmn2"] - shift["xmn1"]) / BIAS_DVGS
+            - shift["rs"])
+    knee = bias + g_p * (shift["xp1"] - shift["xmp1"]) + shift["rk"]
+    mirror = g_p * (shift["xp2"] - shift["xp1"]) - g_n * (shift["xmg2"] - shift["xmg1"])
+    return knee, mirror
 
 
-def mirror_sigma(gm_over_i):
-    """relative error of the branch's current at D: each copy against a device of twice its
-    size, whose m=2 shares one draw"""
-    pair = math.sqrt(1 + 1 / 2)
-    return math.hypot(SIGMA_VTH_BRANCH_PFET * pair * gm_over_i["gm_pfet"],
-                      SIGMA_VTH_BRANCH_NFET * pair * gm_over_i["gm_nfet"])
-
-
-def draws(count, unit, sigma_os, sigma_mirror, seed=SEED):
+def draws(count, unit, sigma_os, gm_over_i, seed=SEED):
     rng = np.random.default_rng(seed)
 
     def normal(sigma):
@@ -69,8 +76,12 @@ def draws(count, unit, sigma_os, sigma_mirror, seed=SEED):
     sigma_r1 = unit * math.sqrt(3 + (0.25 / 2) ** 2) / model.R1_UNITS
     total = model.RD1_UNITS + model.RD2_UNITS
     sigma_divider = model.RD1_UNITS / total * unit * math.sqrt(1 / model.RD2_UNITS + 1 / model.RD1_UNITS)
-    sigma_knee = math.hypot(SIGMA_BIAS_DVGS / BIAS_DVGS,
-                            math.hypot(SIGMA_KNEE_UNIT / math.sqrt(20), SIGMA_KNEE_UNIT / math.sqrt(3)))
+    shift = {name: normal(SIGMA_VTH_PFET) for name in ("xmp1", "xmp2", "xp1", "xp2")}
+    shift.update({name: normal(SIGMA_VTH_BIAS_NFET) for name in ("xmn1", "xmn2")})
+    shift.update({name: normal(SIGMA_VTH_BRANCH_NFET) for name in ("xmg1", "xmg2")})
+    shift["rs"] = normal(SIGMA_KNEE_UNIT / math.sqrt(3))
+    shift["rk"] = normal(SIGMA_KNEE_UNIT / math.sqrt(20))
+    knee, mirror = branch_errors(shift, gm_over_i)
     return model.Draw(
         m_is_q1=normal(SIGMA_IS / math.sqrt(model.Q1_UNITS)),
         m_is_q2=normal(SIGMA_IS / math.sqrt(model.Q2_UNITS)),
@@ -81,9 +92,20 @@ def draws(count, unit, sigma_os, sigma_mirror, seed=SEED):
         m_r1=normal(sigma_r1),
         m_rb=normal(unit / 2),
         m_divider=normal(sigma_divider),
-        m_knee=normal(sigma_knee),
-        m_mirror=normal(sigma_mirror),
+        m_knee=knee,
+        m_is_knee=normal(SIGMA_IS),
+        m_mirror=mirror,
         offset=normal(sigma_os))
+
+
+def read_offset(run, count=OFFSET_SAMPLES):
+    """sigma of the op-amp's offset in volts from its own Monte Carlo, with the run's figures"""
+    try:
+        offsets, failures = samples.offset_run(run, count)
+        stats = samples.offset_statistics(offsets)
+    except samples.Failure as error:
+        raise YieldError(f"offset run: {error}") from None
+    return 1e-3 * stats["sigma"], stats, failures
 
 
 def read_record(path):
@@ -93,7 +115,7 @@ def read_record(path):
         raise YieldError(f"{path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise YieldError(f"{path}: not JSON ({error.msg})") from None
-    for key in ("parameters", "opamp_transconductance", "mirror_gm_over_i", "corner"):
+    for key in ("parameters", "mirror_gm_over_i", "corner"):
         if key not in record:
             raise YieldError(f"{path}: no {key}")
     if record["corner"] != "tt":
@@ -137,36 +159,36 @@ def worst_of_groups(values, group=GROUP):
     return values[:groups * group].reshape(groups, group).max(axis=1)
 
 
-def run_yield(record, count=DRAWS, seed=SEED):
+def run_yield(record, sigma_os, count=DRAWS, seed=SEED):
     parameters = model.parameters_from_record(record)
     unit = unit_sigma(parameters.r2a(model.T0) / model.R2A_UNITS)
-    sigma_os = offset_sigma(record["opamp_transconductance"])
-    sigma_mirror = mirror_sigma(record["mirror_gm_over_i"])
-    draw = draws(count, unit, sigma_os, sigma_mirror, seed)
+    draw = draws(count, unit, sigma_os, record["mirror_gm_over_i"], seed)
     codes = model.trim(parameters, draw)
     celsius = np.arange(-40.0, 85.5, 1.0)
     v_ref = model.solve(parameters, celsius, codes, draw).v_ref
     room = np.argmin(np.abs(celsius - model.ROOM))
     return {"drift": model.box_drift(celsius, v_ref), "value": v_ref[:, room], "code": codes,
-            "sigma_offset": sigma_os, "sigma_unit": unit, "sigma_mirror": sigma_mirror}
+            "sigma_unit": unit, "sigma_knee": float(np.std(draw.m_knee)),
+            "sigma_mirror": float(np.std(draw.m_mirror))}
 
 
+# the knee's drive and the mirrors share xp1, so the branch is also drawn whole
 TERMS = {
     "op-amp offset": ("offset",),
     "pnp IS and XTI": ("m_is_q1", "m_is_q2"),
     "pnp beta": ("m_beta_q1", "m_beta_q2"),
     "resistor ratios": ("m_r2a", "m_r2b", "m_r1", "m_rb", "m_divider"),
-    "knee voltage": ("m_knee",),
+    "knee drive and QK": ("m_knee", "m_is_knee"),
     "piecewise mirrors": ("m_mirror",),
+    "piecewise branch": ("m_knee", "m_is_knee", "m_mirror"),
 }
 
 
-def contributions(record, count=DRAWS, seed=SEED):
+def contributions(record, sigma_os, count=DRAWS, seed=SEED):
     """the drift with one group of mismatch terms drawn and the others at zero"""
     parameters = model.parameters_from_record(record)
     unit = unit_sigma(parameters.r2a(model.T0) / model.R2A_UNITS)
-    full = draws(count, unit, offset_sigma(record["opamp_transconductance"]),
-                 mirror_sigma(record["mirror_gm_over_i"]), seed)
+    full = draws(count, unit, sigma_os, record["mirror_gm_over_i"], seed)
     celsius = np.arange(-40.0, 85.5, 1.0)
     result = {}
     for term, fields in TERMS.items():
@@ -174,6 +196,17 @@ def contributions(record, count=DRAWS, seed=SEED):
         codes = model.trim(parameters, draw)
         result[term] = model.box_drift(celsius, model.solve(parameters, celsius, codes, draw).v_ref)
     return result
+
+
+def worst_spread(worst, limit=MATCHING_LIMIT):
+    """median, 10th and 90th percentiles and highest of the sets' worst draws, and the share
+    of sets whose worst meets the limit"""
+    worst = np.asarray(worst, dtype=float)
+    if worst.size == 0 or not np.all(np.isfinite(worst)):
+        raise YieldError("no finite worst of a set")
+    return {"median": float(np.median(worst)), "p10": float(np.percentile(worst, 10)),
+            "p90": float(np.percentile(worst, 90)), "highest": float(worst.max()),
+            "met": float(np.mean(worst <= limit))}
 
 
 def yields(drift, value):
@@ -198,50 +231,58 @@ def main(argv=None):
     parser.add_argument("record", help="model.json of a model bench run at tt")
     parser.add_argument("samples", help="values.csv of a drift run at tt with its 50 samples, core extracted")
     parser.add_argument("--schematic-samples", help="values.csv of the same run with the core's schematic")
+    parser.add_argument("--offset-run", required=True, help="the --out folder of the op-amp's offset run")
+    parser.add_argument("--offset-samples", type=int, default=OFFSET_SAMPLES)
     parser.add_argument("--out", required=True, help="folder for the drift lists")
     parser.add_argument("--draws", type=int, default=DRAWS)
     args = parser.parse_args(argv)
 
     try:
         record = read_record(args.record)
-        samples = read_samples(args.samples)
+        transistors = read_samples(args.samples)
         schematic = read_samples(args.schematic_samples) if args.schematic_samples else None
-        result = run_yield(record, args.draws)
+        sigma_os, offset_stats, offset_failures = read_offset(args.offset_run, args.offset_samples)
+        result = run_yield(record, sigma_os, args.draws)
+        drift = result["drift"]
+        shares = yields(drift, result["value"])
+        worst = worst_of_groups(drift)
+        spread = worst_spread(worst)
+        terms = contributions(record, sigma_os, args.draws)
     except (YieldError, model.ModelError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
 
-    drift = result["drift"]
-    shares = yields(drift, result["value"])
-    worst = worst_of_groups(drift)
-    model_stats, sample_stats = statistics(drift), statistics(samples)
-
     print(f"SOPAR trim yield, model, tt, 3.0 V, {args.draws} draws (seed {SEED}), each trimmed at 27 C")
+    print(f"op-amp offset {1e3 * sigma_os:.3f} mV, from its own Monte Carlo over {offset_stats['count']} samples "
+          f"({len(offset_failures)} of {args.offset_samples} not converged or without a figure)")
     print(f"mismatch per unit: res_high_po {100 * result['sigma_unit']:.3f} %, "
-          f"op-amp offset {1e3 * result['sigma_offset']:.3f} mV, "
-          f"piecewise mirrors {100 * result['sigma_mirror']:.2f} % of I_P")
+          f"knee drive {100 * result['sigma_knee']:.2f} %, "
+          f"piecewise mirrors {100 * result['sigma_mirror']:.2f} % of I_P/2")
     print(f"value within 0.5 % at 27 C: {100 * shares['value']:.2f} %")
     print(f"drift at most {DRIFT_LIMIT:g} ppm/C: {100 * shares['drift']:.2f} %")
     print(f"drift at most {STRETCH_LIMIT:g} ppm/C (stretch): {100 * shares['stretch']:.2f} %")
-    print(f"worst of {GROUP} at most {MATCHING_LIMIT:g} ppm/C: {100 * shares['matching']:.1f} % of fixed-seed runs; "
-          f"worst of {GROUP} over {len(worst)} groups: median {np.median(worst):.1f}, "
-          f"highest {worst.max():.1f} ppm/C")
+    print(f"median drift of one draw: {np.median(drift):.1f} ppm/C")
+    print(f"worst of {GROUP} at most {MATCHING_LIMIT:g} ppm/C: {100 * shares['matching']:.1f} % of sets, "
+          f"from the share of single draws")
+    print(f"worst of {GROUP} over {len(worst)} sets: median {spread['median']:.1f}, "
+          f"10th percentile {spread['p10']:.1f}, 90th percentile {spread['p90']:.1f}, "
+          f"highest {spread['highest']:.1f} ppm/C; at most {MATCHING_LIMIT:g} in {100 * spread['met']:.1f} % of sets")
     print(f"{'drift, ppm/C':<24}{'mean':>8}{'sigma':>8}{'worst':>8}")
-    rows = [(f"model, {args.draws} draws", model_stats), (f"{GROUP} samples, extracted", sample_stats)]
+    rows = [(f"model, {args.draws} draws", statistics(drift)), (f"{GROUP} samples, extracted", statistics(transistors))]
     if schematic is not None:
         rows.append((f"{GROUP} samples, schematic", statistics(schematic)))
     for name, stats in rows:
         print(f"{name:<24}{stats['mean']:8.1f}{stats['sigma']:8.1f}{stats['worst']:8.1f}")
 
     print(f"{'one term alone, ppm/C':<24}{'mean':>8}{'sigma':>8}{'worst':>8}")
-    for term, values in contributions(record, args.draws).items():
+    for term, values in terms.items():
         stats = statistics(values)
         print(f"{term:<24}{stats['mean']:8.1f}{stats['sigma']:8.1f}{stats['worst']:8.1f}")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     write_column(out / "model_drift.csv", "drift_ppm", drift)
-    write_column(out / "samples_drift.csv", "drift_ppm", samples)
+    write_column(out / "samples_drift.csv", "drift_ppm", transistors)
     return 0
 
 

@@ -47,7 +47,7 @@ def ideal_parameters(eta=1.0, r2b=R2B, v_eb0=0.65):
         pnp=pnp, beta=model.BetaPair(beta, beta, 1e-6, 1e-7),
         r2a=model.Resistor(R2A, 0.0, 0.0), r_b=model.Resistor(34e3, 0.0, 0.0), divider=1.0,
         r2b=model.TrimTable(tuple(T), rows),
-        piecewise=model.Piecewise(flat(0.0), flat(0.3), flat(1e-6)),
+        piecewise=model.Piecewise(flat(0.0), flat(0.3), flat(1e-6), flat(500e3), flat(0.0)),
         offset=flat(0.0)), v_g0
 
 
@@ -106,14 +106,15 @@ def test_base_current_lifts_the_output_by_r_b_times_it():
 def test_piecewise_current_adds_into_the_base_node():
     parameters, _ = ideal_parameters()
     with_branch = model.Parameters(**{**parameters.__dict__,
-                                      "piecewise": model.Piecewise(flat(100e-9), flat(0.3), flat(1e-6))})
+                                      "piecewise": model.Piecewise(flat(100e-9), flat(0.3), flat(1e-6),
+                                                                   flat(500e3), flat(0.0))})
     solution = model.solve(with_branch, [27.0], 15)
     assert solution.terms["v_pw"][0] == pytest.approx(34e3 * 100e-9, rel=1e-9)
 
 
 def test_piecewise_mirror_error_is_clamped_at_the_floor():
     table = model.Table((T[0], T[-1]), (5e-9, 105e-9))
-    piecewise = model.Piecewise(table, flat(0.3), flat(1e-6))
+    piecewise = model.Piecewise(table, flat(0.3), flat(1e-6), flat(500e3), flat(0.0))
     pnp, _ = ideal_parameters()[0].pnp, None
     hot = np.array([T[-1]])
     assert piecewise.current(hot, pnp)[0] == pytest.approx(105e-9)
@@ -306,8 +307,7 @@ def test_yield_reads_exactly_fifty_samples(tmp_path):
 
 def test_yield_refuses_a_record_of_another_corner(tmp_path):
     path = tmp_path / "model.json"
-    path.write_text(json.dumps({"corner": "ss", "parameters": {}, "opamp_transconductance": {},
-                                "mirror_gm_over_i": {}}))
+    path.write_text(json.dumps({"corner": "ss", "parameters": {}, "mirror_gm_over_i": {}}))
     with pytest.raises(trim_yield.YieldError):
         trim_yield.read_record(path)
     path.write_text("{")
@@ -334,21 +334,118 @@ def test_yields_count_each_limit():
         trim_yield.yields(drift[:3], value)
 
 
-def test_offset_sigma_of_the_pair_alone():
-    gm = {"gm_pair": 40e-6, "gm_top": 1e-30, "gm_bottom": 1e-30, "gds_bottom": 30e-6}
-    assert trim_yield.offset_sigma(gm) == pytest.approx(math.sqrt(2) * trim_yield.SIGMA_VTH_PAIR, rel=1e-6)
-    gm["gm_top"] = 30e-6
-    assert trim_yield.offset_sigma(gm) > math.sqrt(2) * trim_yield.SIGMA_VTH_PAIR
-
-
 def test_yield_of_the_ideal_core_round_trips_through_its_record():
     parameters, _ = ideal_parameters()
     from dataclasses import asdict
     record = {"corner": "tt", "parameters": asdict(parameters),
-              "opamp_transconductance": {"gm_pair": 40e-6, "gm_top": 28e-6, "gm_bottom": 13e-6,
-                                         "gds_bottom": 33e-6},
               "mirror_gm_over_i": {"gm_pfet": 8.0, "gm_nfet": 15.0}}
-    result = trim_yield.run_yield(json.loads(json.dumps(record)), count=200)
+    result = trim_yield.run_yield(json.loads(json.dumps(record)), 0.3e-3, count=200)
     assert result["drift"].shape == (200,)
     assert np.all(result["drift"] >= 0)
     assert np.all((result["code"] >= 0) & (result["code"] < 32))
+    del record["parameters"]["piecewise"]["knee_emitter"]
+    with pytest.raises(model.ModelError):
+        trim_yield.run_yield(json.loads(json.dumps(record)), 0.3e-3, count=10)
+
+
+# the knee under mismatch
+
+def knee(r_k=500e3, i_e=0.0, v_0=0.5):
+    return model.Piecewise(flat(0.0), flat(v_0), flat(0.5e-6), flat(r_k), flat(i_e))
+
+
+def test_an_unloaded_knee_moves_with_its_drive():
+    pnp = ideal_parameters()[0].pnp
+    for error in (0.02, -0.02):
+        assert knee().knee_shift(T, pnp, error) == pytest.approx(np.full(len(T), 0.5 * error), rel=1e-9)
+
+
+def test_the_knee_transistor_cuts_the_shift():
+    # 0.2 uA through 500 kOhm at kT/q: the loop gain R_K I_E/V_T is about 3.9 at 27 C
+    pnp = ideal_parameters()[0].pnp
+    room = np.array([model.T0])
+    vt = model.thermal_voltage(model.T0)
+    for error in (0.01, -0.01):
+        shift = knee(i_e=0.2e-6).knee_shift(room, pnp, error)[0]
+        assert 0.5 + shift + 0.1 * math.exp(shift / vt) == pytest.approx((1 + error) * 0.6, abs=1e-12)
+        assert shift == pytest.approx(error * 0.6 / (1 + 0.1 / vt), rel=0.05)
+
+
+def test_a_larger_is_of_the_knee_lowers_its_voltage_and_adds_its_share():
+    pnp = ideal_parameters()[0].pnp
+    room = np.array([model.T0])
+    assert knee(i_e=0.2e-6).knee_shift(room, pnp, 0.0, 0.01)[0] < 0
+    assert knee().knee_shift(room, pnp, 0.0, 0.01)[0] == pytest.approx(0.0, abs=1e-15)
+    unloaded = knee()
+    share = unloaded.knee_share(room, pnp)[0]
+    moved = unloaded.current(room, pnp, knee_is_error=0.01)[0] - unloaded.current(room, pnp)[0]
+    assert moved == pytest.approx(0.01 * share, rel=1e-6)
+
+
+def shifts(**values):
+    names = ("xmp1", "xmp2", "xp1", "xp2", "xmn1", "xmn2", "xmg1", "xmg2", "rs", "rk")
+    return {name: values.get(name, 0.0) for name in names}
+
+
+def test_branch_errors_of_each_device():
+    gm = {"gm_pfet": 8.0, "gm_nfet": 15.0}
+    n_vt = trim_yield.BIAS_DVGS / math.log(8)
+    dvgs = trim_yield.BIAS_DVGS
+    cases = {
+        "xp1": (8.0 * 1e-3, -8.0 * 1e-3),
+        "xp2": (0.0, 8.0 * 1e-3),
+        "xmp1": (-8.0 * 1e-3 - n_vt * 8.0 * 1e-3 / dvgs, 0.0),
+        "xmp2": (n_vt * 8.0 * 1e-3 / dvgs, 0.0),
+        "xmn1": (-1e-3 / dvgs, 0.0),
+        "xmn2": (1e-3 / dvgs, 0.0),
+        "xmg1": (0.0, 15.0 * 1e-3),
+        "xmg2": (0.0, -15.0 * 1e-3),
+    }
+    for name, (knee_error, mirror_error) in cases.items():
+        assert trim_yield.branch_errors(shifts(**{name: 1e-3}), gm) == (pytest.approx(knee_error),
+                                                                       pytest.approx(mirror_error)), name
+    assert trim_yield.branch_errors(shifts(rs=0.01), gm) == (pytest.approx(-0.01), pytest.approx(0.0))
+    assert trim_yield.branch_errors(shifts(rk=0.01), gm) == (pytest.approx(0.01), pytest.approx(0.0))
+
+
+def test_drawn_branch_spreads_follow_the_devices():
+    gm = {"gm_pfet": 8.0, "gm_nfet": 15.0}
+    draw = trim_yield.draws(40000, 0.003, 0.3e-3, gm)
+    g_p, s_p = 8.0, trim_yield.SIGMA_VTH_PFET
+    n_vt, dvgs = trim_yield.BIAS_DVGS / math.log(8), trim_yield.BIAS_DVGS
+    mirror = math.sqrt(2) * math.hypot(g_p * s_p, 15.0 * trim_yield.SIGMA_VTH_BRANCH_NFET)
+    knee_variance = ((n_vt * g_p * s_p / dvgs) ** 2 + (n_vt * g_p * s_p / dvgs + g_p * s_p) ** 2
+                     + g_p ** 2 * s_p ** 2 + 2 * (trim_yield.SIGMA_VTH_BIAS_NFET / dvgs) ** 2
+                     + trim_yield.SIGMA_KNEE_UNIT ** 2 * (1 / 3 + 1 / 20))
+    assert np.std(draw.m_mirror) == pytest.approx(mirror, rel=0.02)
+    assert np.std(draw.m_knee) == pytest.approx(math.sqrt(knee_variance), rel=0.02)
+    covariance = np.mean(draw.m_knee * draw.m_mirror)
+    assert covariance == pytest.approx(-(g_p * s_p) ** 2, rel=0.1)
+    assert np.std(draw.offset) == pytest.approx(0.3e-3, rel=0.02)
+
+
+def test_yield_reads_the_offset_sigma_in_volts(tmp_path):
+    bench = tmp_path / "spec" / "offset"
+    for sample, offset in enumerate((0.5, -0.5, 1.5, -1.5), start=1):
+        (bench / f"tt_vdd_3.0_sample_{sample}").mkdir(parents=True)
+        (bench / f"tt_vdd_3.0_sample_{sample}" / "run.log").write_text(f"offset_mv = {offset}\nvbg_v = 1.2349\n")
+    sigma, stats, failures = trim_yield.read_offset(tmp_path, 4)
+    assert sigma == pytest.approx(1e-3 * math.sqrt(5 / 3))
+    assert failures == {}
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_offset(tmp_path, 5)
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_offset(tmp_path / "missing", 4)
+
+
+def test_worst_spread_in_both_orders():
+    worst = np.arange(1.0, 201.0) * 0.5
+    for values in (worst, worst[::-1]):
+        spread = trim_yield.worst_spread(values)
+        assert spread["median"] == pytest.approx(50.25)
+        assert spread["p10"] == pytest.approx(10.45)
+        assert spread["p90"] == pytest.approx(90.05)
+        assert spread["highest"] == 100.0
+        assert spread["met"] == pytest.approx(120 / 200)
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.worst_spread([])

@@ -158,7 +158,7 @@ Other targets:
     make datasheet-runs  # output resistance and the 100 ns power-down at the five corners, for the datasheet
     make offset     # the op-amp's own offset over 100 mismatch samples at tt, into build/offset/summary.txt
     make matching   # the drift bench over 200 mismatch samples at tt and 3.0 V, into build/matching/summary.txt
-    make yield      # the model's trim yield over 10,000 mismatch draws, against the 50 transistor samples
+    make yield      # the model's trim yield over 10,000 mismatch draws (after make offset), against the 50 transistor samples
     make plots      # the datasheet's curves, doc/*.png, from signoff sim runs in build/plots/ and make yield
 
 CI runs `.ci/run`, which installs what it uses and then runs `make test`.

@@ -90,7 +90,8 @@ crossings:
 
 # the op-amp's own offset over fixed-seed mismatch samples at tt, 3.0 V, 27 C, outside CI. A
 # sample that misses the working-state row makes signoff sim exit 1; samples.py counts it as
-# not converged, and fails only when a sample is not accounted for
+# not converged, and fails only when a sample is not accounted for. 100 samples take about
+# 10 min with JOBS=2
 offset: layout
 	@rm -rf $(OFFSET) && mkdir -p build
 	@signoff sim benches/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) --out $(OFFSET) \
@@ -100,7 +101,8 @@ offset: layout
 
 # the drift bench over fixed-seed mismatch samples at tt and 3.0 V, outside CI; its first 50
 # are drift_matching's. A sample over 60 ppm/C makes signoff sim exit 1, so the run is judged
-# by samples.py, which fails unless every sample has its drift
+# by samples.py, which fails unless every sample has its drift. 200 samples take about 19 min
+# with JOBS=3
 matching: layout
 	@rm -rf $(MATCHING) && mkdir -p build
 	@signoff sim $(CONFIG) drift --corner tt --at temp=27 --at vdd=3.0 --samples $(MATCHING_SAMPLES) -j $(JOBS) \

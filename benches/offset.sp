@@ -28,17 +28,17 @@ xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B VDD 0 sopar_trim
 xcore VBG A B NB T5 T4 T3 T2 T1 VREF 0 sopar_core
 cload VREF 0 3p
 
-* op-amp under test, with a bias cell of its own: its inverting input sits at the legs'
-* voltage and its output carries the legs' and divider's current. The servo closes the
-* loop at unity gain about the circuit's VBG, so the output settles one offset away from
-* it, which moves the offset by the offset over the open-loop gain. The servo is limited
-* to 20 mV. Unlimited, it also solves with the output near ground and the input a volt
-* high, where the cascode on the output source (its gate is the input) is off. A servo of
-* higher gain made the operating point fall back to a transient one.
-vwork WORK 0 1.235
-vleg LEG 0 0.69
-iwork OUTS 0 6u
-bservo INS 0 V = v(LEG) + 0.02*tanh((v(WORK) - v(OUTS))/0.02)
+* op-amp under test, with a bias cell of its own, following the circuit at every
+* temperature: its inverting input sits at the legs' voltage and its output carries the
+* legs' and divider's current. The servo closes the loop at unity gain about the circuit's
+* VBG, so the output settles one offset away from it, which moves the offset by the offset
+* over the open-loop gain. The servo is limited to 20 mV. Unlimited, it also solves with
+* the output near ground and the input a volt high, where the cascode on the output source
+* (its gate is the input) is off. A servo of higher gain made the operating point fall
+* back to a transient one.
+bleg LEG 0 V = v(B)
+bload OUTS 0 I = i(vload)
+bservo INS 0 V = v(LEG) + 0.02*tanh((v(VBG) - v(OUTS))/0.02)
 xbias EN OUTS INS LEG PBS ENBS VDD 0 sopar_start
 xamp INS LEG OUTS PBS ENBS VDD 0 sopar_opamp
 .nodeset v(OUTS)=1.235 v(INS)=0.69
@@ -61,30 +61,27 @@ end
 set kept = $&best
 alter vcode dc=$kept
 
-* working point of the trimmed circuit; the default reltol of 1e-3 would leave an
-* error of the offset's own size in the leg voltages
+* working point; the default reltol of 1e-3 would leave an error of the offset's own size
+* in the leg voltages
 option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500
 op
-let work = v(vbg)
-let leg = v(b)
-let load = i(vload)
 let code = $kept
 let v_r2a_mv = (v(vbg) - v(a))*1e3
 let circuit_offset_mv = (v(a) - v(b))*1e3
-let load_ua = load*1e6
-set work = $&work
-set leg = $&leg
-set load = $&load
-print code v_r2a_mv circuit_offset_mv load_ua
-
-* the op-amp alone at that point
-alter vwork dc=$work
-alter vleg dc=$leg
-alter iwork dc=$load
-op
+let load_ua = i(vload)*1e6
 let offset_mv = (v(ins) - v(leg))*1e3
 let vbg_v = v(outs)
 let leg_v = v(leg)
-print offset_mv vbg_v leg_v
+print code v_r2a_mv circuit_offset_mv load_ua offset_mv vbg_v leg_v
+
+* the offset over temperature, the trim code kept
+dc temp -40 85 5
+let offset = (v(ins) - v(leg))*1e3
+let vbg = v(outs)
+let offset_cold_mv = offset[0]
+let offset_hot_mv = offset[length(offset) - 1]
+let vbg_low_v = vecmin(vbg)
+let vbg_high_v = vecmax(vbg)
+print offset_cold_mv offset_hot_mv vbg_low_v vbg_high_v
 .endc
 .end

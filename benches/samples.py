@@ -11,6 +11,8 @@ GROUP = 50                 # samples of the drift_matching row
 DRIFT_LIMIT = 40.0
 MATCHING_LIMIT = 60.0
 WORKING_VBG = (1.14, 1.26)  # the offset_working_point row
+OFFSET_FIGURES = ("offset_mv", "offset_cold_mv", "offset_hot_mv")
+WORKING_FIGURES = ("vbg_v", "vbg_low_v", "vbg_high_v")
 
 SAMPLE_WHERE = re.compile(r"^(.*\S) sample (\d+)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
@@ -68,7 +70,7 @@ def listing(samples, most=10):
 
 
 def judge_offset(log):
-    """offset of one sample in mV from its run log, or None and the reason"""
+    """the offset figures of one sample in mV from its run log, or None and the reason"""
     if log is None:
         return None, "no run log"
     lowered = log.lower()
@@ -81,15 +83,16 @@ def judge_offset(log):
         if match:
             name, text = match.groups()
             figures[name] = None if name in figures else number(text)
-    for name in ("offset_mv", "vbg_v"):
+    for name in OFFSET_FIGURES + WORKING_FIGURES:
         if name not in figures:
             return None, f"no figure {name}"
         if figures[name] is None:
             return None, f"{name} garbled or printed twice"
     low, high = WORKING_VBG
-    if not low <= figures["vbg_v"] <= high:
-        return None, f"VBG {figures['vbg_v']:.4g} V, not in its working state"
-    return figures["offset_mv"], None
+    for name in WORKING_FIGURES:
+        if not low <= figures[name] <= high:
+            return None, f"{name} {figures[name]:.4g} V, not in its working state"
+    return {name: figures[name] for name in OFFSET_FIGURES}, None
 
 
 def offset_run(run, count, bench="offset"):
@@ -99,22 +102,28 @@ def offset_run(run, count, bench="offset"):
             log = (folder / "run.log").read_text(errors="replace")
         except OSError:
             log = None
-        value, reason = judge_offset(log)
+        figures, reason = judge_offset(log)
         if reason is None:
-            offsets[sample] = value
+            offsets[sample] = figures
         else:
             failures[sample] = reason
     return offsets, failures
 
 
 def offset_statistics(offsets):
-    if len(offsets) < 2:
+    """spread of the offset at 27 C and of its change from -40 to 85 C, in mV"""
+    if len(offsets) < 3:
         fail(f"{len(offsets)} samples with an offset, too few for a sigma")
     samples = sorted(offsets)
-    values = np.array([offsets[sample] for sample in samples])
+    values = np.array([offsets[sample]["offset_mv"] for sample in samples])
+    change = np.array([offsets[sample]["offset_hot_mv"] - offsets[sample]["offset_cold_mv"] for sample in samples])
     worst = int(np.argmax(np.abs(values)))
+    spread = values.std() * change.std()
+    correlation = np.mean((values - values.mean()) * (change - change.mean())) / spread if spread > 0 else 0.0
     return {"sigma": float(values.std(ddof=1)), "mean": float(values.mean()),
-            "worst": float(values[worst]), "worst_sample": samples[worst], "count": len(values)}
+            "worst": float(values[worst]), "worst_sample": samples[worst], "count": len(values),
+            "change_mean": float(change.mean()), "change_sigma": float(change.std(ddof=1)),
+            "correlation": float(correlation)}
 
 
 def offset_lines(offsets, failures, where):
@@ -123,6 +132,8 @@ def offset_lines(offsets, failures, where):
     lines = [f"SOPAR op-amp offset over {total} mismatch samples, {where}",
              f"offset sigma {stats['sigma']:.3f} mV, mean {stats['mean']:.3f} mV, "
              f"worst {stats['worst']:.3f} mV (sample {stats['worst_sample']}), over {stats['count']} samples",
+             f"offset change from -40 to 85 C: sigma {1e3 * stats['change_sigma']:.1f} uV, "
+             f"mean {1e3 * stats['change_mean']:.1f} uV, correlation with the offset {stats['correlation']:.2f}",
              f"not converged or no figure: {len(failures)} of {total}"]
     lines += [f"  sample {sample}: {failures[sample]}" for sample in sorted(failures)]
     return lines

@@ -234,6 +234,7 @@ class Draw:
     m_is_knee: np.ndarray | float = 0.0
     m_mirror: np.ndarray | float = 0.0
     offset: np.ndarray | float = 0.0
+    offset_slope: np.ndarray | float = 0.0     # V/K, about 27 C
 
 
 @dataclass
@@ -270,7 +271,7 @@ def solve(parameters, celsius, code, draw=None, iterations=40):
     r1 = parameters.r2a(t) * R1_UNITS / R2A_UNITS * (1 + draw.m_r1)
     r2b = parameters.r2b(code, t) * (1 + draw.m_r2b)
     r_b = parameters.r_b(t) * (1 + draw.m_rb)
-    v_os = parameters.offset(t) + draw.offset
+    v_os = parameters.offset(t) + draw.offset + draw.offset_slope * (t - T0)
 
     i_b = np.full(np.broadcast(t, r2b, r1, v_os).shape, 2e-6)
     for _ in range(iterations):

@@ -20,6 +20,7 @@ DRIFT_LIMIT = 40.0
 STRETCH_LIMIT = 12.0
 MATCHING_LIMIT = 60.0
 OFFSET_SAMPLES = 100
+COLD, HOT = -40.0, 85.0
 
 # per-unit mismatch of the kit (sky130A combined models: the global matching switches and the
 # device cards), one standard deviation. A MOS instance draws its threshold once, as
@@ -38,7 +39,8 @@ BIAS_DVGS = 0.071                          # the bias cell's dV_GS across its th
 # not drawn: the trim switches, whose R_on is 1% of their segment and its mismatch a few
 # percent of that, and the devices that are off in the working state (pull-downs, the fast
 # charge and its replica). The op-amp's offset comes from its own Monte Carlo (make offset),
-# which draws its bias cell apart from the branch's, although both take PB from one cell.
+# at 27 C and as a straight line through its values at -40 and 85 C; that run draws the
+# op-amp's bias cell apart from the branch's, although both take PB from one cell.
 
 
 class YieldError(Exception):
@@ -67,7 +69,9 @@ def branch_errors(shift, gm_over_i):
     return knee, mirror
 
 
-def draws(count, unit, sigma_os, gm_over_i, seed=SEED):
+def draws(count, unit, offset, gm_over_i, seed=SEED):
+    """offset holds the op-amp's sigma at 27 C (V), the sigma of its slope (V/K) and their
+    correlation"""
     rng = np.random.default_rng(seed)
 
     def normal(sigma):
@@ -82,6 +86,8 @@ def draws(count, unit, sigma_os, gm_over_i, seed=SEED):
     shift["rs"] = normal(SIGMA_KNEE_UNIT / math.sqrt(3))
     shift["rk"] = normal(SIGMA_KNEE_UNIT / math.sqrt(20))
     knee, mirror = branch_errors(shift, gm_over_i)
+    first, second = rng.normal(size=(2, count, 1))
+    other = math.sqrt(max(0.0, 1 - offset["correlation"] ** 2))
     return model.Draw(
         m_is_q1=normal(SIGMA_IS / math.sqrt(model.Q1_UNITS)),
         m_is_q2=normal(SIGMA_IS / math.sqrt(model.Q2_UNITS)),
@@ -95,17 +101,21 @@ def draws(count, unit, sigma_os, gm_over_i, seed=SEED):
         m_knee=knee,
         m_is_knee=normal(SIGMA_IS),
         m_mirror=mirror,
-        offset=normal(sigma_os))
+        offset=offset["sigma"] * first,
+        offset_slope=offset["slope_sigma"] * (offset["correlation"] * first + other * second))
 
 
 def read_offset(run, count=OFFSET_SAMPLES):
-    """sigma of the op-amp's offset in volts from its own Monte Carlo, with the run's figures"""
+    """the op-amp's random offset from its own Monte Carlo: sigma at 27 C (V), sigma of its
+    slope from -40 to 85 C (V/K) and their correlation, with the run's figures"""
     try:
         offsets, failures = samples.offset_run(run, count)
         stats = samples.offset_statistics(offsets)
     except samples.Failure as error:
         raise YieldError(f"offset run: {error}") from None
-    return 1e-3 * stats["sigma"], stats, failures
+    offset = {"sigma": 1e-3 * stats["sigma"], "slope_sigma": 1e-3 * stats["change_sigma"] / (HOT - COLD),
+              "correlation": stats["correlation"]}
+    return offset, stats, failures
 
 
 def read_record(path):
@@ -159,12 +169,12 @@ def worst_of_groups(values, group=GROUP):
     return values[:groups * group].reshape(groups, group).max(axis=1)
 
 
-def run_yield(record, sigma_os, count=DRAWS, seed=SEED):
+def run_yield(record, offset, count=DRAWS, seed=SEED):
     parameters = model.parameters_from_record(record)
     unit = unit_sigma(parameters.r2a(model.T0) / model.R2A_UNITS)
-    draw = draws(count, unit, sigma_os, record["mirror_gm_over_i"], seed)
+    draw = draws(count, unit, offset, record["mirror_gm_over_i"], seed)
     codes = model.trim(parameters, draw)
-    celsius = np.arange(-40.0, 85.5, 1.0)
+    celsius = np.arange(COLD, HOT + 0.5, 1.0)
     v_ref = model.solve(parameters, celsius, codes, draw).v_ref
     room = np.argmin(np.abs(celsius - model.ROOM))
     return {"drift": model.box_drift(celsius, v_ref), "value": v_ref[:, room], "code": codes,
@@ -174,7 +184,7 @@ def run_yield(record, sigma_os, count=DRAWS, seed=SEED):
 
 # the knee's drive and the mirrors share xp1, so the branch is also drawn whole
 TERMS = {
-    "op-amp offset": ("offset",),
+    "op-amp offset": ("offset", "offset_slope"),
     "pnp IS and XTI": ("m_is_q1", "m_is_q2"),
     "pnp beta": ("m_beta_q1", "m_beta_q2"),
     "resistor ratios": ("m_r2a", "m_r2b", "m_r1", "m_rb", "m_divider"),
@@ -184,12 +194,12 @@ TERMS = {
 }
 
 
-def contributions(record, sigma_os, count=DRAWS, seed=SEED):
+def contributions(record, offset, count=DRAWS, seed=SEED):
     """the drift with one group of mismatch terms drawn and the others at zero"""
     parameters = model.parameters_from_record(record)
     unit = unit_sigma(parameters.r2a(model.T0) / model.R2A_UNITS)
-    full = draws(count, unit, sigma_os, record["mirror_gm_over_i"], seed)
-    celsius = np.arange(-40.0, 85.5, 1.0)
+    full = draws(count, unit, offset, record["mirror_gm_over_i"], seed)
+    celsius = np.arange(COLD, HOT + 0.5, 1.0)
     result = {}
     for term, fields in TERMS.items():
         draw = model.Draw(**{field: getattr(full, field) for field in fields})
@@ -241,19 +251,20 @@ def main(argv=None):
         record = read_record(args.record)
         transistors = read_samples(args.samples)
         schematic = read_samples(args.schematic_samples) if args.schematic_samples else None
-        sigma_os, offset_stats, offset_failures = read_offset(args.offset_run, args.offset_samples)
-        result = run_yield(record, sigma_os, args.draws)
+        offset, offset_stats, offset_failures = read_offset(args.offset_run, args.offset_samples)
+        result = run_yield(record, offset, args.draws)
         drift = result["drift"]
         shares = yields(drift, result["value"])
         worst = worst_of_groups(drift)
         spread = worst_spread(worst)
-        terms = contributions(record, sigma_os, args.draws)
+        terms = contributions(record, offset, args.draws)
     except (YieldError, model.ModelError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
 
     print(f"SOPAR trim yield, model, tt, 3.0 V, {args.draws} draws (seed {SEED}), each trimmed at 27 C")
-    print(f"op-amp offset {1e3 * sigma_os:.3f} mV, from its own Monte Carlo over {offset_stats['count']} samples "
+    print(f"op-amp offset {1e3 * offset['sigma']:.3f} mV at 27 C, slope {1e6 * offset['slope_sigma']:.2f} uV/C "
+          f"(correlation {offset['correlation']:.2f}), from its own Monte Carlo over {offset_stats['count']} samples "
           f"({len(offset_failures)} of {args.offset_samples} not converged or without a figure)")
     print(f"mismatch per unit: res_high_po {100 * result['sigma_unit']:.3f} %, "
           f"knee drive {100 * result['sigma_knee']:.2f} %, "

@@ -334,18 +334,21 @@ def test_yields_count_each_limit():
         trim_yield.yields(drift[:3], value)
 
 
+OFFSET = {"sigma": 0.3e-3, "slope_sigma": 0.5e-6, "correlation": -0.6}
+
+
 def test_yield_of_the_ideal_core_round_trips_through_its_record():
     parameters, _ = ideal_parameters()
     from dataclasses import asdict
     record = {"corner": "tt", "parameters": asdict(parameters),
               "mirror_gm_over_i": {"gm_pfet": 8.0, "gm_nfet": 15.0}}
-    result = trim_yield.run_yield(json.loads(json.dumps(record)), 0.3e-3, count=200)
+    result = trim_yield.run_yield(json.loads(json.dumps(record)), OFFSET, count=200)
     assert result["drift"].shape == (200,)
     assert np.all(result["drift"] >= 0)
     assert np.all((result["code"] >= 0) & (result["code"] < 32))
     del record["parameters"]["piecewise"]["knee_emitter"]
     with pytest.raises(model.ModelError):
-        trim_yield.run_yield(json.loads(json.dumps(record)), 0.3e-3, count=10)
+        trim_yield.run_yield(json.loads(json.dumps(record)), OFFSET, count=10)
 
 
 # the knee under mismatch
@@ -410,7 +413,7 @@ def test_branch_errors_of_each_device():
 
 def test_drawn_branch_spreads_follow_the_devices():
     gm = {"gm_pfet": 8.0, "gm_nfet": 15.0}
-    draw = trim_yield.draws(40000, 0.003, 0.3e-3, gm)
+    draw = trim_yield.draws(40000, 0.003, OFFSET, gm)
     g_p, s_p = 8.0, trim_yield.SIGMA_VTH_PFET
     n_vt, dvgs = trim_yield.BIAS_DVGS / math.log(8), trim_yield.BIAS_DVGS
     mirror = math.sqrt(2) * math.hypot(g_p * s_p, 15.0 * trim_yield.SIGMA_VTH_BRANCH_NFET)
@@ -422,20 +425,37 @@ def test_drawn_branch_spreads_follow_the_devices():
     covariance = np.mean(draw.m_knee * draw.m_mirror)
     assert covariance == pytest.approx(-(g_p * s_p) ** 2, rel=0.1)
     assert np.std(draw.offset) == pytest.approx(0.3e-3, rel=0.02)
+    assert np.std(draw.offset_slope) == pytest.approx(0.5e-6, rel=0.02)
+    assert np.mean(draw.offset * draw.offset_slope) == pytest.approx(-0.6 * 0.3e-3 * 0.5e-6, rel=0.05)
 
 
-def test_yield_reads_the_offset_sigma_in_volts(tmp_path):
+def test_yield_reads_the_offset_in_volts(tmp_path):
     bench = tmp_path / "spec" / "offset"
-    for sample, offset in enumerate((0.5, -0.5, 1.5, -1.5), start=1):
-        (bench / f"tt_vdd_3.0_sample_{sample}").mkdir(parents=True)
-        (bench / f"tt_vdd_3.0_sample_{sample}" / "run.log").write_text(f"offset_mv = {offset}\nvbg_v = 1.2349\n")
-    sigma, stats, failures = trim_yield.read_offset(tmp_path, 4)
-    assert sigma == pytest.approx(1e-3 * math.sqrt(5 / 3))
+    for sample, (offset, change) in enumerate(((0.5, -0.05), (-0.5, 0.05), (1.5, -0.15), (-1.5, 0.15)), start=1):
+        folder = bench / f"tt_vdd_3.0_sample_{sample}"
+        folder.mkdir(parents=True)
+        lines = [f"offset_mv = {offset}", f"offset_cold_mv = {offset}", f"offset_hot_mv = {offset + change}",
+                 "vbg_v = 1.2349", "vbg_low_v = 1.232", "vbg_high_v = 1.238"]
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+    offset, stats, failures = trim_yield.read_offset(tmp_path, 4)
+    assert offset["sigma"] == pytest.approx(1e-3 * math.sqrt(5 / 3))
+    assert offset["slope_sigma"] == pytest.approx(1e-4 * math.sqrt(5 / 3) / 125)
+    assert offset["correlation"] == pytest.approx(-1.0)
     assert failures == {}
     with pytest.raises(trim_yield.YieldError):
         trim_yield.read_offset(tmp_path, 5)
     with pytest.raises(trim_yield.YieldError):
         trim_yield.read_offset(tmp_path / "missing", 4)
+
+
+def test_an_offset_slope_is_an_offset_that_grows_from_27_c():
+    parameters, _ = ideal_parameters()
+    sloped = model.solve(parameters, CELSIUS, 15, model.Draw(offset_slope=2e-6))
+    for celsius in (-40.0, 27.0, 85.0):
+        index = int(np.argmin(np.abs(CELSIUS - celsius)))
+        plain = model.solve(parameters, [celsius], 15, model.Draw(offset=2e-6 * (celsius - 27.0)))
+        assert sloped.v_bg[index] == pytest.approx(plain.v_bg[0], abs=1e-12)
+    assert sloped.v_bg[0] > model.solve(parameters, [-40.0], 15).v_bg[0]
 
 
 def test_worst_spread_in_both_orders():

@@ -11,14 +11,17 @@ samples = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(samples)
 
 
-def log(offset_mv=0.25, vbg_v=1.2349, extra=""):
+def log(offset_mv=0.25, vbg_v=1.2349, extra="", change=0.06, low=1.2320, high=1.2383):
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
              "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
              "code = 1.5000000000e+01", "load_ua = 5.93e+00"]
     if offset_mv is not None:
         lines.append(f"offset_mv = {offset_mv:.10e}")
+        lines.append(f"offset_cold_mv = {offset_mv - 0.4 * change:.10e}")
+        lines.append(f"offset_hot_mv = {offset_mv + 0.6 * change:.10e}")
     if vbg_v is not None:
         lines.append(f"vbg_v = {vbg_v:.10e}")
+    lines += [f"vbg_low_v = {low:.10e}", f"vbg_high_v = {high:.10e}"]
     return "\n".join(lines) + "\n" + extra
 
 
@@ -36,10 +39,13 @@ def offset_run_folder(root, logs, where="tt_vdd_3.0"):
 # one sample's log
 
 def test_offset_of_a_good_sample():
-    assert samples.judge_offset(log(-0.4123)) == (pytest.approx(-0.4123), None)
+    figures, reason = samples.judge_offset(log(-0.4123, change=0.05))
+    assert reason is None
+    assert figures == {"offset_mv": pytest.approx(-0.4123), "offset_cold_mv": pytest.approx(-0.4323),
+                       "offset_hot_mv": pytest.approx(-0.3823)}
     recovered = log(0.3, extra="Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
                                "Note: Source stepping completed\n")
-    assert samples.judge_offset(recovered) == (pytest.approx(0.3), None)
+    assert samples.judge_offset(recovered)[0]["offset_mv"] == pytest.approx(0.3)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -53,6 +59,9 @@ def test_offset_of_a_good_sample():
     (log(extra="offset_mv = 1.0\n"), "offset_mv garbled or printed twice"),
     (log(offset_mv=1267.0, vbg_v=-0.031), "not in its working state"),
     (log(vbg_v=1.30), "not in its working state"),
+    (log(low=0.02), "vbg_low_v 0.02 V, not in its working state"),
+    (log(high=1.31), "vbg_high_v 1.31 V, not in its working state"),
+    (log().replace("offset_hot_mv", "offset_warm_mv"), "no figure offset_hot_mv"),
 ])
 def test_a_failed_sample_gives_its_reason(text, reason):
     value, why = samples.judge_offset(text)
@@ -66,7 +75,7 @@ def test_offset_run_counts_failed_samples(tmp_path):
     run = offset_run_folder(tmp_path, {1: log(0.5), 2: log(extra="Note: Transient op started\n"),
                                        3: log(-0.3), 4: None, 5: log(0.1)})
     offsets, failures = samples.offset_run(run, 5)
-    assert offsets == {1: 0.5, 3: -0.3, 5: 0.1}
+    assert {sample: figures["offset_mv"] for sample, figures in offsets.items()} == {1: 0.5, 3: -0.3, 5: 0.1}
     assert sorted(failures) == [2, 4]
     lines = samples.offset_lines(offsets, failures, "tt")
     assert "not converged or no figure: 2 of 5" in lines
@@ -87,21 +96,38 @@ def test_offset_run_must_hold_every_sample_once(tmp_path):
         samples.offset_run(run, 2)
 
 
+def figures(offsets, changes=None):
+    changes = changes or [0.0] * len(offsets)
+    return {sample: {"offset_mv": offset, "offset_cold_mv": offset, "offset_hot_mv": offset + change}
+            for sample, (offset, change) in enumerate(zip(offsets, changes), start=1)}
+
+
 def test_offset_statistics_known_answer_and_worst_in_both_orders():
-    stats = samples.offset_statistics({1: 0.2, 2: -0.9, 3: 0.5, 4: 0.2})
+    stats = samples.offset_statistics(figures([0.2, -0.9, 0.5, 0.2]))
     assert stats["mean"] == pytest.approx(0.0)
     assert stats["sigma"] == pytest.approx(math.sqrt((0.04 + 0.81 + 0.25 + 0.04) / 3))
     assert (stats["worst"], stats["worst_sample"]) == (pytest.approx(-0.9), 2)
-    stats = samples.offset_statistics({1: 0.9, 2: -0.2, 3: -0.5, 4: -0.2})
+    stats = samples.offset_statistics(figures([0.9, -0.2, -0.5, -0.2]))
     assert (stats["worst"], stats["worst_sample"]) == (pytest.approx(0.9), 1)
     with pytest.raises(samples.Failure):
-        samples.offset_statistics({1: 0.3})
+        samples.offset_statistics(figures([0.3, 0.4]))
+
+
+def test_offset_change_over_temperature():
+    stats = samples.offset_statistics(figures([1.0, -1.0, 2.0, -2.0], [-0.1, 0.1, -0.2, 0.2]))
+    assert stats["change_mean"] == pytest.approx(0.0)
+    assert stats["change_sigma"] == pytest.approx(0.1 * math.sqrt(10 / 3))
+    assert stats["correlation"] == pytest.approx(-1.0)
+    stats = samples.offset_statistics(figures([1.0, -1.0, 2.0, -2.0], [0.25, 0.25, 0.25, 0.25]))
+    assert stats["change_mean"] == pytest.approx(0.25)
+    assert stats["correlation"] == 0.0
 
 
 def test_offset_summary_line():
-    lines = samples.offset_lines({1: 1.0, 2: -1.0, 3: 2.0, 4: -2.0}, {}, "tt")
+    lines = samples.offset_lines(figures([1.0, -1.0, 2.0, -2.0], [0.01, 0.03, 0.01, 0.03]), {}, "tt")
     assert lines[1].startswith(f"offset sigma {math.sqrt(10 / 3):.3f} mV, mean 0.000 mV, worst 2.000 mV (sample 3)")
-    assert lines[2] == "not converged or no figure: 0 of 4"
+    assert lines[2].startswith(f"offset change from -40 to 85 C: sigma {10 * math.sqrt(4 / 3):.1f} uV, mean 20.0 uV")
+    assert lines[3] == "not converged or no figure: 0 of 4"
 
 
 # the drift run

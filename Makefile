@@ -90,8 +90,8 @@ crossings:
 
 # the op-amp's own offset over fixed-seed mismatch samples at tt, 3.0 V, 27 C, outside CI. A
 # sample that misses the working-state row makes signoff sim exit 1; samples.py counts it as
-# not converged, and fails only when a sample is not accounted for. 100 samples take about
-# 10 min with JOBS=2
+# not converged, and fails only when a sample is not accounted for. 100 samples, each with a
+# temperature sweep, take about 17 min with JOBS=2
 offset: layout
 	@rm -rf $(OFFSET) && mkdir -p build
 	@signoff sim benches/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) --out $(OFFSET) \

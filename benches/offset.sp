@@ -24,7 +24,7 @@ xstart EN VBG A B PB ENB VDD 0 sopar_start
 xopamp A B OUT PB ENB VDD 0 sopar_opamp
 vload OUT VBG 0
 xpwl PB NB ENB VDD 0 sopar_pwl
-xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B VDD 0 sopar_trim
+xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
 xcore VBG A B NB T5 T4 T3 T2 T1 VREF 0 sopar_core
 cload VREF 0 3p
 

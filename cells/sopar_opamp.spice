@@ -63,7 +63,7 @@ xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Miller capacitor, 1.15 pF, with its nulling resistor (two core units, above 1/gm5). It is
 * larger than the phase margin needs: with 0.76 pF the supply rejection dipped below 0 dB
-* near 0.7 MHz, just above the loop's crossover (0.3 to 0.5 MHz with 1.15 pF). The lead
+* near 0.7 MHz, just above the loop's crossover (0.37 to 0.55 MHz with 1.15 pF). The lead
 * capacitors from VBG to the legs (0.24 pF to B, 0.07 pF to A) keep B from lagging A at
 * enable
 xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24

@@ -48,7 +48,7 @@ First review
      - serious
      - A fast-charge release by a device threshold never lets go at ss. BOOST is a one-shot
        timed by a res_high_po and MIM RC, re-armed only while EN is low.
-     - wake bench, which prints boost_us: 2.69, 3.92, 2.00, 2.91, 3.48 and 2.89 us at tt, ss,
+     - wake bench, which prints boost_us: 2.69, 3.92, 1.99, 2.90, 3.47 and 2.89 us at tt, ss,
        ff, sf, fs and ff_passives_high.
      - handled
    * - DR4
@@ -56,8 +56,8 @@ First review
      - A pull-up on VBG fights the second stage. No device pulls VBG up: at first BOOST
        raised the second stage's source and tail; since C1 it lets two followers lift the leg
        nodes A and B to a replica V_EB instead, which stop sourcing below the working value.
-     - wake settle_us 5.83, 8.34, 4.54, 5.77, 7.88, 7.43 us (tt, ss, ff, sf, fs,
-       ff_passives_high); loop pm_deg 73.3 deg at ff, the worst. The boosted state of the
+     - wake settle_us 6.02, 8.54, 4.55, 6.46, 7.90, 7.41 us (tt, ss, ff, sf, fs,
+       ff_passives_high); loop pm_deg 68.4 deg at ff, the worst. The boosted state of the
        op-amp and its row phase_margin_boost went with the boost.
      - handled
    * - DR5
@@ -71,16 +71,16 @@ First review
      - serious
      - The offset budget left out the sqrt(2) of the pair. Input devices are 3600 um2 each and
        the mirror load is kept in strong inversion.
-     - drift_matching, 50 samples at tt, 3.0 V: worst 40.6 ppm/C against 60 with the core
+     - drift_matching, 50 samples at tt, 3.0 V: worst 35.8 ppm/C against 60 with the core
        extracted, after the op-amp was resized for S1 (58.0 before, and 63.0 for a netlist
-       that only reordered the draws). The op-amp's offset is @OFFSET@ (``make offset``),
+       that only reordered the draws). The op-amp's offset is 0.318 mV (``make offset``),
        above the 0.25 mV of the margin plan (S1).
      - handled; offset budget open
    * - DR7
      - serious
      - Resistor heads break ratios over temperature and corners. Every resistor in a ratio is
        a combination of one unit geometry.
-     - drift row at every corner, worst 26.6 ppm/C at sf, 2.4 V; at the crossings with the
+     - drift row at every corner, worst 26.9 ppm/C at sf, 2.4 V; at the crossings with the
        resistors against the transistors 8.9 and 14.3 ppm/C (doc/crossings.md). At codes 0
        and 31 the drift is 130 to 137 ppm/C, the slope error of an untrimmed code, which no
        row judges.
@@ -96,7 +96,7 @@ First review
      - minor
      - At ss the 2.4 V crossing is the end of the ramp. The reference instant is computed as
        10 us x 2.4 / vdd.
-     - ramp bench at ss: settle_us 8.23 us, with no crossing measure.
+     - ramp bench at ss: settle_us 5.55 us, with no crossing measure.
      - handled
    * - DR10
      - serious
@@ -120,13 +120,13 @@ First review
      - minor
      - The current table counted the legs and divider twice. The second stage's source is
        mirrored from the PTAT bias and counted once.
-     - wake iq_ua at tt: 35.6 uA against 40. Loop at ff: pm_deg 73.3.
+     - wake iq_ua at tt: 35.6 uA against 40. Loop at ff: pm_deg 68.4.
      - handled
    * - DR13
      - minor
      - The loop time constant at ss was budgeted too short.
-     - loop ugf_khz at ss: 312 kHz (401 at tt), above the 160 kHz that a 1 us time constant
-       needs. wake at ss: 8.34 us.
+     - loop ugf_khz at ss: 367 kHz (460 at tt), above the 160 kHz that a 1 us time constant
+       needs. wake at ss: 8.54 us.
      - handled
    * - DR14
      - minor
@@ -161,16 +161,16 @@ Second review
      - A power-down of 1 us could leave the one-shot's capacitor charged, so BOOST would not
        fire at the next enable. An nfet empties the capacitor in a few nanoseconds while EN is
        low, so 1 us off is enough.
-     - wake bench: on, off for 1 us, on again (row wake_short_off): 5.05, 6.73, 3.86, 4.65,
-       5.58, 6.39 us, and boost2_us 2.69, 3.91, 2.00, 2.90, 3.47, 2.88 us at tt, ss, ff, sf,
+     - wake bench: on, off for 1 us, on again (row wake_short_off): 5.39, 7.42, 3.96, 5.45,
+       6.13, 6.75 us, and boost2_us 2.70, 3.91, 1.98, 2.90, 3.48, 2.88 us at tt, ss, ff, sf,
        fs, ff_passives_high.
      - handled
    * - R3
      - The trim switches and the input pair load node B, and the lag of B behind A takes the
        phase margin below 55 deg (48.6 deg at tt in the first circuit). Lead capacitors from
        VBG to B and to A make each leg a compensated divider.
-     - loop bench with the transistor trim switches in place (row phase_margin): 73.3 to
-       85.7 deg, with the op-amp's own lead capacitors since S1. The planted fault no_lead_capacitor, which removed the capacitor at B, was
+     - loop bench with the transistor trim switches in place (row phase_margin): 68.4 to
+       81.9 deg, with the op-amp's own lead capacitors since S1. The planted fault no_lead_capacitor, which removed the capacitor at B, was
        caught at 17.3 deg (ff) while the core was a schematic; once the core is extracted a
        patch on its netlist changes nothing, so the planted circuit faults are in the op-amp
        (C1, S3).
@@ -199,18 +199,20 @@ Review of the first transistor circuit
        and B to a replica V_EB; a cascode gated by A keeps the source off until the input
        pair has headroom; the kick stops X1 at the second stage's threshold; the tail is
        6 uA. Nine attempts are recorded.
-     - rows wake_peak and ramp_peak (project, at most 1.26 V): 1.1988 to 1.2074 V over the
-       six corners, at most 0.4 mV above the final values; wake_enable and wake_supply still
-       met (8.34 and 8.23 us, the worst, both at ss). The leg balance was sized again with
-       the op-amp of S1 and S3 (A 0.8 pF, B 1.35 pF, lead 0.4 pF to B); the planted fault
-       balance_cap_on_inn (the capacitor on B) no longer moves wake_peak (1.213 V) and is
-       caught by psrr_min instead (S8).
+     - rows wake_peak and ramp_peak (project, at most 1.26 V): 1.1988 to 1.2079 V over the
+       six corners, at most 1.6 mV above the final values; wake_enable and wake_supply still
+       met (8.54 us at ss and 6.55 us at ff_passives_high, the worst). The leg balance was
+       sized again with the op-amp of S1 and S3 (A 1.6 pF, B 0.8 pF, lead 0.24 pF to B), the
+       zero-state kick is three times stronger and X2 is emptied at power-down, so that the
+       crossings hold too; the planted fault balance_cap_on_inn (the capacitor on B) no
+       longer lifts wake_peak over its limit (1.242 V) and is caught by psrr_min instead
+       (S8).
      - handled
    * - C2
      - serious
      - The pnp's beta is widest at sf and fs, which the plan did not cover. The lock adds sf
        and fs at 2.4 V, -40 C.
-     - drift row at sf and fs: 26.6 and 18.8 ppm/C (worst supply), against 40. The base-
+     - drift row at sf and fs: 26.9 and 18.8 ppm/C (worst supply), against 40. The base-
        current term is still sized at tt, so sf stays the worst corner.
      - handled
    * - C3
@@ -308,13 +310,16 @@ first microsecond of the wake-up, the trim range) are the next margins and are n
      - drift_matching was met by 2 ppm/°C (58.0 against 60), held by the op-amp's random
        offset (0.49 mV, 0.40 of it from the nfet mirror). The pair keeps 3600 µm² a device
        at W/L 36, so its gm rises and the mirror's share falls, and the mirror is four 30/10
-       devices a side; the Miller capacitor grows to 1.15 pF to carry the mirror's doublet.
+       devices a side; the Miller capacitor grows to 1.15 pF.
        The budget of 0.25 mV is not reached: the pair alone gives 0.28 mV, and a larger pair
        couples more supply ripple into the legs than S3's balance holds (three attempts in
        doc/failures.md). The model now takes the op-amp's whole offset from its own Monte
        Carlo and draws the bias mirrors and the branch devices too.
-     - drift_matching 40.6 ppm/°C (sample 6). ``make offset``: @OFFSET@. ``make matching``
-       (200 samples): @MATCHING@. ``make yield``: @YIELD_DR@.
+     - drift_matching 35.8 ppm/°C (sample 29). ``make offset``: 0.318 mV σ over 100 samples,
+       none failing (0.426 mV for the old op-amp in the same deck). ``make matching`` (200
+       samples): median 14.4 ppm/°C, two over 40, none over 60, worst 44.5 (before: 18.1,
+       16, two, 82.5). ``make yield``: the worst of 50 draws at most 60 ppm/°C in 99.0% of
+       200 sets, median 39.1 ppm/°C (the aim of 35 is missed).
      - open (offset above its budget; matching handled)
    * - S2
      - serious
@@ -324,7 +329,8 @@ first microsecond of the wake-up, the trim range) are the next margins and are n
        and 31, each with a working window of its own.
      - psrr bench: codes 0 and 16 within 2 dB of code 31 at every corner. psrr_dc_margin
        (80 dB) is met at tt (80.4) and fs (80.3) and missed at ss (71.3), ff (66.6), sf
-       (62.2) and ff_passives_high (66.0), where the bias current's own 1.2 %/V reaches VREF
+       (62.2) and ff_passives_high (66.0), and at the crossings ff_low_supply (63.1) and
+       ss_passives_low (66.6), where the bias current's own 1.2 %/V reaches VREF
        through the piecewise branch and the op-amp's tail and second stage. Three attempts in
        doc/failures.md.
      - open (pending)
@@ -335,7 +341,7 @@ first microsecond of the wake-up, the trim range) are the next margins and are n
        gives both legs the same ripple at every corner; a MIM capacitor in its place did not
        track the corners, and the pair's body on TAIL broke the start-up.
      - row psrr_10k (at least 40 dB at 10 kHz, worst of three codes): 43.9 dB at ss, the
-       worst, 49.4 at ff. Planted fault ripple_dummy_on_inn (the dummy on B): 16 to 21 dB,
+       worst, 49.3 at ff. Planted fault ripple_dummy_on_inn (the dummy on B): 16 to 21 dB,
        caught.
      - handled
    * - S4
@@ -346,7 +352,7 @@ first microsecond of the wake-up, the trim range) are the next margins and are n
    * - S5
      - minor
      - The wake-up spends its first microsecond in the bias start-up.
-     - stretch rows only; the wake-up is slower than before the offset work (8.34 µs at ss
+     - stretch rows only; the wake-up is slower than before the offset work (8.54 µs at ss
        against 6.11)
      - not yet run
    * - S6
@@ -356,7 +362,8 @@ first microsecond of the wake-up, the trim range) are the next margins and are n
        nets in the extracted core, and the pnps' flicker share; the datasheet names the path
        and the trade between R_B and noise.
      - noise bench at tt, code 31: 82.1 µV rms from 0.1 to 10 Hz; Q1 44.4%, Q2 54.6%, the
-       pnp flicker generators 98.9%, R_B's own thermal noise 8e-5%, QK 3e-6%.
+       pnp flicker generators 98.9%, R_B's own thermal noise 8e-5%, QK 3e-6%. The same bench
+       with R_B halved (core schematic, scratch copy) gives 82.8 µV against 82.1.
      - handled
    * - S7
      - minor
@@ -368,7 +375,7 @@ first microsecond of the wake-up, the trim range) are the next margins and are n
      - Near the loop's crossover VREF carried two to three times the supply ripple (down to
        −9.3 dB). The rail VG and the dummy at A remove most of it, and the Miller capacitor
        of 1.15 pF keeps what is left below the supply's ripple.
-     - row psrr_min (at least 0 dB from 1 Hz to 10 MHz, three codes): 1.49 dB at sf
-       (0.71 MHz), the worst, 4.87 dB at ff_passives_high. Planted fault balance_cap_on_inn
-       (xca on B): −1.61 dB at sf, caught.
+     - row psrr_min (at least 0 dB from 1 Hz to 10 MHz, three codes): 4.54 dB at sf
+       (0.63 MHz), the worst, 8.74 dB at ff_passives_high. Planted fault balance_cap_on_inn
+       (xca on B): −2.27 dB at sf, caught.
      - handled

@@ -22,7 +22,7 @@ its extraction; the other blocks are hand-written netlists.
 At enable, a one-shot BOOST (the fast-charge path) lets two nfet followers lift the leg nodes A
 and B to a replica pnp's V_EB, so both legs conduct at once instead of charging through R2a and
 R2b. VREF rises to its value without overshoot at every corner: its highest value after enable
-and on a 10 µs supply ramp is at most 0.4 mV above its final value (rows wake_peak and
+and on a 10 µs supply ramp is at most 1.6 mV above its final value (rows wake_peak and
 ramp_peak). BOOST fires once at each rising edge of EN; its timing capacitor is emptied by an nfet while EN is low, so a
 power-down of 1 µs re-arms it (row wake_short_off), and so did one of 100 ns, the shortest
 simulated (`make datasheet-runs`).
@@ -96,41 +96,42 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 | Row | Limit | tt | ss | ff | sf | fs | ff_passives_high | State |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | ≤ 40 ppm/°C | 7.72 | | | | | | met |
-| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 8.98 | 26.6 | 18.8 | 9.25 | met |
-| drift_matching (50 samples) | ≤ 60 ppm/°C | 40.6 | | | | | | met |
+| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.11 | 26.9 | 18.8 | 9.40 | met |
+| drift_matching (50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | met |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | met |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | met |
-| wake_enable | ≤ 10 µs | 5.83 | 8.34 | 4.54 | 5.77 | 7.88 | 7.43 | met |
-| wake_supply | ≤ 10 µs | 4.60 | 8.23 | 4.62 | 3.81 | 5.88 | 7.06 | met |
+| wake_enable | ≤ 10 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | met |
+| wake_supply | ≤ 10 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | met |
 | startup | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | current_on | ≤ 40 µA | 35.6 | | | | | | met |
-| current_off | ≤ 100 nA | 0.24 | 0.15 | 1.55 | 0.15 | 0.16 | 1.55 | met |
+| current_off | ≤ 100 nA | 0.24 | 0.16 | 1.55 | 0.15 | 0.16 | 1.55 | met |
 | psrr | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | met |
-| phase_margin | ≥ 55° | 80.1 | 85.7 | 73.3 | 80.5 | 80.8 | 85.1 | met |
+| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.7 | 79.7 | met |
 | model_agreement | ≤ 0.5 mV | 0.040 | | | | | | met (model against the transistors) |
 | drift_typical_stretch | ≤ 12 ppm/°C | 7.72 | | | | | | met (stretch) |
-| wake_enable_stretch | ≤ 3 µs | 5.83 | 8.34 | 4.54 | 5.77 | 7.88 | 7.43 | missed (stretch) |
-| wake_supply_stretch | ≤ 3 µs | 4.60 | 8.23 | 4.62 | 3.81 | 5.88 | 7.06 | missed (stretch) |
-| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2074 | 1.1988 | 1.2044 | met |
-| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2032 | 1.2074 | 1.1988 | 1.2044 | met |
-| wake_short_off (project) | ≤ 10 µs | 5.05 | 6.73 | 3.86 | 4.65 | 5.58 | 6.39 | met |
+| wake_enable_stretch | ≤ 3 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | missed (stretch) |
+| wake_supply_stretch | ≤ 3 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | missed (stretch) |
+| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | met |
+| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2044 | 1.2078 | 1.1988 | 1.2044 | met |
+| wake_short_off (project) | ≤ 10 µs | 5.39 | 7.42 | 3.96 | 5.45 | 6.13 | 6.75 | met |
 | startup_skew_plus (project) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | met |
-| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2166 | met |
+| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | met |
 | psrr_working_point, loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |
 | psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | missed at ss, ff, sf, ff_passives_high (pending) |
-| psrr_10k (project) | ≥ 40 dB | 46.5 | 43.9 | 49.4 | 45.8 | 44.9 | 47.0 | met |
-| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 4.07 | 3.17 | 4.64 | 1.49 | 3.60 | 4.87 | met |
+| psrr_10k (project) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 47.0 | met |
+| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 7.83 | 6.58 | 7.75 | 4.54 | 7.14 | 8.74 | met |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 (model) | | | | | | met |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | met |
-| ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | @PTAT@ over the five corners, extracted | | | | | | met |
+| ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.06 to 54.21 over the five corners, extracted | | | | | | met |
 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
 the core extracted, are met at every corner with the extracted core. The mismatch row reads
-40.6 ppm/°C (sample 6); it read 58.0 before the op-amp's offset was reduced. Over 200
-fixed-seed samples (`make matching`) @MATCHING@. The op-amp's own offset is @OFFSET@
-(`make offset`), above the 0.25 mV that the margin plan budgets, and stays open in
+35.8 ppm/°C (sample 29); it read 58.0 before the op-amp's offset was reduced. Over 200
+fixed-seed samples (`make matching`) the median is 14.4 ppm/°C, two samples exceed 40 and none
+exceeds 60 (worst 44.5, sample 194; it was 82.5 before). The op-amp's own offset is 0.318 mV
+σ over 100 samples with none failing to converge (`make offset`; 0.426 mV before), above the 0.25 mV that the margin plan budgets, and stays open in
 `signoff/pending` with the trade behind it in `doc/failures.md`.
 
 The DC supply rejection with margin (psrr_dc_margin, 80 dB) is met at tt and fs only. The trim
@@ -141,7 +142,11 @@ at ff and the op-amp's tail and second stage at ss and sf; three attempts are re
 
 The Python model (`model/`) takes its parameters from block simulations that its own bench
 makes at the run's corner, and follows the transistors within 0.040 mV from −40 to 85 °C at tt.
-@YIELD@ The noise at VREF, an estimate from `.noise` at tt with code 31, is 82 µV rms from 0.1 to
+Over 10,000 mismatch draws at tt (`make yield`), which now draw the op-amp's whole offset and
+its slope from `make offset` and every device of the piecewise branch, every draw trims to
+within 0.5% of 1.200 V, 98.9% drift at most 40 ppm/°C, and the worst of 50 draws stays at
+most 60 ppm/°C in 99.0% of 200 sets, with a median of 39.1 ppm/°C (the aim of 35 is not
+reached). The noise at VREF, an estimate from `.noise` at tt with code 31, is 82 µV rms from 0.1 to
 10 Hz, 99% of it pnp flicker noise (Q1 44%, Q2 55%), which the kit puts in the base current
 and R_B turns into a voltage at the bases. The datasheet (`doc/datasheet.md`) gives these
 figures with their runs.
@@ -153,7 +158,8 @@ supply and the loop and could pass either row.
 The crossings of the specification's ranges (fast and hot at 2.4 V, passives against
 transistors, codes 0 and 31 at ss) are run outside CI by `make crossings` and recorded in
 `doc/crossings.md`, with the one crossing that once failed kept as the ff_passives_high corner
-above. @CROSSINGS@
+above. Run again for this circuit (`make crossings` of 2026-12-25): every row that binds there
+is met, and psrr_dc_margin is missed at both crossings (63.1 and 66.6 dB), as at ss and ff.
 
 Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Design failures
 met on the way are in `doc/failures.md`, and the review findings with the runs that show them
@@ -190,9 +196,9 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top netlist |
-| `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop, noise, core, code, zout, wake_short), `measure.py`, which reads the settling, peak, current, drift and loop figures and the noise shares from their data, `crossings.toml`, and `datasheet.toml` with the two benches that only the datasheet uses |
+| `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop, noise, core, code, zout, wake_short, offset), `measure.py`, which reads the settling, peak, current, drift, loop and supply-rejection figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the two benches that only the datasheet uses, and `offset.toml` with the offset bench |
 | `model/` | `sopar_model.py`, the Python model of the core, `bench.py`, the model bench that simulates its parameters and compares it with the whole circuit, and `yield.py`, the trim yield |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
 | `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |
-| `tests/` | tests of `measure.py` and of the model, and the planted faults (`tests/faults/`) |
+| `tests/` | tests of `measure.py`, `samples.py` and the model, and the planted faults (`tests/faults/`) |
 | `doc/` | `datasheet.md`, the reference manual for integration, with its curves (`*.png`, generated by `plots.py` in `make plots`), review table, design failures, crossings, layout picture |

@@ -21,39 +21,46 @@ Slow and cold at the lowest supply is the locked ss corner and runs in CI.
 
 ## Results on the signed-off circuit
 
-Run: `make crossings` of 2026-12-25 on the circuit of `signoff run signoff/sopar.toml` of the
-same day (3 minutes on 8 cores).
+Run: `make crossings` of 2026-12-25 on the circuit with the resized op-amp and the trim's gate
+rail, the circuit of `signoff run signoff/sopar.toml` of the same day (3.5 minutes on 8 cores).
 
 | Figure | ff_low_supply | ss_passives_low | ff_passives_high | Row |
 |---|---|---|---|---|
-| drift, trimmed at 27 °C, 2.4/3.0/3.6 V | 8.32/7.04/6.90 ppm/°C | 8.86/8.85/8.68 ppm/°C | 14.29/12.50/10.95 ppm/°C | ≤ 40, met |
-| value at 27 °C | 1.2001 to 1.2004 V | 1.1986 to 1.1989 V | 1.1986 to 1.1987 V | 1.194 to 1.206 V, met |
-| trim step, worst | 0.2669% | 0.2663% | 0.2678% | ≤ 0.3%, met |
-| wake settle, first and after 1 µs off | 4.47, 4.43 µs | 4.15, 4.14 µs | 5.64, 5.50 µs | ≤ 10 µs, met |
-| ramp settle | 1.87 µs | 2.23 µs | 7.40 µs | ≤ 10 µs, met |
-| wake and ramp peak | 1.2033 V | 1.2003 V | 1.2052 V | ≤ 1.26 V, met |
-| BOOST length | 2.93 µs | 3.04 µs | 2.87 µs | fires and ends |
-| startup, nominal and ±1 mV skew | 1.2033, 1.1909, 1.2156 V | 1.2003, 1.1880, 1.2126 V | 1.2052, 1.1929, 1.2175 V | 1.14 to 1.26 V, met |
-| psrr at DC | 89.6 dB | 57.9 dB | 69.1 dB | ≥ 50 dB, met |
-| phase margin | 62.4° | 65.3° | 71.0° | ≥ 55°, met |
-| enabled current | 44.5 µA | 32.2 µA | 35.8 µA | ≤ 40 µA at tt only |
-| power-down current | 2.05 nA | 0.16 nA | 2.71 nA | ≤ 100 nA, met |
+| drift, trimmed at 27 °C, 2.4/3.0/3.6 V | 9.11/7.23/7.23 ppm/°C | 13.74/15.68/17.42 ppm/°C | 9.40/7.40/6.79 ppm/°C | ≤ 40, met |
+| value at 27 °C | 1.1994 to 1.1995 V | 1.2011 to 1.2012 V | 1.2009 to 1.2011 V | 1.194 to 1.206 V, met |
+| trim step, worst | 0.2668% | 0.2652% | 0.2670% | ≤ 0.3%, met |
+| wake settle, first and after 1 µs off | 4.86, 4.92 µs | 6.72, 4.63 µs | 7.41, 6.75 µs | ≤ 10 µs, met |
+| ramp settle | 1.79 µs | 2.77 µs | 6.55 µs | ≤ 10 µs, met |
+| wake peak, ramp peak | 1.2573, 1.2022 V | 1.2009, 1.2003 V | 1.2044, 1.2044 V | ≤ 1.26 V, met |
+| BOOST length | 2.92 µs | 3.05 µs | 2.89 µs | fires and ends |
+| startup, nominal and ±1 mV skew | 1.2022, 1.1900, 1.2144 V | 1.1993, 1.1871, 1.2115 V | 1.2044, 1.1922, 1.2165 V | 1.14 to 1.26 V, met |
+| psrr at DC, worst of codes 0, 16, 31 | 63.1 dB | 66.6 dB | 66.0 dB | ≥ 50 dB, met; ≥ 80 dB (psrr_dc_margin), missed |
+| psrr at 10 kHz, worst code | 47.0 dB | 46.1 dB | 47.0 dB | ≥ 40 dB, met |
+| lowest psrr, 1 Hz to 10 MHz | 8.18 dB | 6.43 dB | 8.74 dB | ≥ 0 dB, met |
+| phase margin | 67.9° | 70.4° | 79.7° | ≥ 55°, met |
+| enabled current | 45.2 µA | 32.8 µA | 36.4 µA | ≤ 40 µA at tt only |
+| power-down current | 1.27 nA | 0.16 nA | 1.55 nA | ≤ 100 nA, met |
 
-The enabled current at ff_low_supply, 44.5 µA, is over the 40 µA that the specification sets at
-the typical corner only; it is recorded here and bounds nothing. The stretch rows (settling
-within 3 µs, drift at most 12 ppm/°C) are missed at these crossings as at the locked corners,
-except the ramp at ff_low_supply and ss_passives_low.
+The enabled current at ff_low_supply, 45.2 µA, is over the 40 µA that the specification sets at
+the typical corner only; it is recorded here and bounds nothing. The DC rejection misses the
+80 dB of psrr_dc_margin at all three, as at ss, ff and sf (`signoff/pending`). The wake peak at
+ff_low_supply, 1.2573 V, is the thinnest margin of any row: the first run of this circuit
+read 1.268 V there, and 1.286 V at ss_passives_low after the 1 µs power-down, with the ramp at
+ss_passives_low settling in 13.0 µs; the op-amp's leg balance, zero-state kick and power-down
+were changed for it (doc/failures.md, "Crossings after the op-amp was resized"). The stretch
+rows are missed here as at the locked corners, except the ramp at ff_low_supply and
+ss_passives_low.
 
 Extreme codes, `code` bench (value at 27 °C and box drift from −40 to 85 °C at a fixed code):
 
 | Corner | code | VREF at 27 °C | at −40 °C | at 85 °C | drift |
 |---|---|---|---|---|---|
-| tt_code0 | 0 | 1.1532 V | 1.1627 V | 1.1439 V | 130.5 ppm/°C |
-| tt_code31 | 31 | 1.2509 V | 1.2390 V | 1.2603 V | 136.3 ppm/°C |
-| ss_code0 | 0 | 1.1537 V | 1.1630 V | 1.1443 V | 129.5 ppm/°C |
-| ss_code31 | 31 | 1.2510 V | 1.2389 V | 1.2604 V | 137.4 ppm/°C |
+| tt_code0 | 0 | 1.1525 V | 1.1620 V | 1.1433 V | 129.7 ppm/°C |
+| tt_code31 | 31 | 1.2502 V | 1.2383 V | 1.2595 V | 135.9 ppm/°C |
+| ss_code0 | 0 | 1.1527 V | 1.1620 V | 1.1434 V | 128.8 ppm/°C |
+| ss_code31 | 31 | 1.2503 V | 1.2382 V | 1.2596 V | 137.0 ppm/°C |
 
-The trim reaches −3.9% and +4.2% of 1.200 V at both corners, so its range does not shrink at
+The trim reaches −4.0% and +4.2% of 1.200 V at both corners, so its range does not shrink at
 ss, cold, 2.4 V, where the switches have the least gate drive (DR1). At the extreme codes the
 output is far from its zero-TC value and the drift is the PTAT slope error of a mistrimmed
 reference, about 130 ppm/°C in either direction; no row applies to an untrimmed code, and the

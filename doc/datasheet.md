@@ -1,17 +1,21 @@
 # SOPAR 1.200 V bandgap reference
 
 SOPAR is a 1.200 V curvature-compensated bandgap reference for the battery domain of a
-low-power radio SoC on SKY130. It runs from 2.4 to 3.6 V on g5v0d10v5 devices and draws
-35 µA at the typical corner. It is trimmed once at 27 °C by a 5-bit code on pins, holds its
+low-power radio SoC on SKY130. It runs from 2.4 to 3.6 V on g5v0d10v5 devices (the trim's
+segment switches, which never see more than 1.5 V, are native nfet_03v3_nvt devices) and
+draws 36 µA at the typical corner. It is trimmed once at 27 °C by a 5-bit code on pins, holds its
 value within 8 ppm/°C from −40 to 85 °C at the typical corner after that trim, and is powered
 down by EN between radio bursts. After EN rises, VREF settles to within 0.1% in under 10 µs
 while it drives a 3 pF load (the reference input of the radio ADC).
 
 The core is a voltage-mode cell with substrate pnp devices in a 1:8 emitter ratio (two and
 sixteen units). A two-stage Miller op-amp with a PMOS input pair holds the two leg nodes A and
-B equal. The base currents of both pnps flow through a shared base resistor R_B, which adds a
+B equal. Its input pair and long nfet mirror stacks are sized for a random offset of
+0.32 mV, and a dummy of the pair's device at A gives both legs the same supply coupling. The base currents of both pnps flow through a shared base resistor R_B, which adds a
 β(T) term that lifts the cold end, and a piecewise branch driven from the PTAT bias lifts the
-hot end. The trim changes R2b alone, so one code sets both the value and the slope. VREF is
+hot end. The trim changes R2b alone, so one code sets both the value and the slope. The trim's
+switches are driven from a rail VG (a bias copy into two pnp junctions), so their
+on-resistance does not follow the supply. VREF is
 the tap of a resistive divider on the op-amp output VBG. At each rising edge of EN a one-shot
 (BOOST) lets two followers lift A and B to a replica V_EB, so both legs conduct at once.
 
@@ -39,7 +43,7 @@ switches are hand-written netlists.
       |            bases --- NB --- R_B --- VSS                                     |
       +--------------------------------- T5..T1, B ---------------------------------+
                                            ^
-                            [ sopar_trim ] <--- TRIM4..TRIM0 (segment switches)
+                     PB --> [ sopar_trim ] <--- TRIM4..TRIM0 (gate rail VG, segment switches)
 ```
 
 ## Pins
@@ -68,7 +72,7 @@ testbenches drive EN and the trim pins from VDD or VSS through 1 kΩ.
 
 The trim code is chosen once at 27 °C and 3.0 V as the code whose output is nearest 1.200 V,
 and is then held on TRIM4..TRIM0. One step moves VREF by about 0.27%. Over the 32 codes VREF
-spans 1.153 to 1.251 V at tt (1.151 to 1.257 V over the five process corners), and the kept
+spans 1.153 to 1.250 V at tt (1.151 to 1.256 V over the five process corners), and the kept
 code at 3.0 V is 15 at tt, ss and ff, 13 at sf and 16 at fs (drift runs of `make plots`).
 Only the 3 pF load was simulated. Another capacitance at VREF loads VBG through Rd1 and so
 enters the loop, and is not characterized.
@@ -100,51 +104,79 @@ project's own, and *stretch* rows gate nothing.
 
 | Row | Limit | tt | ss | ff | sf | fs | ffph | Source |
 |---|---|---|---|---|---|---|---|---|
-| function_typical (drift at tt, 3.0 V) | ≤ 40 ppm/°C | 7.58 | | | | | | extracted core |
-| drift | ≤ 40 ppm/°C | 7.68 | 8.38 | 8.32 | 25.9 | 18.3 | 14.3 | extracted core |
-| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 58.0 | | | | | | extracted core |
-| value | 1.194 to 1.206 V | 1.2001 to 1.2003 | 1.2002 to 1.2004 | 1.2001 to 1.2004 | 1.1994 to 1.1996 | 1.2013 to 1.2016 | 1.1986 to 1.1987 | extracted core |
-| trim_step | ≤ 0.3% | 0.2668 | 0.2665 | 0.2669 | 0.2693 | 0.2656 | 0.2678 | extracted core |
-| wake_enable | ≤ 10 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | extracted core |
-| wake_supply | ≤ 10 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | extracted core |
-| startup (100 µs after a 1 ms ramp) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | extracted core |
-| current_on | ≤ 40 µA | 35.1 | | | | | | extracted core |
-| current_off | ≤ 100 nA | 0.26 | 0.16 | 2.71 | 0.16 | 0.17 | 2.71 | extracted core |
-| psrr (DC) | ≥ 50 dB | 77.2 | 62.1 | 70.8 | 61.4 | 60.5 | 69.1 | extracted core |
-| phase_margin | ≥ 55° | 68.5 | 74.9 | 62.5 | 72.7 | 70.3 | 71.0 | extracted core |
-| model_agreement | ≤ 0.5 mV | 0.038 | | | | | | model against extracted core |
-| drift_typical_stretch (stretch) | ≤ 12 ppm/°C | 7.58 | | | | | | extracted core |
-| wake_enable_stretch (stretch) | ≤ 3 µs | 4.50 | 6.11 | 3.40 | 4.27 | 5.09 | 5.64 | extracted core |
-| wake_supply_stretch (stretch) | ≤ 3 µs | 4.67 | 4.35 | 5.14 | 2.55 | 3.70 | 7.40 | extracted core |
-| wake_peak (project) | ≤ 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | extracted core |
-| ramp_peak (project) | ≤ 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | extracted core |
-| wake_short_off (project, 1 µs off) | ≤ 10 µs | 4.47 | 6.02 | 3.33 | 4.21 | 5.06 | 5.50 | extracted core |
-| startup_skew_plus (project, +1 mV) | 1.14 to 1.26 V | 1.1910 | 1.1896 | 1.1912 | 1.1956 | 1.1875 | 1.1929 | extracted core |
-| startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2155 | 1.2141 | 1.2158 | 1.2207 | 1.2119 | 1.2175 | extracted core |
-| psrr_working_point (project) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | extracted core |
-| loop_working_point (project) | 1.14 to 1.26 V | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | 1.2052 | extracted core |
-| model_drift (project) | ≤ 12 ppm/°C | 7.57 | | | | | | model |
-| noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2509 | | | | | | extracted core |
-| ptat_r1 (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.21 | 54.28 | 54.15 | 54.14 | 54.28 | | extracted core |
+| function_typical (drift at tt, 3.0 V) | ≤ 40 ppm/°C | 7.72 | | | | | | extracted core |
+| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.11 | 26.9 | 18.8 | 9.40 | extracted core |
+| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | extracted core |
+| value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | extracted core |
+| trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | extracted core |
+| wake_enable | ≤ 10 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | extracted core |
+| wake_supply | ≤ 10 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | extracted core |
+| startup (100 µs after a 1 ms ramp) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
+| current_on | ≤ 40 µA | 35.6 | | | | | | extracted core |
+| current_off | ≤ 100 nA | 0.24 | 0.16 | 1.55 | 0.15 | 0.16 | 1.55 | extracted core |
+| psrr (DC, worst of codes 0, 16, 31) | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core |
+| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.7 | 79.7 | extracted core |
+| model_agreement | ≤ 0.5 mV | 0.040 | | | | | | model against extracted core |
+| drift_typical_stretch (stretch) | ≤ 12 ppm/°C | 7.72 | | | | | | extracted core |
+| wake_enable_stretch (stretch) | ≤ 3 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | extracted core |
+| wake_supply_stretch (stretch) | ≤ 3 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | extracted core |
+| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | extracted core |
+| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2044 | 1.2078 | 1.1988 | 1.2044 | extracted core |
+| wake_short_off (project, 1 µs off) | ≤ 10 µs | 5.39 | 7.42 | 3.96 | 5.45 | 6.13 | 6.75 | extracted core |
+| startup_skew_plus (project, +1 mV) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | extracted core |
+| startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | extracted core |
+| psrr_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
+| psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | extracted core |
+| psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | extracted core |
+| psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core, missed |
+| psrr_10k (project, worst code) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 47.0 | extracted core |
+| psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 7.83 | 6.58 | 7.75 | 4.54 | 7.14 | 8.74 | extracted core |
+| loop_working_point (project) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
+| model_drift (project) | ≤ 12 ppm/°C | 7.72 | | | | | | model |
+| noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | extracted core |
+| ptat_r1 (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.16 | 54.21 | 54.10 | 54.06 | 54.21 | | extracted core |
 
-Every binding row is met at every corner in that run. The stretch rows wake_enable_stretch
-and wake_supply_stretch are missed (wake_supply_stretch is met at sf alone). The matching row
-is met with a small margin: a netlist that only reorders the fixed-seed mismatch draws read
-63.0 ppm/°C, and the same circuit with the core's schematic reads 50.3 ppm/°C.
+Every binding row is met at every corner in that run. psrr_dc_margin, a project row with
+30 dB over the specification's 50 dB at DC, is missed at ss, ff, sf and ff_passives_high and
+stands in `signoff/pending` (see Supply rejection). The stretch rows wake_enable_stretch and
+wake_supply_stretch are missed at every corner. Over 200 fixed-seed mismatch samples at tt
+(`make matching` of 2026-12-25, extracted core) the drift after trim has a median of
+14.4 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 44.5, sample 194), and
+each set of 50 has its worst at 35.8, 33.4, 41.4 and 44.5 ppm/°C.
 
 The settling rows run from EN's 50% point (or, for wake_supply, from the instant a 10 µs ramp
 crosses 2.4 V) to the last exit from a band of 0.1% around the final value. Currents are
 averages over the settled transient. The startup_skew rows repeat the startup row with the
 op-amp's input pair skewed by ±1 mV on top of the corner, and the two working_point rows hold
-the DC and AC benches to an operating point inside the trim window. ptat_r1 is V(B) − V(E2),
+the DC and AC benches to an operating point inside the trim window, each trim code of the
+psrr bench with a window of its own. ptat_r1 is V(B) − V(E2),
 the PTAT drop across R1, at 27 °C at the mid code in the closed loop.
 
-At tt the loop gain is 53.6 dB at DC and crosses unity at 727 kHz with a gain margin of
-19.6 dB, so the op-amp's open-loop gain is near 75 dB. Above about 20 Hz the supply
-rejection falls by 20 dB a decade, from 77.2 dB at DC to 43.0 dB at 1 kHz and 23.0 dB at
-10 kHz (`signoff sim signoff/sopar.toml psrr --corner tt --samples 0`, in `make plots`).
-Supply ripple in the audio range and above therefore reaches VREF and must be filtered ahead
-of VDD where it matters.
+At tt the loop gain is 52.8 dB at DC and crosses unity at 460 kHz with a gain margin of
+25.7 dB, so the op-amp's open-loop gain is near 75 dB.
+
+## Supply rejection
+
+The psrr bench drives VDD with the pins following it, as VDD-domain inputs do, at codes 0, 16
+and 31, and sweeps from 1 Hz to 10 MHz. At DC the trim switches no longer set the rejection:
+their gates run from the rail VG, which does not follow the supply, and codes 0 and 16 read
+within 2 dB of code 31, where every switch is open. What remains follows the bias current,
+which moves by 1.2 %/V with the supply and reaches VREF through the piecewise branch (at ff)
+and through the op-amp's tail and second stage (at ss and sf). Above the loop's bandwidth the
+input pair's gate-to-body capacitance couples the supply into both legs, and a dummy of the
+pair's device at A makes the two legs' ripples equal at every corner. Near the crossover
+(0.37 to 0.55 MHz) the rejection stays positive, so VREF never carries more ripple than VDD.
+
+| Supply rejection, worst of codes 0, 16, 31 | tt | ss | ff | sf | fs | ffph | Unit |
+|---|---|---|---|---|---|---|---|
+| DC | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | dB |
+| 10 kHz | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 47.0 | dB |
+| Lowest, 1 Hz to 10 MHz | 7.83 | 6.58 | 7.75 | 4.54 | 7.14 | 8.74 | dB |
+| Frequency of the lowest | 0.71 | 0.63 | 0.89 | 0.63 | 0.71 | 0.63 | MHz |
+
+From the same run as the table above. Ripple near 0.6 to 0.9 MHz, where a buck converter may
+switch, reaches VREF attenuated by only 5 to 9 dB, so it must be filtered ahead of VDD where it
+matters.
 
 ## Output resistance and load
 
@@ -164,9 +196,9 @@ error again. Run: `signoff sim benches/datasheet.toml zout --corner C --samples 
 
 | Figure | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| Output resistance at 1 Hz | 16.89 | 18.52 | 15.02 | 16.43 | 16.42 | kΩ |
-| Output resistance at 10 kHz | 16.89 | 18.53 | 15.02 | 16.43 | 16.42 | kΩ |
-| Largest DC load current for 0.1% | 71.3 | 64.9 | 80.1 | 73.6 | 73.1 | nA |
+| Output resistance at 1 Hz | 16.91 | 18.56 | 15.03 | 16.46 | 16.45 | kΩ |
+| Output resistance at 10 kHz | 16.91 | 18.57 | 15.03 | 16.46 | 16.45 | kΩ |
+| Largest DC load current for 0.1% | 71.1 | 64.7 | 80.0 | 73.3 | 72.9 | nA |
 | Smallest load resistor to VSS for 0.1% | 16.9 | 18.5 | 15.0 | 16.4 | 16.4 | MΩ |
 | VREF error with that resistor | 0.100 | 0.100 | 0.100 | 0.100 | 0.100 | % |
 
@@ -178,13 +210,12 @@ over all corners. A heavier load needs a buffer.
 
 | Figure | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| Enabled current (current_on) | 35.1 | 24.4 | 47.0 | 26.7 | 27.2 | µA |
-| Power-down current (current_off) | 0.26 | 0.16 | 2.71 | 0.16 | 0.17 | nA |
+| Enabled current (current_on) | 35.6 | 24.8 | 47.7 | 27.1 | 27.6 | µA |
+| Power-down current (current_off) | 0.24 | 0.16 | 1.55 | 0.15 | 0.16 | nA |
 
 The specification bounds the enabled current at tt alone (40 µA). The other corners come from
-`signoff sim signoff/sopar.toml wake --corner C --samples 0` (ss and ff, in `make plots`) and
-from the wake_short runs below (sf and fs), all of 2026-12-25 with the extracted core. At ff
-the enabled current is 47.0 µA, because the op-amp's output source is mirrored from the PTAT
+the wake benches of the same sign-off run, which print the current at every corner. The trim's
+gate rail VG adds 0.5 µA. At ff the enabled current is 47.7 µA, because the op-amp's output source is mirrored from the PTAT
 bias and grows with the load of the legs and divider at hot and low-resistance corners.
 
 While EN is low, VBG is pulled to VSS, so VREF falls to VSS through Rd2. BOOST's timing
@@ -197,20 +228,21 @@ times below. No power-down shorter than 100 ns was simulated.
 
 | Figure after a 100 ns power-down | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| BOOST length | 2.64 | 3.80 | 1.95 | 2.82 | 3.38 | µs |
-| Settling from EN to within 0.1% | 4.41 | 5.86 | 3.29 | 4.08 | 4.98 | µs |
-| Highest VREF over both enables | 1.2033 | 1.2019 | 1.2035 | 1.2082 | 1.1997 | V |
+| BOOST length | 2.65 | 3.80 | 1.97 | 2.83 | 3.40 | µs |
+| Settling from EN to within 0.1% | 5.11 | 6.98 | 3.75 | 4.86 | 5.68 | µs |
+| Highest VREF over both enables | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | V |
 
 ## Start-up
 
 VREF approaches its value from below. Its highest value after enable, after the short
-power-down and on a 10 µs supply ramp equals its final value at every corner (rows wake_peak
-and ramp_peak), so an ADC that samples VREF during the wake-up never sees it above its final
-value. In the first 1.5 µs after EN rises, while the legs start, VREF rings between about
-0.25 and 0.9 V before it rises to its value (see the wake-up curve). With EN tied to VDD on
-a slow supply ramp the BOOST timer is held until the bias cell runs, and the startup rows
-show VREF inside the trim window 100 µs after a 1 ms ramp, with the input pair skewed either
-way.
+power-down and on a 10 µs supply ramp is at most 1.6 mV above its final value at every corner
+(rows wake_peak and ramp_peak, 1.2079 V at sf the highest), so an ADC that samples VREF
+during the wake-up sees it at most 0.14% above its final value. At the crossing of fast
+transistors, 85 °C and 2.4 V with low passives, which is run outside CI, it peaks at 1.257 V
+(doc/crossings.md). In the first 2.5 µs after EN rises, while the legs start, VREF swings
+between about 0.05 and 1.13 V, below its value, before it rises to it (see the wake-up curve). With EN tied to VDD on a slow
+supply ramp the BOOST timer is held until the bias cell runs, and the startup rows show VREF
+inside the trim window 100 µs after a 1 ms ramp, with the input pair skewed either way.
 
 ## Noise
 
@@ -219,29 +251,43 @@ The noise figures are an estimate from ngspice's `.noise` on the whole circuit a
 segment switch is open, because a fully-on nfet_g5v0d10v5 gives negative thermal noise in the
 kit's models. At that code the trim buffers' pull-downs and the EN and BOOST pull-downs are
 still fully on, and the bench prints every device's share so that they can be seen. Run:
-`signoff sim signoff/sopar.toml noise --corner tt --samples 0` of 2026-12-25 (in
-`make plots`), extracted core. VREF is 1.2509 V at that code.
+`signoff sim signoff/sopar.toml noise --corner tt --samples 0` in `signoff run
+signoff/sopar.toml` of 2026-12-25, extracted core. VREF is 1.2502 V at that code.
 
 | Figure | Value | Unit |
 |---|---|---|
-| Density at 10 Hz | 12.6 | µV/√Hz |
-| Density at 1 kHz | 1.38 | µV/√Hz |
-| Integrated, 0.1 to 10 Hz | 84.4 | µV rms |
-| Integrated, 10 Hz to 100 kHz | 198 | µV rms |
+| Density at 10 Hz | 12.1 | µV/√Hz |
+| Density at 1 kHz | 1.28 | µV/√Hz |
+| Integrated, 0.1 to 10 Hz | 82.1 | µV rms |
+| Integrated, 10 Hz to 100 kHz | 174 | µV rms |
 
 | Share of the output noise power | 0.1 to 10 Hz | 10 Hz to 100 kHz |
 |---|---|---|
-| pnp | 93.5% | 40.9% |
-| nfet | 6.2% | 23.1% |
-| pfet | 0.2% | 18.7% |
-| poly resistors | 0.01% | 17.3% |
+| pnp | 99.0% | 53.1% |
+| of it, the pnps' flicker generators | 98.9% | 44.0% |
+| Q1 (two units) | 44.4% | 24.6% |
+| Q2 (sixteen units) | 54.6% | 28.6% |
+| QK (knee) | 3 × 10⁻⁶% | 9 × 10⁻⁵% |
+| replica pnps of the fast charge | under 10⁻²⁵% | under 10⁻²⁵% |
+| R_B's own thermal noise | 8 × 10⁻⁵% | 0.21% |
+| pfet | 0.2% | 14.3% |
+| nfet | 0.8% | 10.2% |
+| poly resistors | 0.01% | 22.3% |
 
-Below 10 Hz the noise is the flicker noise of the core's pnps, as the kit's card gives it, and
-the two Q1 units give 21% each. Above it the input pair and the nfet mirror of the op-amp and
-the thermal noise of R1 and R2 join in. Eight fully-on nfet_g5v0d10v5 devices give a negative
-thermal part, the largest of them (the TRIM0 buffer's pull-down) −1.2 × 10⁻⁵% of the power from
-10 Hz to 100 kHz, and none gives nan, so the figures are not lowered by them. A chopped op-amp
-would remove the op-amp's share but not the pnps', so the low-frequency figure would stay.
+Below 10 Hz the noise is the flicker noise of the core's pnps. The kit's card places it in the
+base current (KF 4.9 × 10⁻¹¹, AF 1.3), so it is the base-current flicker of Q1 and Q2; each Q1
+unit gives 22%, and the sixteen Q2 units 3.4% each. The base currents return through R_B at
+the shared base node NB, but R_B does not set this noise: the same bench with R_B halved (two
+units instead of four, core schematic, scratch copy) gave 82.8 µV rms from 0.1 to 10 Hz
+against 82.1 µV. That points to the flicker current acting through each pnp's own junction,
+whose V_EB difference between the legs reaches VREF with the core's PTAT gain of about 11. R_B can therefore be chosen for the
+curvature alone; lower noise needs more emitter area or a lower PTAT gain, and a chopped
+op-amp would remove the op-amp's share but not the pnps'. QK and the replica pnps are off at
+27 °C and in the working state, and the knee's share stays negligible. Above 10 Hz the input
+pair and the nfet mirror of the op-amp and the thermal noise of R1 and R2 join in. Eight
+fully-on nfet_g5v0d10v5 devices give a negative thermal part, the largest of them (the TRIM0
+buffer's pull-down) −1.4 × 10⁻⁵% of the power from 10 Hz to 100 kHz, and none gives nan, so
+the figures are not lowered by them.
 
 ## Curves
 
@@ -267,13 +313,13 @@ VREF after EN rises following a long power-down at tt, ss and ff, from the wake 
 
 ![PSRR](psrr.png)
 
-Supply rejection at VREF against frequency at tt, from the psrr bench (`psrr.dat`, psrr run
-at tt).
+Supply rejection at VREF against frequency at tt, 1 Hz to 10 MHz, at codes 0, 16 and 31, from
+the psrr bench (`psrr_code0.dat`, `psrr_code16.dat` and `psrr_code31.dat`, psrr run at tt).
 
 ![Loop gain](loop.png)
 
 Magnitude and phase of the op-amp loop gain at tt, with the 3 pF load, from the loop bench
-(`loop.dat`, loop run at tt). The phase margin is 68.5° at 727 kHz.
+(`loop.dat`, loop run at tt). The phase margin is 75.2° at 460 kHz.
 
 ![Noise density](noise.png)
 
@@ -353,9 +399,10 @@ n(T)·(kT/q)·[ln(I_C/I_0) − η·ln(T/T0)], with an emission coefficient n(T) 
 of each unit is a power law in T at two emitter currents, and ln β is interpolated in ln I_E
 between them. R2b with its segment switches, R2a, R_B and the divider ratio are taken from
 the simulated core and trim switches, and R1 from R2a by unit count (3.25 units against 33).
-I_PW is the piecewise branch's simulated current, moved by a mismatch of the knee voltage (as
-half the knee transistor's collector current) and of the branch's mirrors (as a share of
-their bias current, passed only while positive). V_os(T) is the op-amp's systematic offset.
+I_PW is the piecewise branch's simulated current, moved by a mismatch of the knee's drive (the
+PTAT copy into R_K, with QK's emitter current loading R_K, so that the knee voltage is solved
+rather than scaled) and of the branch's mirrors (as a share of their bias current, passed only
+while positive). V_os(T) is the op-amp's systematic offset.
 
 The model bench (`model/bench.py`, bench `model`) simulates every parameter at the run's
 corner in its own run, through signoff's header and netlists: one pnp unit at 1 µA and
@@ -369,17 +416,17 @@ tolerance of 10⁻⁶, because the default left up to 0.2 mV of VREF unconverged
 
 | Figure at tt (model bench) | Value |
 |---|---|
-| Largest difference from the transistors, −40 to 85 °C (model_agreement) | 0.038 mV |
-| The same with the exponential β law | 0.254 mV |
-| Model's drift at the kept code (model_drift) | 7.57 ppm/°C |
-| Transistors' drift in the same run | 7.58 ppm/°C |
+| Largest difference from the transistors, −40 to 85 °C (model_agreement) | 0.040 mV |
+| The same with the exponential β law | 0.251 mV |
+| Model's drift at the kept code (model_drift) | 7.72 ppm/°C |
+| Transistors' drift in the same run | 7.72 ppm/°C |
 | Kept code, transistors and model | 15 and 15 |
 | η, n at 27 °C, V_G0 | 5.41, 1.0092, 1.117 V |
 | Largest residual of the V_EB fit, both currents | 3.2 µV |
 | β at 1 µA and 27 °C, and its power-law exponent | 14.25, 1.843 |
 | Largest residual of β, power law and exponential law | 0.28% and 3.27% |
-| V_os at 27 °C | 210 µV |
-| V_NB at 27 °C | 9.31 mV |
+| V_os at 27 °C | 264 µV |
+| V_NB at 27 °C | 9.30 mV |
 | I_PW at 85 °C | 110 nA |
 
 Run: `signoff sim signoff/sopar.toml model --corner tt --samples 0` of 2026-12-25 (in
@@ -387,42 +434,60 @@ Run: `signoff sim signoff/sopar.toml model --corner tt --samples 0` of 2026-12-2
 XTI of 5 and the part of the leg currents' temperature law that the fit assigns to it. The
 exponential β law misses the pnp's simulated β by up to 3.27% over −40 to 85 °C, which moves
 V_NB by about 0.2 mV, so the model uses the power law. The planted fault knee_mirror_ratio
-(the branch's diode copy without its m = 2) keeps model_agreement at 0.038 mV but raises the
-model's drift to 28.5 ppm/°C, and the model_drift row catches it.
+(the branch's diode copy without its m = 2) keeps model_agreement near 0.04 mV but raises the
+model's drift far over 12 ppm/°C, and the model_drift row catches it (faults check of the same
+sign-off run).
 
 `make yield` runs the model over 10,000 mismatch draws at tt and 3.0 V (seed 1), each trimmed
 at 27 °C to the code nearest 1.200 V. The spreads are the kit's per-unit mismatch: pnp IS
 (with XTI, which the card scales with it) 0.22% and BF 2.5%, res_high_po 0.31% a unit (body
-and head), the op-amp's input pair and its nfet mirror (0.49 mV at the input, from the
-kit's threshold mismatch and the transconductances that the bench simulates), the knee
-voltage (1.4%, from the bias cell's ΔV_GS and the knee resistor ratio) and the branch's
-mirrors (5.5% of their bias current). Other devices' mismatch is not drawn. Run: `make yield`
-of 2026-12-25, parameters from its own model bench run.
+and head), and every device of the piecewise branch and the bias cell that feeds it (the
+cell's pfet mirror and nfet pair, its resistor R_S, the PB copies into R_K and into D, the
+G mirror, R_K and QK's IS), which gives 6.4% on the knee's drive and 6.4% on the branch's
+mirrors. A MOS instance draws its threshold once, so a copy made with m = 2 has a single
+unit's spread. The op-amp's whole offset is not computed from the model: it comes from the
+op-amp's own Monte Carlo (`make offset`, 100 samples of the op-amp alone at the trimmed
+circuit's working point, following it from −40 to 85 °C), which gives 0.318 mV σ at 27 °C and
+a change from −40 to 85 °C of 22 µV σ, correlated −0.40 with the offset; the model draws both
+together. Not drawn: the trim switches (R_on is under 1% of each segment) and the devices that
+are off in the working state. Run: `make yield` of 2026-12-25 (in `make plots`), parameters
+from its own model bench run.
+
+| Op-amp offset, `make offset`, 100 samples at tt, 3.0 V | Value |
+|---|---|
+| σ at 27 °C | 0.318 mV |
+| Mean at 27 °C (the systematic offset) | 0.284 mV |
+| Worst sample | 1.112 mV (sample 60) |
+| σ of the change from −40 to 85 °C | 22.4 µV |
+| Samples that did not converge or gave no figure | 0 of 100 |
+
+The same deck gave 0.426 mV σ for the op-amp before it was resized.
 
 | Trim yield, model, 10,000 draws | Value |
 |---|---|
 | VREF within ±0.5% of 1.200 V at 27 °C | 100.00% |
-| Drift at most 40 ppm/°C | 96.1% |
-| Drift at most 12 ppm/°C (stretch) | 30.8% |
-| Worst of 50 draws at most 60 ppm/°C (drift_matching) | 90.5% of sets |
-| Median worst of 50 draws | 47.8 ppm/°C |
+| Drift at most 40 ppm/°C | 98.9% |
+| Drift at most 12 ppm/°C (stretch) | 38.4% |
+| Median drift of one draw | 13.9 ppm/°C |
+| Worst of 50 draws at most 60 ppm/°C (drift_matching), 200 sets | 99.0% of sets |
+| Worst of 50 draws: median, 10th and 90th percentile, highest | 39.1, 32.4, 49.1, 67.9 ppm/°C |
 
 | Drift after trim, ppm/°C | Mean | σ | Worst |
 |---|---|---|---|
-| Model, 10,000 draws | 18.5 | 9.9 | 82.2 |
-| Transistors, 50 samples, core extracted | 22.9 | 11.9 | 58.0 |
-| Transistors, 50 samples, core schematic | 20.6 | 10.0 | 50.3 |
-| Model, op-amp offset alone | 15.9 | 8.7 | 58.3 |
-| Model, pnp IS and XTI alone | 10.0 | 3.4 | 27.2 |
-| Model, knee voltage alone | 9.5 | 3.1 | 36.9 |
-| Model, piecewise mirrors alone | 9.4 | 3.2 | 28.4 |
-| Model, pnp β alone | 7.6 | 0.3 | 8.9 |
-| Model, resistor ratios alone | 7.6 | 0.7 | 9.2 |
+| Model, 10,000 draws | 16.0 | 7.9 | 67.9 |
+| Transistors, 50 samples, core extracted | 16.3 | 6.5 | 35.8 |
+| Transistors, 50 samples, core schematic | 15.7 | 6.9 | 32.3 |
+| Model, op-amp offset alone | 13.0 | 6.1 | 50.9 |
+| Model, pnp IS and XTI alone | 10.0 | 3.3 | 38.1 |
+| Model, piecewise branch alone | 11.2 | 4.1 | 28.5 |
+| Model, knee drive and QK alone | 10.0 | 3.1 | 27.8 |
+| Model, piecewise mirrors alone | 10.0 | 3.7 | 28.5 |
+| Model, resistor ratios alone | 8.2 | 0.8 | 10.1 |
+| Model, pnp β alone | 7.7 | 0.4 | 14.9 |
 
-The two transistor sets are the same circuit with the core's extraction and its schematic,
-which draw the same devices in another order, and they differ by 10% in mean and 17% in σ.
-The model's mean and σ lie 10% and 1% below the schematic set and 19% and 17% below the
-extracted one. Mismatch of the devices that the model does not draw (the bias mirrors and the
-op-amp's second stage, among others) is left out, so its yield is more likely high than low.
-The op-amp offset is the largest term, and the worst of 50 draws passes the matching row's
-60 ppm/°C in nine sets of ten.
+Over 200 transistor samples (`make matching`) the median drift is 14.4 ppm/°C against the
+model's 13.9, and none exceeds 60 ppm/°C (worst 44.5), against 1.0% of the model's sets of 50
+that have one. The model's mean lies within 2% of both 50-sample sets and its σ above them,
+so its yield is now more likely low than high. The op-amp offset is still the largest single
+term; the median worst of 50 draws, 39.1 ppm/°C, is above the 35 ppm/°C that the margin plan
+aims at.

@@ -237,16 +237,17 @@ line says otherwise.
   4. Kept: the pair keeps its 3600 um2 but at W/L 36 (360/10), nearer weak inversion, so its
      gm rises from 38 to about 50 uS and the mirror's share falls; the mirror is four 30/10
      devices a side, twice the length at the same overdrive. 0.3125 mV over 100 samples of
-     the same deck. The X2 doublet moves to about 2 MHz, and the leg balance and a Miller
-     capacitor of 1.15 pF (0.7 before) carry it: phase margin 73.3 deg at ff, the worst,
-     and no overshoot at enable (wake_peak at most 1.2074 V), at the price of a slower
-     wake-up (8.34 us at ss against 6.11).
+     the same deck, and 0.318 mV from `make offset` (0.426 mV there for the old op-amp). The
+     X2 doublet moves to about 2 MHz, and the leg balance and a Miller capacitor of 1.15 pF
+     (0.7 before) carry it: phase margin 68.4 deg at ff, the worst, and VREF at most 1.6 mV
+     above its final value at enable, at the price of a slower wake-up (8.54 us at ss
+     against 6.11).
 - State: the pair alone gives 0.28 mV at 3600 um2, so 0.25 mV needs a larger pair, and with
   its body on VDD a larger pair means more supply coupling into the legs than the balance of
   S3 holds at every corner. The pair's body on its source removes that coupling but loads
   the tail with the pair's n-well at enable (see S3). The offset stays above 0.25 mV; its
-  figure from `make offset` is in the datasheet. drift_matching reads 40.6 ppm/C (sample
-  6) in the run of this circuit.
+  drift_matching reads 35.8 ppm/C (sample 29), and `make matching` finds none of 200
+  samples over 60 ppm/C (worst 44.5).
 
 ## DC supply rejection at low supply (S2)
 - Seen: psrr bench at codes 0, 16 and 31 (1 Hz to 10 MHz, pins following the supply): DC
@@ -307,8 +308,8 @@ line says otherwise.
   3. Kept: a dummy of the pair's own device (600/10, its channel on TAIL and no current) at A
      only, so that both legs see the same kind of coupling in the same ratio at every
      corner: 43.9 dB at 10 kHz at ss, the worst corner and code, 49.4 dB at ff. Its gate
-     capacitance is part of A's balance at enable, which was sized again (A 0.8 pF to VSS,
-     B 1.35 pF, lead 0.4 pF to B).
+     capacitance is part of A's balance at enable, which was sized again (see the crossings
+     entry below).
 
 ## Amplification of supply ripple near the crossover (S8)
 - Seen: the rejection from 1 Hz to 10 MHz fell to -6.8 to -9.3 dB at 0.6 to 1 MHz at codes 0
@@ -318,6 +319,26 @@ line says otherwise.
   crossover, where the loop no longer corrects it.
 - Fix: the rail VG and the dummy at A remove most of it. With a 0.76 pF Miller capacitor the
   lowest rejection was still -1.27 dB at sf; a 1 pF capacitor at VBG did not help (-1.52 dB);
-  a Miller capacitor of 1.15 pF, which brings the loop's crossover from 0.61 to 0.40 MHz at tt
-  (0.31 to 0.49 MHz over the corners), gives at least 1.49 dB (sf, 0.71 MHz), the row
-  psrr_min.
+  a Miller capacitor of 1.15 pF, which brings the loop's crossover from 0.61 to 0.46 MHz at tt
+  (0.37 to 0.55 MHz over the corners), gave at least 1.49 dB, and with the leg balance of
+  the next entry at least 4.54 dB (sf, 0.63 MHz), the row psrr_min.
+
+## Crossings after the op-amp was resized
+- Seen: `make crossings` with the op-amp of the three entries above: at ss_passives_low the
+  supply ramp took 13.0 us and VREF peaked at 1.286 V after the 1 us power-down; at
+  ff_low_supply VREF peaked at 1.268 V after enable. The locked corners were all met.
+- Causes, from the node voltages of scratch wake and ramp decks at both crossings:
+  1. At 2.4 V and -40 C the pair at W/L 36 held X1 up against the zero-state kick (w=1), so
+     on the ramp VBG crawled up from 0.3 V for 10 us with the kick on.
+  2. During the 1 us power-down X1 is emptied but X2, the gate of the long mirror stacks,
+     stays near 1 V; at the re-enable the mirror pulls X1 down, the second stage is off and
+     the source lifts VBG past its value.
+  3. At ff, 2.4 V, 85 C with low passives B leads A on the way up by 30 to 40 mV (the
+     dummy's gate capacitance at A), and the first stage lifts X1 too late.
+- Fix: the kick device xmk3 is w=3 (w=2 fixed the ramp too, with less margin), an nfet
+  empties X2 while EN is low, and the leg capacitors were sized again over all eight corners
+  with scratch wake and ramp decks: A 1.6 pF to VSS, B 0.8 pF, lead 0.24 pF to B and
+  0.07 pF to A. At ff_low_supply the peak is 1.257 V, the thinnest margin of any row;
+  larger A capacitance lowers it further but slows the wake-up at ss past 9 us.
+- State: `make crossings` meets every row that binds there (current_on binds at tt alone),
+  and psrr_dc_margin is missed there as at ss and ff.

@@ -8,7 +8,7 @@ xmt VDD PB TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=12 ad=0.58 as=0.58 pd
 
 * input pair, 3600 um2 each for 0.2 mV of offset per device, 3 uA each. W/L 36 keeps it
 * near weak inversion, so its gm (about 50 uS) refers the mirror's threshold mismatch to the
-* input at a third less than a W/L of 9 would. The body stays at VDD: tied to TAIL, the
+* input at about a quarter less than a W/L of 9 would. The body stays at VDD: tied to TAIL, the
 * pair's n-well loads TAIL at enable and VREF overshot to 1.5 V
 xm1 X1 INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=10 nf=12 ad=104.4 as=104.4 pd=367 ps=427
 xm2 X2 INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=10 nf=12 ad=104.4 as=104.4 pd=367 ps=427
@@ -63,7 +63,7 @@ xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Miller capacitor, 1.15 pF, with its nulling resistor (two core units, above 1/gm5). It is
 * larger than the phase margin needs: with 0.76 pF the supply rejection dipped below 0 dB
-* near 0.7 MHz, just above the loop's crossover (0.37 to 0.55 MHz with 1.15 pF). The lead
+* near 0.7 MHz, just above the loop's crossover (0.37 to 0.55 MHz with 1.15 pF). Lead
 * capacitors from VBG to the legs (0.24 pF to B, 0.07 pF to A) keep B from lagging A at
 * enable
 xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24

@@ -224,7 +224,7 @@ line says otherwise.
   and the loop and wake benches at tt, ss and ff:
   1. Input pair 720/10 (7200 um2) and mirror four 30/10 a side: 0.229 mV. The phase margin
      fell to 40.3 deg at ff with the old compensation (65 to 82 deg with lead capacitors of
-     0.6 and 0.25 pF), and VREF peaked at 1.47 V after enable at ff (1.37 V with the lead
+     0.6 and 0.25 pF), and VREF peaked at 1.47 V after enable at ff (1.37 V with lead
      capacitors): the mirror's X2 node took about 1 us to recover after the zero-state kick.
      The doubled gate-to-body capacitance also doubled the supply coupling into the legs that
      S3 must balance, and no balance held 40 dB at 10 kHz at every corner (36.0 to 51.6 dB).

@@ -13,6 +13,9 @@ MATCHING_LIMIT = 60.0
 WORKING_VBG = (1.14, 1.26)  # the offset_working_point row
 OFFSET_FIGURES = ("offset_mv", "offset_cold_mv", "offset_hot_mv")
 WORKING_FIGURES = ("vbg_v", "vbg_low_v", "vbg_high_v")
+# the offset deck's servo reaches 20 mV at most; an offset near that is the servo at its end
+# with the op-amp out of control, not a measured offset
+SERVO_REACH_MV = 20.0
 
 SAMPLE_WHERE = re.compile(r"^(.*\S) sample (\d+)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
@@ -92,6 +95,9 @@ def judge_offset(log):
     for name in WORKING_FIGURES:
         if not low <= figures[name] <= high:
             return None, f"{name} {figures[name]:.4g} V, not in its working state"
+    for name in OFFSET_FIGURES:
+        if abs(figures[name]) >= SERVO_REACH_MV / 2:
+            return None, f"{name} {figures[name]:.4g} mV, the servo near its {SERVO_REACH_MV:g} mV reach"
     return {name: figures[name] for name in OFFSET_FIGURES}, None
 
 
@@ -134,7 +140,7 @@ def offset_lines(offsets, failures, where):
              f"worst {stats['worst']:.3f} mV (sample {stats['worst_sample']}), over {stats['count']} samples",
              f"offset change from -40 to 85 C: sigma {1e3 * stats['change_sigma']:.1f} uV, "
              f"mean {1e3 * stats['change_mean']:.1f} uV, correlation with the offset {stats['correlation']:.2f}",
-             f"not converged or no figure: {len(failures)} of {total}"]
+             f"not converged, no figure or servo at its reach: {len(failures)} of {total}"]
     lines += [f"  sample {sample}: {failures[sample]}" for sample in sorted(failures)]
     return lines
 

@@ -265,7 +265,7 @@ def main(argv=None):
     print(f"SOPAR trim yield, model, tt, 3.0 V, {args.draws} draws (seed {SEED}), each trimmed at 27 C")
     print(f"op-amp offset {1e3 * offset['sigma']:.3f} mV at 27 C, slope {1e6 * offset['slope_sigma']:.2f} uV/C "
           f"(correlation {offset['correlation']:.2f}), from its own Monte Carlo over {offset_stats['count']} samples "
-          f"({len(offset_failures)} of {args.offset_samples} not converged or without a figure)")
+          f"({len(offset_failures)} of {args.offset_samples} not converged, without a figure or with the servo at its reach)")
     print(f"mismatch per unit: res_high_po {100 * result['sigma_unit']:.3f} %, "
           f"knee drive {100 * result['sigma_knee']:.2f} %, "
           f"piecewise mirrors {100 * result['sigma_mirror']:.2f} % of I_P/2")

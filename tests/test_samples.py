@@ -58,6 +58,9 @@ def test_offset_of_a_good_sample():
     (log().replace("offset_mv = 2.5", "offset_mv = x2.5"), "offset_mv garbled"),
     (log(extra="offset_mv = 1.0\n"), "offset_mv garbled or printed twice"),
     (log(offset_mv=1267.0, vbg_v=-0.031), "not in its working state"),
+    (log(offset_mv=19.9), "servo near its 20 mV reach"),
+    (log(offset_mv=-10.0), "servo near its 20 mV reach"),
+    (log(offset_mv=0.5, change=20.0), "offset_hot_mv 12.5 mV, the servo near"),
     (log(vbg_v=1.30), "not in its working state"),
     (log(low=0.02), "vbg_low_v 0.02 V, not in its working state"),
     (log(high=1.31), "vbg_high_v 1.31 V, not in its working state"),
@@ -78,7 +81,7 @@ def test_offset_run_counts_failed_samples(tmp_path):
     assert {sample: figures["offset_mv"] for sample, figures in offsets.items()} == {1: 0.5, 3: -0.3, 5: 0.1}
     assert sorted(failures) == [2, 4]
     lines = samples.offset_lines(offsets, failures, "tt")
-    assert "not converged or no figure: 2 of 5" in lines
+    assert "not converged, no figure or servo at its reach: 2 of 5" in lines
     assert any(line.startswith("  sample 4: no run log") for line in lines)
 
 
@@ -127,7 +130,7 @@ def test_offset_summary_line():
     lines = samples.offset_lines(figures([1.0, -1.0, 2.0, -2.0], [0.01, 0.03, 0.01, 0.03]), {}, "tt")
     assert lines[1].startswith(f"offset sigma {math.sqrt(10 / 3):.3f} mV, mean 0.000 mV, worst 2.000 mV (sample 3)")
     assert lines[2].startswith(f"offset change from -40 to 85 C: sigma {10 * math.sqrt(4 / 3):.1f} uV, mean 20.0 uV")
-    assert lines[3] == "not converged or no figure: 0 of 4"
+    assert lines[3] == "not converged, no figure or servo at its reach: 0 of 4"
 
 
 # the drift run

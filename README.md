@@ -83,7 +83,7 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 
 Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c, which ends
 SIGNOFF OPEN with psrr_dc_margin as its one open row (in `signoff/pending`);
-`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 7 min 9 s on 8
+`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 7 min 49 s on 8
 cores. The core is simulated from its extracted layout (capacitance extracted, no wire
 resistance) and the other four leaves from their netlists with estimated wire loads; signoff's
 tables call every figure "on the schematic" because not every leaf is drawn. Corners: tt 3.0 V,

@@ -48,6 +48,12 @@ xrt10 T09 T VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xct T VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xrst T ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsu T SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* core state: ZS is high while VBG is below an nfet threshold, at enable and whenever the
+* core collapses (a supply dip with EN held high), and holds the timer empty
+xzp ZS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzn ZS VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpzs ZS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzs T ZS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi3p TB T VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3n TB T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4p TD TB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,5 +96,6 @@ Cw_ns NS VSS 2f
 Cw_su SU VSS 2f
 Cw_t T VSS 2f
 Cw_boost BOOST VSS 10f
+Cw_zs ZS VSS 2f
 
 .ends sopar_start

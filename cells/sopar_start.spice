@@ -16,12 +16,36 @@ xrs1 NS NS1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrs2 NS1 NS2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrs3 NS2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 
+* bias running: BK carries a PB copy into R_K (twenty 94k units), so it is near 0 V until the
+* cell conducts, whatever charge NBIAS kept through a supply dip to 0 V
+xbk BK PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrk01 BK BK01 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk02 BK01 BK02 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk03 BK02 BK03 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk04 BK03 BK04 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk05 BK04 BK05 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk06 BK05 BK06 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk07 BK06 BK07 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk08 BK07 BK08 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk09 BK08 BK09 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk10 BK09 BK10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk11 BK10 BK11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk12 BK11 BK12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk13 BK12 BK13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk14 BK13 BK14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk15 BK14 BK15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk16 BK15 BK16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk17 BK16 BK17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk18 BK17 BK18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk19 BK18 BK19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrk20 BK19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
 * bias start-up: SU is high while NBIAS is low and pulls PB down; the inverter runs from
 * ENI so that nothing flows while disabled. xsun is four times xmn1, so at NBIAS's working
 * value it sinks four times the bias current and SU falls even at ff, 85 C with the
 * resistors high, where NBIAS is only 0.63 V and an xsun the size of xmn1 left SU at 1.0 V
-xsup SU NBIAS ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsun SU NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=34.8 as=46.4 pd=243 ps=324
+xsup SU BK ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsun SU BK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=34.8 as=46.4 pd=243 ps=324
 xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down; SU has no other path down while disabled and would float up and
@@ -94,6 +118,7 @@ Cw_pb PB VSS 20f
 Cw_nbias NBIAS VSS 5f
 Cw_ns NS VSS 2f
 Cw_su SU VSS 2f
+Cw_bk BK VSS 5f
 Cw_t T VSS 2f
 Cw_boost BOOST VSS 10f
 Cw_zs ZS VSS 2f

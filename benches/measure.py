@@ -1,4 +1,5 @@
 import argparse
+import collections
 import math
 import os
 import re
@@ -9,6 +10,7 @@ import numpy as np
 TARGET = 1.200
 BAND = 1e-3
 WINDOW = 1e-6
+SUPPLY_TOL = 10e-3
 CODES = 32
 MIN_R2A = 0.1
 MAX_GAP = 5.0
@@ -222,7 +224,7 @@ def enable_instant(t, en, near, threshold):
     return crossings[0]
 
 
-def settle_time(t, v, start, reference, end):
+def settle_time(t, v, start, reference, end, must_leave=True):
     if end > t[-1] + 1e-12 or end - WINDOW <= reference:
         fail(f"interval end {end:g} s leaves no 1 us final window after {reference:g} s")
     final = window_mean(t, v, end - WINDOW, end, "final value")
@@ -235,7 +237,9 @@ def settle_time(t, v, start, reference, end):
     values = np.concatenate(([np.interp(start, t, v)], v[keep]))
     outside = np.abs(values - final) > band
     if not outside.any():
-        fail(f"output never left the 0.1% band after {start:g} s")
+        if must_leave:
+            fail(f"output never left the 0.1% band after {start:g} s")
+        return 0.0, True
     if outside[times >= end - WINDOW].any():
         return end - reference, False
 
@@ -299,6 +303,102 @@ def ramp(args):
     reference = args.ramp_time * 2.4 / vdd
     lines = settle_lines("settle_us", settle_time(t, data["vref"], t[0], reference, t[-1]))
     return lines + [figure("peak_v", peak(t, data["vref"], t[0], t[-1]))]
+
+
+# supply dips
+
+# instants of a dip: fall start, fall end, return start, return end, end of its interval
+Dip = collections.namedtuple("Dip", "depth start low back up stop")
+
+
+def dip_schedule(args):
+    dips, start = [], args.first
+    for depth, hold, edge in args.dips:
+        low = start + args.fall
+        back = low + hold
+        up = back + edge
+        dips.append(Dip(depth, start, low, back, up, up + args.gap))
+        start = up + args.gap
+    return dips
+
+
+def check_supply(t, supply, vdd, dips):
+    for k, dip in enumerate(dips, start=1):
+        if dip.depth >= vdd:
+            fail(f"dip {k} to {dip.depth:g} V does not fall below the supply of {vdd:g} V")
+        for instant, wanted in ((dip.start, vdd), (dip.low, dip.depth), (dip.back, dip.depth), (dip.up, vdd),
+                                (dip.stop, vdd)):
+            found = np.interp(instant, t, supply)
+            if abs(found - wanted) > SUPPLY_TOL:
+                fail(f"dip {k}: supply {found:.4g} V at {instant:g} s, the schedule has {wanted:g} V")
+
+        # the plateaus too, so that a source with a breakpoint of its own cannot pass
+        for first, last, wanted in ((dip.low, dip.back, dip.depth), (dip.up, dip.stop, vdd)):
+            inside = (t >= first) & (t <= last)
+            if inside.any() and np.max(np.abs(supply[inside] - wanted)) > SUPPLY_TOL:
+                fail(f"dip {k}: supply leaves {wanted:g} V between {first:g} and {last:g} s")
+
+
+def dip_holding(dips, instant):
+    starts = [dip.start for dip in dips]
+    return max(int(np.searchsorted(starts, instant, side="right")), 1)
+
+
+def dip(args):
+    folder = data_folder(args)
+    vdd = supply_voltage()
+    data = read_table(folder, "dip.dat", ["time", "vref", "supply"])
+    t = time_axis(data["time"])
+    vref = data["vref"]
+    dips = dip_schedule(args)
+    if args.spike_window >= args.gap:
+        fail(f"spike window of {args.spike_window:g} s reaches the next dip, {args.gap:g} s after the return")
+    first, last = dips[0].start, dips[-1].stop
+    if first < t[0] or last > t[-1] + 1e-12:
+        fail(f"record {t[0]:g} to {t[-1]:g} s does not hold the schedule, {first:g} to {last:g} s")
+    check_supply(t, data["supply"], vdd, dips)
+
+    lines, settle, finals = [], [], []
+    for k, dip in enumerate(dips, start=1):
+        final = window_mean(t, vref, dip.stop - WINDOW, dip.stop, "final value")
+        if final <= 0:
+            fail(f"dip {k}: VREF {final:g} V at the end of its interval, not positive")
+        seconds, settled = settle_time(t, vref, dip.start, dip.up, dip.stop, must_leave=False)
+        inside = (t >= dip.start) & (t <= dip.stop)
+        if not np.any(np.abs(vref[inside] - final) > BAND * final):
+            lines.append(f"note: dip {k} never left the 0.1% band")
+        if not settled:
+            lines.append(f"note: dip {k} not settled")
+        lines.append(figure(f"settle_{k}_us", 1e6 * seconds))
+        settle.append(seconds)
+        finals.append(final)
+    worst = int(np.argmax(settle))
+
+    # the return edge's feedthrough is judged apart from the recovery
+    spans = (t >= first) & (t <= last)
+    windows = np.zeros(len(t), dtype=bool)
+    for k, dip in enumerate(dips, start=1):
+        window = (t >= dip.back) & (t <= dip.up + args.spike_window)
+        if window.sum() < 2:
+            fail(f"dip {k}: fewer than 2 samples in the spike window {dip.back:g}:{dip.up + args.spike_window:g} s")
+        windows |= window
+    rest = spans & ~windows
+    if rest.sum() < 2:
+        fail("fewer than 2 samples outside the spike windows for the peak")
+    highest = np.flatnonzero(rest)[np.argmax(vref[rest])]
+    spike = np.flatnonzero(windows)[np.argmax(vref[windows])]
+
+    lines += [
+        figure("dip_settle_us", 1e6 * settle[worst]),
+        f"dip_settle_worst = {worst + 1}",
+        figure("dip_peak_v", vref[highest]),
+        f"dip_peak_worst = {dip_holding(dips, t[highest])}",
+        figure("dip_spike_v", vref[spike]),
+        f"dip_spike_worst = {dip_holding(dips, t[spike])}",
+    ]
+
+    # a recovery into a wrong state settles as well, so the lowest final value is shown
+    return lines + [figure("dip_final_v", min(finals)), f"dip_final_worst = {int(np.argmin(finals)) + 1}"]
 
 
 # loop gain
@@ -635,6 +735,19 @@ def window(text):
     return start, stop
 
 
+def dip_list(text):
+    dips = []
+    for item in text.split(","):
+        try:
+            depth, hold, edge = (number(part) for part in item.split(":"))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"expected DEPTH:HOLD:EDGE in volts and seconds, got {item!r}")
+        if depth < 0 or hold <= 0 or edge <= 0:
+            raise argparse.ArgumentTypeError(f"negative depth or a hold or edge not positive in {item}")
+        dips.append((depth, hold, edge))
+    return dips
+
+
 def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="data folder when SIGNOFF_DIR is not set")
@@ -658,6 +771,14 @@ def parser():
     command = commands.add_parser("ramp", parents=[common])
     command.add_argument("--ramp-time", type=positive, required=True)
     command.set_defaults(run=ramp)
+
+    command = commands.add_parser("dip", parents=[common])
+    command.add_argument("--first", type=positive, required=True)
+    command.add_argument("--gap", type=positive, required=True)
+    command.add_argument("--fall", type=positive, required=True)
+    command.add_argument("--dips", type=dip_list, required=True)
+    command.add_argument("--spike-window", type=positive, required=True)
+    command.set_defaults(run=dip)
 
     command = commands.add_parser("loop", parents=[common])
     command.add_argument("--file", default="loop.dat")

@@ -271,6 +271,198 @@ def test_ramp_faults(tmp_path, vdd, args):
     fails(run(tmp_path, "ramp", *args, vdd=vdd))
 
 
+# supply dips
+
+DIP_FIRST, DIP_GAP, DIP_FALL, DIP_WINDOW = 5e-6, 20e-6, 1e-6, 1e-6
+DIP_SHAPES = [(0.0, 3e-6, 1e-6), (0.8, 30e-6, 0.1e-6), (1.4, 3e-6, 1e-6)]
+
+
+def dip_args(shapes=DIP_SHAPES, gap=DIP_GAP):
+    dips = ",".join(f"{depth:g}:{hold:g}:{edge:g}" for depth, hold, edge in shapes)
+    return ["dip", "--first", f"{DIP_FIRST:g}", "--gap", f"{gap:g}", "--fall", f"{DIP_FALL:g}",
+            "--dips", dips, "--spike-window", f"{DIP_WINDOW:g}"]
+
+
+def dip_instants(shapes=DIP_SHAPES):
+    """Fall start, fall end, return start and return end of each dip."""
+    instants, start = [], DIP_FIRST
+    for depth, hold, edge in shapes:
+        instants.append((start, start + DIP_FALL, start + DIP_FALL + hold, start + DIP_FALL + hold + edge))
+        start = instants[-1][3] + DIP_GAP
+    return instants
+
+
+def dip_supply(shapes=DIP_SHAPES, vdd=3.0):
+    times, values = [0.0], [vdd]
+    for (depth, _, _), instants in zip(shapes, dip_instants(shapes)):
+        times += instants
+        values += [vdd, depth, depth, vdd]
+    return times, values
+
+
+def dip_file(folder, taus=(1e-6, 0.5e-6, 2e-6), extra=None, shapes=DIP_SHAPES, supply=None):
+    """VREF drops to 0 at each fall end and recovers from the return end with its own tau;
+    a tau of None leaves it at 1.2 V through that dip."""
+    end = dip_instants(shapes)[-1][3] + DIP_GAP
+    times, values = supply or dip_supply(shapes)
+    t = np.unique(np.round(np.concatenate((np.arange(0, end + 5e-9, 10e-9), times)), 15))
+    vref = np.full_like(t, 1.2)
+    for (_, low, _, up), tau in zip(dip_instants(shapes), taus):
+        after = t >= low
+        vref[after] = 1.2 if tau is None else np.where(t[after] < up, 0, 1.2 * (1 - np.exp(-(t[after] - up) / tau)))
+    if extra is not None:
+        vref = vref + extra(t)
+    write(folder, "dip.dat", ["time", "vref", "supply"], zip(t, vref, np.interp(t, times, values)))
+
+
+def bump(at, height, width=0.2e-6):
+    return lambda t: height * np.clip(1 - np.abs(t - at) / width, 0, None)
+
+
+def test_dip_first_order(tmp_path):
+    dip_file(tmp_path)
+    values = figures(run(tmp_path, *dip_args(), vdd=3.0))
+    for k, tau in enumerate((1e-6, 0.5e-6, 2e-6), start=1):
+        assert values[f"settle_{k}_us"] == pytest.approx(1e6 * tau * LN1000, rel=0.01)
+    assert values["dip_settle_us"] == pytest.approx(2 * LN1000, rel=0.01)
+    assert values["dip_settle_worst"] == 3
+    assert values["dip_final_v"] == pytest.approx(1.2 * (1 - math.exp(-9.75)), rel=1e-5)
+
+
+@pytest.mark.parametrize("taus, worst", [((2e-6, 1e-6, 0.5e-6), 1), ((0.5e-6, 2e-6, 1e-6), 2)])
+def test_dip_worst_either_order(tmp_path, taus, worst):
+    dip_file(tmp_path, taus)
+    values = figures(run(tmp_path, *dip_args(), vdd=3.0))
+    assert values["dip_settle_us"] == pytest.approx(2 * LN1000, rel=0.01)
+    assert values["dip_settle_worst"] == worst
+
+
+def test_dip_not_settled(tmp_path):
+    dip_file(tmp_path, (1e-6, 5e-6, 1e-6))
+    result = run(tmp_path, *dip_args(), vdd=3.0)
+    assert "note: dip 2 not settled" in result.stdout.splitlines()
+    values = figures(result)
+    assert values["settle_2_us"] == pytest.approx(20, rel=1e-6)
+    assert values["dip_settle_worst"] == 2
+
+
+def test_dip_undisturbed(tmp_path):
+    dip_file(tmp_path, (1e-6, None, 1e-6))
+    result = run(tmp_path, *dip_args(), vdd=3.0)
+    assert "note: dip 2 never left the 0.1% band" in result.stdout.splitlines()
+    values = figures(result)
+    assert values["settle_2_us"] == 0
+    assert values["settle_3_us"] == pytest.approx(LN1000, rel=0.01)
+
+
+FAST = (0.05e-6, 0.05e-6, 0.05e-6)
+
+
+@pytest.mark.parametrize("spike_dip, bump_dip", [(1, 2), (2, 1)])
+@pytest.mark.parametrize("spike, height", [(0.3, 0.05), (0.05, 0.3)])
+def test_dip_spike_apart_from_peak(tmp_path, spike_dip, bump_dip, spike, height):
+    instants = dip_instants()
+    inside = bump(instants[spike_dip - 1][3] + 0.5e-6, spike)
+    outside = bump(instants[bump_dip - 1][3] + DIP_WINDOW + 5e-6, height)
+    dip_file(tmp_path, FAST, extra=lambda t: inside(t) + outside(t))
+    values = figures(run(tmp_path, *dip_args(), vdd=3.0))
+    assert values["dip_spike_v"] == pytest.approx(1.2 + spike, abs=1e-3)
+    assert values["dip_spike_worst"] == spike_dip
+    assert values["dip_peak_v"] == pytest.approx(1.2 + height, abs=1e-3)
+    assert values["dip_peak_worst"] == bump_dip
+
+
+@pytest.mark.parametrize("offset, in_window", [(0.3e-6, False), (-0.3e-6, True)])
+def test_dip_window_end(tmp_path, offset, in_window):
+    up = dip_instants()[1][3]
+    dip_file(tmp_path, FAST, extra=bump(up + DIP_WINDOW + offset, 0.2))
+    values = figures(run(tmp_path, *dip_args(), vdd=3.0))
+    assert values["dip_spike_v" if in_window else "dip_peak_v"] == pytest.approx(1.4, abs=1e-3)
+    assert values["dip_peak_v" if in_window else "dip_spike_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_dip_window_starts_at_return(tmp_path):
+    # the hold before the return edge belongs to the peak
+    back = dip_instants()[2][2]
+    dip_file(tmp_path, FAST, extra=bump(back - 0.3e-6, 1.3))
+    values = figures(run(tmp_path, *dip_args(), vdd=3.0))
+    assert values["dip_peak_v"] == pytest.approx(1.3, abs=1e-3)
+    assert values["dip_peak_worst"] == 3
+
+
+def test_dip_low_final(tmp_path):
+    dip_file(tmp_path, FAST, extra=lambda t: np.where(t > dip_instants()[1][3], -0.9, 0))
+    values = figures(run(tmp_path, *dip_args(), vdd=3.0))
+    assert values["dip_final_v"] == pytest.approx(0.3, abs=1e-6)
+    assert values["dip_final_worst"] == 2
+
+
+def shifted(index, change):
+    times, values = dip_supply()
+    times, values = list(times), list(values)
+    if change == "time":
+        times[index] += 0.1e-6
+    else:
+        values[index] += change
+    return times, values
+
+
+@pytest.mark.parametrize("supply, args, vdd", [
+    (shifted(6, 0.1), dip_args(), 3.0),
+    (shifted(8, "time"), dip_args(), 3.0),
+    (shifted(4, "time"), dip_args(), 3.0),
+    (None, dip_args(gap=21e-6), 3.0),
+    (None, dip_args([(0.0, 3e-6, 1e-6), (0.8, 30e-6, 1e-6), (1.4, 3e-6, 1e-6)]), 3.0),
+    (None, dip_args(), 3.3),
+    (None, dip_args(), None),
+])
+def test_dip_supply_disagrees(tmp_path, supply, args, vdd):
+    dip_file(tmp_path, supply=supply)
+    fails(run(tmp_path, *args, vdd=vdd))
+
+
+def test_dip_extra_breakpoint(tmp_path):
+    times, values = dip_supply()
+    times, values = times[:5] + [15e-6, 15.5e-6, 16e-6] + times[5:], values[:5] + [3.0, 2.5, 3.0] + values[5:]
+    dip_file(tmp_path, supply=(times, values))
+    fails(run(tmp_path, *dip_args(), vdd=3.0))
+
+
+DIP_FAULTS = {
+    "missing file": None,
+    "missing column": lambda lines: [lines[0].replace("supply", "vdd")] + lines[1:],
+    "garbled line": set_field(500, 1, "1.2x"),
+    "nan": set_field(500, 1, "nan"),
+    "short row": lambda lines: lines[:500] + [" ".join(lines[500].split()[:2])] + lines[501:],
+    "record too short": lambda lines: lines[:-100],
+    "header only": lambda lines: lines[:1],
+}
+
+
+@pytest.mark.parametrize("fault", DIP_FAULTS)
+def test_dip_input_faults(tmp_path, fault):
+    dip_file(tmp_path)
+    spoil(tmp_path, "dip.dat", DIP_FAULTS[fault])
+    fails(run(tmp_path, *dip_args(), vdd=3.0))
+
+
+@pytest.mark.parametrize("dips", ["0:3e-6", "0:3e-6:1e-6:1e-6", "x:3e-6:1e-6", "0:3e-6:-1e-6", "0:0:1e-6",
+                                  "-0.5:3e-6:1e-6", "0:3e-6:1e-6,", "0:nan:1e-6", ""])
+def test_dip_bad_schedule(tmp_path, dips):
+    dip_file(tmp_path)
+    args = dip_args()
+    args[args.index("--dips") + 1] = dips
+    fails(run(tmp_path, *args, vdd=3.0))
+
+
+@pytest.mark.parametrize("option, value", [("--spike-window", "20e-6"), ("--spike-window", "0"), ("--gap", "-20e-6")])
+def test_dip_bad_options(tmp_path, option, value):
+    dip_file(tmp_path)
+    args = dip_args()
+    args[args.index(option) + 1] = value
+    fails(run(tmp_path, *args, vdd=3.0))
+
+
 # loop
 
 def loop_file(folder, gain, f=None):

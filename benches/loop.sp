@@ -12,8 +12,8 @@ rt0 0 TRIM0 1k
 
 * the top netlist opened at VBG; vinj and iinj inject, vload senses the load side
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
-xstart EN VBGL A B PB ENB VDD 0 sopar_start
-xopamp A B OUT PB ENB VDD 0 sopar_opamp
+xstart EN VBGL A B PB ENB DIP VDD 0 sopar_start
+xopamp A B OUT PB ENB DIP VDD 0 sopar_opamp
 xpwl PB NB ENB VDD 0 sopar_pwl
 xcore VBGL A B NB T5 T4 T3 T2 T1 VREF 0 sopar_core
 vinj VBG OUT dc 0 ac 1

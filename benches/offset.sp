@@ -20,8 +20,8 @@ rt2 D2 TRIM2 1k
 rt1 D1 TRIM1 1k
 rt0 D0 TRIM0 1k
 
-xstart EN VBG A B PB ENB VDD 0 sopar_start
-xopamp A B OUT PB ENB VDD 0 sopar_opamp
+xstart EN VBG A B PB ENB DIP VDD 0 sopar_start
+xopamp A B OUT PB ENB DIP VDD 0 sopar_opamp
 vload OUT VBG 0
 xpwl PB NB ENB VDD 0 sopar_pwl
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
@@ -39,8 +39,8 @@ cload VREF 0 3p
 bleg LEG 0 V = v(B)
 bload OUTS 0 I = i(vload)
 bservo INS 0 V = v(LEG) + 0.02*tanh((v(VBG) - v(OUTS))/0.02)
-xbias EN OUTS INS LEG PBS ENBS VDD 0 sopar_start
-xamp INS LEG OUTS PBS ENBS VDD 0 sopar_opamp
+xbias EN OUTS INS LEG PBS ENBS DIPS VDD 0 sopar_start
+xamp INS LEG OUTS PBS ENBS DIPS VDD 0 sopar_opamp
 .nodeset v(OUTS)=1.235 v(INS)=0.69
 
 .control

@@ -1,4 +1,4 @@
-.subckt sopar_opamp INP INN OUT PB ENB VDD VSS
+.subckt sopar_opamp INP INN OUT PB ENB DIP VDD VSS
 
 * tail, 6 uA. It is never switched: a step in the tail current at a boost's release moved
 * the first stage's balance and gave VREF a second overshoot. 6 uA rather than 4 lets the
@@ -84,32 +84,20 @@ xcla OUT INP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xmk1 KS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 KS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk3 X1 KS NKD VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmkd NKD NKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=2 nf=4 ad=11.7 as=15.7 pd=81 ps=108
+xmkd NKD NKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=2 ad=3.9 as=3.9 pd=28.6 ps=28.6
 
-* supply too low for the first stage: a replica of the pair at a quarter of its current
-* density, from a tail unit and with its gate on a pnp's V_EB (A's working level), carries
-* under half its current once VDD no longer covers A, the pair's V_SG and the tail's
-* saturation. The loop would then wind X1 down while the source still lifts VBG, and VBG
-* overshoots by hundreds of mV at the supply's return. HOLDB turns xm5 fully on and the kick
-* off instead, so VBG falls to the zero state and the start-up block fires the fast charge
-* again when the supply returns
-xhe EH PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqh VSS VSS EH sky130_fd_pr__pnp_05v5_W3p40L3p40
-xht RT PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhr RD EH RT VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xhd RD RD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhs SN RD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp SN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xhp HOLDB SN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhn HOLDB SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhx X1 HOLDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhk KS SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* supply dip: while the start-up block's monitor reports DIP, xm5 is turned fully on and the
+* kick off, so VBG is held in the zero state and the loop cannot wind X1 down against a
+* source that still lifts VBG; at the supply's return the loop starts from below
+xdp DIPB DIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn DIPB DIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhx X1 DIPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhk KS DIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down; X2 is emptied too, since the long mirror stacks hold their gate for more than
 * 1 us, and a re-enable with X2 still high and X1 low let VBG run to 1.29 V
 xmpd X1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd2 X2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpsn SN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpk KS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated
@@ -120,9 +108,6 @@ Cw_out OUT VSS 10f
 Cw_pbf PBF VSS 5f
 Cw_so SO VSS 5f
 Cw_ks KS VSS 2f
-Cw_sn SN VSS 2f
-Cw_rt RT VSS 2f
-Cw_rd RD VSS 2f
-Cw_holdb HOLDB VSS 2f
+Cw_dipb DIPB VSS 2f
 
 .ends sopar_opamp

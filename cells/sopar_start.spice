@@ -1,4 +1,4 @@
-.subckt sopar_start EN VBG A B PB ENB VDD VSS
+.subckt sopar_start EN VBG A B PB ENB DIP VDD VSS
 
 * enable buffer
 xi1p ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,9 +16,32 @@ xrs1 NS NS1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrs2 NS1 NS2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrs3 NS2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 
+* supply monitor: a replica of the op-amp's input pair at a quarter of its current density,
+* fed by a tail unit and with its gate on a pnp's V_EB (A's working level), carries under
+* half its current once VDD no longer covers A, the pair's V_SG and the tail's saturation.
+* SN then rises and ENB powers the core loop down as a low EN would, while the bias runs on,
+* so VBG is held in the zero state through the dip and the supply's return is a wake-up with
+* a fresh fast charge; a starved first stage would let the source lift VBG unchecked
+xhe EH PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqh VSS VSS EH sky130_fd_pr__pnp_05v5_W3p40L3p40
+xht RT PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhr RD EH RT VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xhd RD RD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhs SN RD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp SN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpsn SN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsns SN SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DIP, buffered, for the op-amp and the timer
+xokp OK SN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokn OK SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdip DIP OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdin DIP OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsd T DIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * bias running: BK carries a PB copy into R_K (twenty 94k units), so it is near 0 V until the
 * cell conducts, whatever charge NBIAS kept through a supply dip to 0 V
-xbk BK PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbk BK PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrk01 BK BK01 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrk02 BK01 BK02 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrk03 BK02 BK03 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -44,8 +67,10 @@ xrk20 BK19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * ENI so that nothing flows while disabled. xsun is four times xmn1, so at NBIAS's working
 * value it sinks four times the bias current and SU falls even at ff, 85 C with the
 * resistors high, where NBIAS is only 0.63 V and an xsun the size of xmn1 left SU at 1.0 V
-xsup SU BK ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsun SU BK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=34.8 as=46.4 pd=243 ps=324
+xsup SU NBIAS ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsupk SU BK ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsun SU NBIAS NSU VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=34.8 as=46.4 pd=243 ps=324
+xsunk NSU BK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down; SU has no other path down while disabled and would float up and
@@ -72,12 +97,30 @@ xrt10 T09 T VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xct T VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xrst T ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsu T SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* core state: ZS is high while VBG is below an nfet threshold, at enable and whenever the
-* core collapses (a supply dip with EN held high), and holds the timer empty
+* core collapse while enabled: ZS is high while VBG is below an nfet threshold. Its rising
+* edge, buffered to ZD and differentiated by CZ into R_Z (about 0.1 us), empties the timer
+* once, so a collapse fires one more timed fast charge. A level would hold the followers on,
+* and with them on the core has a false balance near VBG = 0.8 V with B above A
 xzp ZS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzn ZS VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpzs ZS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrzs T ZS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz1p ZB ZS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz1n ZB ZS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz2p ZD ZB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz2n ZD ZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcz ZD ZP sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrz01 ZP ZP01 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz02 ZP01 ZP02 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz03 ZP02 ZP03 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz04 ZP03 ZP04 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz05 ZP04 ZP05 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz06 ZP05 ZP06 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz07 ZP06 ZP07 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz08 ZP07 ZP08 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz09 ZP08 ZP09 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrz10 ZP09 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrzs T ZP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 xi3p TB T VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3n TB T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4p TD TB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,6 +156,11 @@ xfb VDD G B VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * wire loads, estimated
 Cw_enb ENB VSS 10f
+Cw_dip DIP VSS 5f
+Cw_sn SN VSS 2f
+Cw_zs ZS VSS 2f
+Cw_zp ZP VSS 2f
+Cw_rd RD VSS 2f
 Cw_eni ENI VSS 5f
 Cw_pb PB VSS 20f
 Cw_nbias NBIAS VSS 5f
@@ -121,6 +169,5 @@ Cw_su SU VSS 2f
 Cw_bk BK VSS 5f
 Cw_t T VSS 2f
 Cw_boost BOOST VSS 10f
-Cw_zs ZS VSS 2f
 
 .ends sopar_start

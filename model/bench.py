@@ -98,7 +98,7 @@ bleg LEG 0 V = {v_leg} + {v_leg_slope}*(temper - 27)
 va A LEG 0
 vb B LEG 0
 vnb NB LEG 0
-xstart EN VBG A B PB ENB VDD 0 sopar_start
+xstart EN VBG A B PB ENB DIP VDD 0 sopar_start
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
 xcore VBG A B NB T5 T4 T3 T2 T1 VREF 0 sopar_core
 
@@ -132,7 +132,7 @@ bleg LEG 0 V = {v_leg} + {v_leg_slope}*(temper - 27)
 va A LEG 0
 vb B LEG 0
 vnb NB 0 {v_nb}
-xstart EN VBG A B PB ENB VDD 0 sopar_start
+xstart EN VBG A B PB ENB DIP VDD 0 sopar_start
 xpwl PB NB ENB VDD 0 sopar_pwl
 {options}
 
@@ -172,7 +172,7 @@ ren VDD EN 1k
 bcm B 0 V = pwl(temper, {v_b})
 bservo A 0 V = v(B) + 0.05*tanh((pwl(temper, {v_bg}) - v(VBG))/0.05)
 bload VBG 0 I = pwl(temper, {i_load})
-xstart EN VBG A B PB ENB VDD 0 sopar_start
+xstart EN VBG A B PB ENB DIP VDD 0 sopar_start
 xop A B VBG PB ENB VDD 0 sopar_opamp
 .nodeset v(VBG)={v_bg0}
 {options}

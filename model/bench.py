@@ -173,7 +173,7 @@ bcm B 0 V = pwl(temper, {v_b})
 bservo A 0 V = v(B) + 0.05*tanh((pwl(temper, {v_bg}) - v(VBG))/0.05)
 bload VBG 0 I = pwl(temper, {i_load})
 xstart EN VBG A B PB ENB DIP VDD 0 sopar_start
-xop A B VBG PB ENB VDD 0 sopar_opamp
+xop A B VBG PB ENB DIP VDD 0 sopar_opamp
 .nodeset v(VBG)={v_bg0}
 {options}
 

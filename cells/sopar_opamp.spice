@@ -84,7 +84,7 @@ xcla OUT INP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xmk1 KS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 KS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk3 X1 KS NKD VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmkd NKD NKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=2 ad=3.9 as=3.9 pd=28.6 ps=28.6
+xmkd NKD NKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=2 nf=4 ad=11.7 as=15.7 pd=81 ps=108
 
 * supply dip: while the start-up block's monitor reports DIP, xm5 is turned fully on and the
 * kick off, so VBG is held in the zero state and the loop cannot wind X1 down against a

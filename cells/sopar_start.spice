@@ -71,7 +71,7 @@ xsup SU NBIAS ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 p
 xsupk SU BK ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsun SU NBIAS NSU VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=34.8 as=46.4 pd=243 ps=324
 xsunk NSU BK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down; SU has no other path down while disabled and would float up and
 * turn xsk on

@@ -6,8 +6,7 @@ xi1n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xi2p ENI ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2n ENI ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PTAT bias, weak-inversion dVGS/R cell; 1 uA a branch, PB gives 0.5 uA per 2/4 pfet.
-* no branch stacks a pfet diode on an nfet diode, so it runs at 1.4 V of supply
+* PTAT bias, a weak-inversion dVGS/R cell, 1 uA a branch; PB gives 0.5 uA per 2/4 pfet
 xmp1 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 NBIAS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -16,12 +15,9 @@ xrs1 NS NS1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrs2 NS1 NS2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
 xrs3 NS2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 
-* supply monitor: a replica of the op-amp's input pair at a quarter of its current density,
-* fed by a tail unit and with its gate on a pnp's V_EB (A's working level), carries under
-* half its current once VDD no longer covers A, the pair's V_SG and the tail's saturation.
-* SN then rises and ENB powers the core loop down as a low EN would, while the bias runs on,
-* so VBG is held in the zero state through the dip and the supply's return is a wake-up with
-* a fresh fast charge; a starved first stage would let the source lift VBG unchecked
+* supply monitor: a replica of the op-amp's input pair at its current density, fed by a tail
+* unit and gated by a pnp's V_EB, carries under half its current once VDD no longer covers A,
+* the pair's V_SG and the tail's saturation, and SN rises; SN is held low while the bias starts
 xhe EH PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqh VSS VSS EH sky130_fd_pr__pnp_05v5_W3p40L3p40
 xht RT PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,15 +28,15 @@ xsp SN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58
 xpsn SN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsns SN SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DIP, buffered, for the op-amp and the timer
+* DIP to the op-amp; it also empties the timer, so the fast charge fires when the supply returns
 xokp OK SN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xokn OK SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdip DIP OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdin DIP OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsd T DIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bias running: BK carries a PB copy into R_K (twenty 94k units), so it is near 0 V until the
-* cell conducts, whatever charge NBIAS kept through a supply dip to 0 V
+* bias running: BK carries a PB copy into twenty 94k units, so it is low until the cell conducts,
+* whatever charge NBIAS kept through a supply dip to 0 V
 xbk BK PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrk01 BK BK01 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrk02 BK01 BK02 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -63,27 +59,22 @@ xrk18 BK17 BK18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrk19 BK18 BK19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrk20 BK19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* bias start-up: SU is high while NBIAS is low and pulls PB down; the inverter runs from
-* ENI so that nothing flows while disabled. xsun is four times xmn1, so at NBIAS's working
-* value it sinks four times the bias current and SU falls even at ff, 85 C with the
-* resistors high, where NBIAS is only 0.63 V and an xsun the size of xmn1 left SU at 1.0 V
+* bias start-up: SU is high while NBIAS or BK is low and pulls PB down; xsun is four times xmn1,
+* so SU falls where NBIAS is only 0.63 V (ff, 85 C, resistors high)
 xsup SU NBIAS ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsupk SU BK ENI VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsun SU NBIAS NSU VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=34.8 as=46.4 pd=243 ps=324
 xsunk NSU BK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xsk PB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* power-down; SU has no other path down while disabled and would float up and
-* turn xsk on
+* power-down; SU is held low, since it would float up and turn xsk on
 xpu PB ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn NBIAS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsu SU ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdv VBG ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fast-charge one-shot: BOOST is high from EN rising until T crosses the inverter
-* threshold, about 1.9 us (ten 94k units and 3 pF); T is emptied in a few ns while EN is
-* low, so even a short power-down re-arms it, and is held empty while the bias start-up
-* runs, so the boost never ends before the bias exists (a slow supply ramp)
+* fast-charge timer, about 1.9 us (ten 94k units and 3 pF); T is emptied while EN is low, while
+* the bias starts, during a supply dip and at a core collapse
 xrt01 ENI T01 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrt02 T01 T02 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrt03 T02 T03 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -97,10 +88,10 @@ xrt10 T09 T VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xct T VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xrst T ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsu T SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* core collapse while enabled: ZS is high while VBG is below an nfet threshold. Its rising
-* edge, buffered to ZD and differentiated by CZ into R_Z (about 0.1 us), empties the timer
-* once, so a collapse fires one more timed fast charge. A level would hold the followers on,
-* and with them on the core has a false balance near VBG = 0.8 V with B above A
+
+* core collapse: a rising edge of ZS, VBG below an nfet threshold after BOOST has ended, empties
+* the timer once through CZ and R_Z (about 0.1 us); held as a level, it would keep the followers
+* on, and with them on the core has a false balance near VBG = 0.8 V with B above A
 xzp ZS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzn ZS VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpzs ZS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,14 +127,8 @@ xnn2 BOOST TD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xbxp BOOSTX BOOST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbxn BOOSTX BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fast charge of the leg nodes: with the pnps off, A and B charge through R2a and R2b
-* (about 280k against 6 pF, 1.7 us), which is the longest part of the wake-up. While BOOST
-* is high, two nfet followers lift A and B to ER, a replica pnp's V_EB at an eighth of the
-* working current density (0.5 uA in four units against about 1 uA a unit in Q1), so both
-* legs conduct at once. The followers only source current: 9 to 19 uA each at first, 0.2
-* to 0.8 uA near the working value (ss the most), so the loop holds VREF below its value
-* until BOOST's release, when G is grounded and they are off; they cannot lift VREF past
-* its value
+* fast charge: while BOOST is high, two nfet followers lift A and B to ER, a replica pnp's V_EB
+* at an eighth of the working density, so both legs conduct at once
 xpc1 PC PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc2 G BOOSTX PC VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc3 G BOOSTX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,9 +1,11 @@
-# generated doc/vref_temperature.png, trim.png, wake.png, psrr.png, loop.png, noise.png and mismatch.png from the runs of make plots
+# generated doc/vref_temperature.png, trim.png, wake.png, dip.png, psrr.png, loop.png, noise.png and mismatch.png from the runs of make plots
 import argparse
 import glob
 import math
 import os
+import shlex
 import sys
+import tomllib
 
 import numpy as np
 import matplotlib
@@ -16,6 +18,8 @@ import measure  # noqa: E402
 
 DRIFT_CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 WAKE_CORNERS = ["tt", "ss", "ff"]
+DIP_CORNERS = ["ss", "ff_passives_high"]
+CONFIG = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "signoff", "sopar.toml")
 SIZE = (6.4, 4.0)
 DPI = 100
 DRIFT_LIMIT = 60.0
@@ -145,6 +149,55 @@ def wake(args):
            "VREF (V)", "Wake-up after a long power-down, 3 pF load")
 
 
+def dip_schedule():
+    """the dip instants of the sign-off bench, from its post command in signoff/sopar.toml"""
+    try:
+        with open(CONFIG, "rb") as handle:
+            benches = tomllib.load(handle).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"{CONFIG}: {error}")
+    posts = [bench.get("post", "") for bench in benches if bench.get("name") == "dip"]
+    if len(posts) != 1:
+        fail(f"{CONFIG}: {len(posts)} benches named dip")
+    words = shlex.split(posts[0])
+    if "dip" not in words:
+        fail(f"{CONFIG}: the dip bench's post command is not measure.py dip")
+    try:
+        args = measure.parser().parse_args(words[words.index("dip"):])
+    except SystemExit:
+        fail(f"{CONFIG}: the dip bench's post command does not parse")
+    return measure.dip_schedule(args)
+
+
+def dip(args):
+    dips = dip_schedule()
+    figure, panels = plt.subplots(1, len(DIP_CORNERS), figsize=(SIZE[0] * 1.6, SIZE[1]), sharey=True)
+    colors = {depth: color for depth, color in zip(sorted({d.depth for d in dips}), plt.cm.viridis(np.linspace(0, 0.85, 4)))}
+    for axes, corner in zip(panels, DIP_CORNERS):
+        path = run_file(args.runs, "dip", corner, "dip.dat")
+        t, vref, supply = read_table(path, ["time", "vref", "supply"], least=100)
+        increasing(path, t, "time")
+        for k, item in enumerate(dips):
+            if item.stop > t[-1] + 1e-12:
+                fail(f"{path}: the record ends before dip {k + 1}")
+            shown = (t >= item.up - 2e-6) & (t <= item.up + 12e-6)
+            within(path, vref[shown], -0.3, 2.5, "VREF")
+            hold, edge = item.back - item.low, item.up - item.back
+            style = "-" if edge > 0.5e-6 else ":"
+            width = 1.6 if hold < 10e-6 else 0.8
+            label = f"{item.depth:g} V, {1e6 * hold:g} µs, return {1e6 * edge:g} µs"
+            axes.plot(1e6 * (t[shown] - item.up), vref[shown], style, linewidth=width,
+                      color=colors[item.depth], label=label)
+        axes.axvline(10, color="gray", linewidth=0.8, linestyle="--")
+        axes.set_title(corner)
+        axes.set_xlabel("time from the supply's return (µs)")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("VREF (V)")
+    panels[-1].legend(fontsize="x-small", ncol=1, loc="lower right")
+    figure.suptitle("Recovery from supply dips with EN tied to the supply, 3 pF load")
+    save(figure, args.doc, "dip.png")
+
+
 def psrr(args):
     figure, axes = plt.subplots(figsize=SIZE)
     for code in PSRR_CODES:
@@ -224,6 +277,7 @@ CURVES = {
     "temperature": temperature,
     "trim": trim,
     "wake": wake,
+    "dip": dip,
     "psrr": psrr,
     "loop": loop,
     "noise": noise,

@@ -3,10 +3,12 @@
 SOPAR is a 1.200 V curvature-compensated bandgap reference for the battery domain of a
 low-power radio SoC on SKY130. It runs from 2.4 to 3.6 V on g5v0d10v5 devices (the trim's
 segment switches, which never see more than 1.5 V, are native nfet_03v3_nvt devices) and
-draws 36 µA at the typical corner. It is trimmed once at 27 °C by a 5-bit code on pins, holds its
+draws 37.5 µA at the typical corner. It is trimmed once at 27 °C by a 5-bit code on pins, holds its
 value within 8 ppm/°C from −40 to 85 °C at the typical corner after that trim, and is powered
 down by EN between radio bursts. After EN rises, VREF settles to within 0.1% in under 10 µs
-while it drives a 3 pF load (the reference input of the radio ADC).
+while it drives a 3 pF load (the reference input of the radio ADC). With EN held high, it
+recovers from a supply dip below its operating range within 8.1 µs of the supply's return,
+without overshoot.
 
 The core is a voltage-mode cell with substrate pnp devices in a 1:8 emitter ratio (two and
 sixteen units). A two-stage Miller op-amp with a PMOS input pair holds the two leg nodes A and
@@ -17,7 +19,10 @@ hot end. The trim changes R2b alone, so one code sets both the value and the slo
 switches are driven from a rail VG (a bias copy into two pnp junctions), so their
 on-resistance does not follow the supply. VREF is
 the tap of a resistive divider on the op-amp output VBG. At each rising edge of EN a one-shot
-(BOOST) lets two followers lift A and B to a replica V_EB, so both legs conduct at once.
+(BOOST) lets two followers lift A and B to a replica V_EB, so both legs conduct at once. A
+supply monitor, a replica of the op-amp's input pair, holds the loop in its zero state while
+the supply leaves the first stage no headroom, and the one-shot fires again when the supply or
+the bias cell returns, or when VBG collapses while EN is high.
 
 The core (pnp array, ratio resistors and lead capacitors) is drawn and simulated from its
 extraction. The op-amp, the piecewise branch, the bias and start-up block and the trim
@@ -30,8 +35,9 @@ switches are hand-written netlists.
                  |
    EN ---->[ sopar_start ]--PB (PTAT bias)-------------+------------------+
               | bias cell and its start-up              |                  |
+              | pull-downs while EN is low              |                  |
               | BOOST one-shot: fast charge of A, B     v                  v
-              | pull-downs while EN is low        [ sopar_opamp ]    [ sopar_pwl ]
+              | supply monitor --DIP-->           [ sopar_opamp ]    [ sopar_pwl ]
               |                            INP=A -->+        |             | I_PW
               |                            INN=B -->-   OUT  +--> VBG      v
               +---- A, B (fast charge) ----------------------+-----> NB (base node)
@@ -106,31 +112,34 @@ project's own, and *stretch* rows gate nothing.
 |---|---|---|---|---|---|---|---|---|
 | function_typical (drift at tt, 3.0 V) | ≤ 40 ppm/°C | 7.72 | | | | | | extracted core |
 | drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.11 | 26.9 | 18.8 | 9.40 | extracted core |
-| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | extracted core |
+| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 40.0 | | | | | | extracted core |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | extracted core |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | extracted core |
-| wake_enable | ≤ 10 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | extracted core |
-| wake_supply | ≤ 10 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | extracted core |
+| wake_enable | ≤ 10 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | extracted core |
+| wake_supply | ≤ 10 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | extracted core |
 | startup (100 µs after a 1 ms ramp) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
-| current_on | ≤ 40 µA | 35.6 | | | | | | extracted core |
-| current_off | ≤ 100 nA | 0.24 | 0.16 | 1.55 | 0.15 | 0.16 | 1.55 | extracted core |
+| current_on | ≤ 40 µA | 37.5 | | | | | | extracted core |
+| current_off | ≤ 100 nA | 0.29 | 0.19 | 2.38 | 0.19 | 0.19 | 2.38 | extracted core |
 | psrr (DC, worst of codes 0, 16, 31) | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core |
-| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.7 | 79.7 | extracted core |
+| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.6 | 79.7 | extracted core |
 | model_agreement | ≤ 0.5 mV | 0.040 | | | | | | model against extracted core |
 | drift_typical_stretch (stretch) | ≤ 12 ppm/°C | 7.72 | | | | | | extracted core |
-| wake_enable_stretch (stretch) | ≤ 3 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | extracted core |
-| wake_supply_stretch (stretch) | ≤ 3 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | extracted core |
+| wake_enable_stretch (stretch) | ≤ 3 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | extracted core |
+| wake_supply_stretch (stretch) | ≤ 3 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | extracted core |
 | wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | extracted core |
-| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2044 | 1.2078 | 1.1988 | 1.2044 | extracted core |
-| wake_short_off (project, 1 µs off) | ≤ 10 µs | 5.39 | 7.42 | 3.96 | 5.45 | 6.13 | 6.75 | extracted core |
+| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2046 | 1.2076 | 1.1988 | 1.2044 | extracted core |
+| wake_short_off (project, 1 µs off) | ≤ 10 µs | 4.16 | 5.78 | 3.17 | 3.94 | 4.58 | 5.60 | extracted core |
+| dip_settle (project, worst of 12 dips) | ≤ 10 µs | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | extracted core |
+| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | extracted core |
+| dip_spike (project, return windows) | ≤ 1.3 V | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | extracted core |
 | startup_skew_plus (project, +1 mV) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | extracted core |
 | startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | extracted core |
 | psrr_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | extracted core |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | extracted core |
 | psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core, missed |
-| psrr_10k (project, worst code) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 47.0 | extracted core |
-| psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 7.83 | 6.58 | 7.75 | 4.54 | 7.14 | 8.74 | extracted core |
+| psrr_10k (project, worst code) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 46.9 | extracted core |
+| psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 7.68 | 6.49 | 7.61 | 4.48 | 7.00 | 8.63 | extracted core |
 | loop_working_point (project) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 | | | | | | model |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | extracted core |
@@ -138,8 +147,8 @@ project's own, and *stretch* rows gate nothing.
 
 Every binding row is met at every corner in that run. psrr_dc_margin, a project row with
 30 dB over the specification's 50 dB at DC, is missed at ss, ff, sf and ff_passives_high and
-stands in `signoff/pending` (see Supply rejection). The stretch rows wake_enable_stretch and
-wake_supply_stretch are missed at every corner. Over 200 fixed-seed mismatch samples at tt
+stands in `signoff/pending` (see Supply rejection). The stretch row wake_enable_stretch is
+missed at every corner, and wake_supply_stretch is met at fs (2.54 µs) only. Over 200 fixed-seed mismatch samples at tt
 (`make matching` of 2026-12-25, extracted core) the drift after trim has a median of
 14.4 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 44.5, sample 194), and
 each set of 50 has its worst at 35.8, 33.4, 41.4 and 44.5 ppm/°C.
@@ -170,8 +179,8 @@ pair's device at A makes the two legs' ripples equal at every corner. Near the c
 | Supply rejection, worst of codes 0, 16, 31 | tt | ss | ff | sf | fs | ffph | Unit |
 |---|---|---|---|---|---|---|---|
 | DC | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | dB |
-| 10 kHz | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 47.0 | dB |
-| Lowest, 1 Hz to 10 MHz | 7.83 | 6.58 | 7.75 | 4.54 | 7.14 | 8.74 | dB |
+| 10 kHz | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 46.9 | dB |
+| Lowest, 1 Hz to 10 MHz | 7.68 | 6.49 | 7.61 | 4.48 | 7.00 | 8.63 | dB |
 | Frequency of the lowest | 0.71 | 0.63 | 0.89 | 0.63 | 0.71 | 0.63 | MHz |
 
 From the same run as the table above. Ripple near 0.6 to 0.9 MHz, where a buck converter may
@@ -210,13 +219,15 @@ over all corners. A heavier load needs a buffer.
 
 | Figure | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| Enabled current (current_on) | 35.6 | 24.8 | 47.7 | 27.1 | 27.6 | µA |
-| Power-down current (current_off) | 0.24 | 0.16 | 1.55 | 0.15 | 0.16 | nA |
+| Enabled current (current_on) | 37.5 | 26.2 | 50.3 | 28.6 | 29.1 | µA |
+| Power-down current (current_off) | 0.29 | 0.19 | 2.38 | 0.19 | 0.19 | nA |
 
 The specification bounds the enabled current at tt alone (40 µA). The other corners come from
 the wake benches of the same sign-off run, which print the current at every corner. The trim's
-gate rail VG adds 0.5 µA. At ff the enabled current is 47.7 µA, because the op-amp's output source is mirrored from the PTAT
-bias and grows with the load of the legs and divider at hot and low-resistance corners.
+gate rail VG adds 0.5 µA, and the supply monitor and the bias cell's running sense (BK) add
+about 1.9 µA. At ff the enabled current is 50.3 µA, because the op-amp's output source is
+mirrored from the PTAT bias and grows with the load of the legs and divider at hot and
+low-resistance corners.
 
 While EN is low, VBG is pulled to VSS, so VREF falls to VSS through Rd2. BOOST's timing
 capacitor is emptied in a few nanoseconds while EN is low, so a short power-down re-arms the
@@ -228,21 +239,64 @@ times below. No power-down shorter than 100 ns was simulated.
 
 | Figure after a 100 ns power-down | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| BOOST length | 2.65 | 3.80 | 1.97 | 2.83 | 3.40 | µs |
-| Settling from EN to within 0.1% | 5.11 | 6.98 | 3.75 | 4.86 | 5.68 | µs |
-| Highest VREF over both enables | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | V |
+| BOOST length | 1.98 | 2.63 | 1.52 | 1.95 | 2.35 | µs |
+| Settling from EN to within 0.1% | 4.07 | 5.33 | 2.97 | 3.62 | 4.14 | µs |
+| Highest VREF over both enables | 1.2026 | 1.2010 | 1.2029 | 1.2079 | 1.1988 | V |
 
 ## Start-up
+
+At enable the bias cell starts first, seeded by its start-up device until both NBIAS and BK (a
+copy of the cell's current into a resistor) show it running, and BOOST then lifts A and B to a
+replica V_EB for about 1.5 to 2.5 µs. The wake-up from EN takes 3.8 µs (ff) to 7.2 µs (ss),
+and 4.7 µs at tt (row wake_enable). Most of the time at ss is the loop's own settling of the
+last 0.3 V, with an error of a few mV across the input pair into the 1.15 pF Miller
+capacitor. The 3 µs stretch rows are missed at every corner (doc/failures.md).
 
 VREF approaches its value from below. Its highest value after enable, after the short
 power-down and on a 10 µs supply ramp is at most 1.6 mV above its final value at every corner
 (rows wake_peak and ramp_peak, 1.2079 V at sf the highest), so an ADC that samples VREF
 during the wake-up sees it at most 0.14% above its final value. At the crossing of fast
-transistors, 85 °C and 2.4 V with low passives, which is run outside CI, it peaks at 1.257 V
-(doc/crossings.md). In the first 2.5 µs after EN rises, while the legs start, VREF swings
-between about 0.05 and 1.13 V, below its value, before it rises to it (see the wake-up curve). With EN tied to VDD on a slow
-supply ramp the BOOST timer is held until the bias cell runs, and the startup rows show VREF
-inside the trim window 100 µs after a 1 ms ramp, with the input pair skewed either way.
+transistors, 85 °C and 2.4 V with low passives, which is run outside CI, it peaks at 1.2022 V
+(doc/crossings.md). In the first microseconds after EN rises, while the legs start, VREF can
+swing below its value before it rises to it (see the wake-up curve). With EN tied to VDD on a
+slow supply ramp the BOOST timer is held until the bias cell runs, and the startup rows show
+VREF inside the trim window 100 µs after a 1 ms ramp, with the input pair skewed either way.
+
+## Supply dips with EN held high
+
+A supply dip below the operating range while EN stays high is a brown-out, and the start-up
+block handles it as a new wake-up. A supply monitor, a replica of the op-amp's input pair at
+its current density, fed by a tail unit and gated by a pnp's V_EB, raises DIP once VDD no
+longer covers A, the pair's V_SG and the tail's saturation (about 2.2 V at ss, −40 °C, and
+lower at the fast and hot corners). While DIP is high the op-amp holds VBG in the zero state
+and BOOST's timer is empty, so the loop cannot wind up against a supply that cannot carry it.
+When the supply returns, the fast charge fires as at enable. A deeper dip also stops the bias
+cell, and its start-up reads BK rather than NBIAS, which keeps charge through a dip to 0 V.
+A collapse of VBG that the monitor does not see (a fast supply fall at tt) fires one more
+fast charge at the next rising edge of ZS, VBG below an nfet threshold.
+
+The dip bench (`benches/dip.sp`) ties EN to VDD through 1 kΩ at the mid code with the 3 pF
+load. After a 10 µs ramp to the corner's supply it applies twelve dips, each followed by 20 µs
+at the corner's supply: to 0, 0.8, 1.4 and 2.0 V, held 3 µs and 30 µs with 1 µs edges, and
+held 30 µs with a 1 µs fall and a 0.1 µs return. `measure.py dip` takes every instant from the
+schedule, checks the recorded supply against it, and measures each dip's settling from the end
+of its return edge to the last exit from 0.1% of the value before the next dip. The return
+edge and the 0.5 µs after it are judged apart, as the supply edge's feedthrough (dip_spike).
+
+| Figure, worst of the twelve dips | tt | ss | ff | sf | fs | ffph | Unit |
+|---|---|---|---|---|---|---|---|
+| Settling from the supply's return (dip_settle) | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | µs |
+| Highest VREF outside the return windows (dip_peak) | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | V |
+| Highest VREF in the return windows (dip_spike) | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | V |
+
+From the sign-off run named under Electrical characteristics, extracted core. The highest
+values outside the return windows are the settled values, so the recovery does not overshoot.
+The largest feedthrough, 43 mV above the value, follows the 0.1 µs return from 2.0 V at fs.
+A return from 2.0 V at ff_passives_high (3.6 V, 85 °C), where the core keeps running through
+the dip, first pulls VREF down to about 0.77 V for a few µs, because the fast supply edge
+couples into the leg nodes unequally. Dips within the operating range, other depths, other
+holds and edges faster than 0.1 µs were not simulated. At the crossings ff_low_supply and
+ss_passives_low the worst settling is 4.16 and 4.17 µs (`make crossings`).
 
 ## Noise
 
@@ -284,9 +338,9 @@ whose V_EB difference between the legs reaches VREF with the core's PTAT gain of
 curvature alone; lower noise needs more emitter area or a lower PTAT gain, and a chopped
 op-amp would remove the op-amp's share but not the pnps'. QK and the replica pnps are off at
 27 °C and in the working state, and the knee's share stays negligible. Above 10 Hz the input
-pair and the nfet mirror of the op-amp and the thermal noise of R1 and R2 join in. Eight
-fully-on nfet_g5v0d10v5 devices give a negative thermal part, the largest of them (the TRIM0
-buffer's pull-down) −1.4 × 10⁻⁵% of the power from 10 Hz to 100 kHz, and none gives nan, so
+pair and the nfet mirror of the op-amp and the thermal noise of R1 and R2 join in. Ten
+generators give a negative part, the largest of them (the TRIM0 buffer's pull-down)
+−1.4 × 10⁻⁵% of the power from 10 Hz to 100 kHz, and none gives nan, so
 the figures are not lowered by them.
 
 ## Curves
@@ -310,6 +364,12 @@ run at tt). The kept code is marked.
 
 VREF after EN rises following a long power-down at tt, ss and ff, from the wake bench
 (`wake.dat`, wake runs at tt, ss and ff). The dashed line is the 10 µs limit.
+
+![Supply dips](dip.png)
+
+VREF after each of the twelve supply dips of the dip bench at ss and ff_passives_high, from the
+end of the return edge, with EN tied to the supply (`dip.dat`, dip runs at ss and
+ff_passives_high). The dashed line is the 10 µs limit.
 
 ![PSRR](psrr.png)
 

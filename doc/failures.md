@@ -342,3 +342,80 @@ line says otherwise.
   larger A capacitance lowers it further but slows the wake-up at ss past 9 us.
 - State: `make crossings` meets every row that binds there (current_on binds at tt alone),
   and psrr_dc_margin is missed there as at ss and ff.
+
+## Supply dips with EN held high (S4)
+- Seen: the dip bench (twelve dips to 0, 0.8, 1.4 and 2.0 V, EN tied to the supply) on the
+  circuit of the previous entries: dip_settle 16.58 us at ss (0 V for 30 us, 0.1 us return),
+  13.65 us at ss, 11.44 us at fs and 10.12 us at sf (0 V for 30 us); after the 1.4 V dips VREF
+  peaked at 1.30 to 2.24 V at every corner but ff_passives_high, and after the 2.0 V dips at
+  1.65 to 1.78 V at ss and sf.
+- Causes, from the node voltages of a one-dip scratch deck:
+  1. The fast charge fired only at EN's rising edge. With EN tied to the supply the timer kept
+     its charge through a dip, so the core came back through the slow zero-state escape.
+  2. Below the first stage's headroom (2.0 V at ss and sf, 1.4 V elsewhere) the loop wound X1
+     down to 0.12 V (1.05 V in the working state) while the second stage's source still lifted
+     VBG. At the return the source lifted VBG at its full current before the first stage took
+     X1 back: VBG reached 1.87 V at ss.
+  3. After a dip to 0 V, NBIAS kept 0.6 to 0.7 V through the drain junctions of the collapsed
+     well, so the bias start-up read the cell as running and PB took 2.5 to 6 us to restart.
+  4. At tt a 1 us fall to 2.0 V collapses the core without starving the first stage (the fall
+     drags A down more than B), and after a 3 us hold the zero-state escape was still under
+     way when the supply returned: 1.48 V.
+- Attempts, each run with the dip bench at the six corners:
+  1. The timer held empty while VBG is below an nfet threshold (ZS, a level): the 1.4 V peaks
+     gone at tt, ss and sf, but 1.71 V at ff, 1.56 V at fs, 1.68 V at ff_passives_high,
+     1.80 to 1.85 V after the 2.0 V dips at ss and sf, and 11.6 and 12.3 us at ss. Not kept.
+  2. A low clamp on X1, a follower from a diode stack at xm5's threshold: VBG reached 1.38 V
+     at ss after the 2.0 V dip (from 1.87 V). The clamp must sit about 150 mV below X1's working level to
+     inject no offset, and X1 then still had 0.3 V to climb. Not kept.
+  3. A starvation hold in the op-amp read from X2, the mirror's diode side: every peak was
+     caught, but it read B above A on the way up as starvation and collapsed VBG twice during
+     the wake-up (12.4 us at ss). Not kept.
+  4. A replica of the input pair at its current density, from a tail unit and gated by a pnp's
+     V_EB, that turns xm5 fully on and the kick off while the supply is too low: every peak at
+     its settled value outside the return windows; 10.96 and 11.87 us at ss for the 0 V dips.
+     Kept, moved into the start-up block as the monitor DIP.
+  5. The bias start-up reading BK, a PB copy into 1.9 MOhm, instead of NBIAS: 7.90 us at ss.
+     The drift sweep over 50 samples then found false DC points (drift_matching read
+     11563 ppm/C, sample 35): BK sat at 0.75 V at -40 C, on the start-up inverter's threshold,
+     and with the timer held by ZS the followers stayed on, which gives the boosted core a
+     false balance near VBG = 0.8 V with B above A. BK now carries twice the current, SU is
+     NAND(NBIAS, BK), so the normal wake-up is timed as before, and ZS re-arms the timer only
+     at its rising edge after BOOST has ended, through a capacitor, never as a level.
+  6. The monitor powering the core down through ENB instead of DIP: every wake-up slowed (tt
+     9.9 us), because the monitor read starvation for 0.2 us while the bias started, and at the
+     release the source, its gate already biased, lifted VREF to 1.29 V at fs. Replaced by DIP
+     to the op-amp, with the monitor held quiet while the bias start-up runs.
+- Final, `signoff run signoff/sopar.toml` of 2026-12-25, core extracted: dip_settle 5.05 to
+  8.09 us (ff_passives_high, 0.8 V for 30 us with a 0.1 us return), dip_peak at the settled
+  value at every corner (1.2078 V at sf the highest), dip_spike 1.2430 V (fs, the 0.1 us return
+  from 2.0 V). The planted fault dip_monitor_gate_on_vss (the replica's gate on VSS) brings
+  the peaks after the 1.4 V dips back, and dip_peak catches it.
+
+## Wake-up time (S5)
+- Seen: wake_enable 8.54 us at ss, 6.11 us before the op-amp was resized for its offset; at
+  ss VREF read 0.03, 0.86, 1.11 and 1.198 V at 2, 4, 6 and 8 us after EN. The 3 us stretch
+  rows were missed at every corner but one.
+- Causes, from the ss wake-up with the start-up and op-amp nodes saved:
+  1. The bias start-up takes 1.0 to 1.6 us. Its seed device xsk (w=0.42 l=20) was made weak
+     against PB's undershoot at enable, which PBF now keeps from the output source.
+  2. The kick's clamp diode was the size of xm5, so xm5 mirrored the whole kick current, close
+     to the source's 24 uA at ss, and VBG crawled while the kick was on.
+  3. The boosted climb passes a region near VBG = 0.6 to 0.9 V where B runs above A, and VBG
+     falls back once (about 1 us).
+  4. The last 0.3 V is the loop's linear settling: about 5 mV across the input pair, 0.3 uA
+     into the 1.15 pF Miller capacitor, 0.25 V/us.
+- Attempts (wake_enable at tt, ss, ff, sf, fs and ff_passives_high, in us):
+  1. The fast charge timed by the core's state, its timer held while VBG is in the zero
+     state: 7.30/12.43/6.37/8.46/7.88/9.58 with the X2 hold of the dip entry, and
+     7.29/9.11/5.86/6.76/7.80/8.79 with the replica; it also made the DC false point of the
+     dip entry. Not kept; the core's state now re-arms the timer only at an edge.
+  2. The kick's clamp diode four times xm5 (w=54), so xm5 mirrors a quarter of the kick's
+     current: 5.89/7.79/4.41/6.01/6.41/7.28 against 5.94/8.41/4.51/6.45/7.31/7.33. Kept.
+  3. A stronger seed device xsk, with 2: w=1 l=10 gave 5.22/7.37/4.32/5.17/5.85/6.42, w=2 l=4
+     4.63/7.08/3.51/5.07/5.67/6.32, and w=4 l=2 a peak of 1.519 V at ff_passives_high. Kept at
+     w=1 l=4, a step short of w=2 l=4: 4.66/7.19/3.84/4.96/5.75/6.40.
+- State: wake_enable is 7.19 us at ss (8.54 before), and the stretch rows stay missed at every
+  corner but wake_supply_stretch at fs (2.54 us). What is left at ss is mostly cause 4, which a
+  smaller Miller capacitor would shorten at the cost of psrr_min (0.76 pF gave -1.27 dB at sf,
+  see S8); not tried again here.

@@ -293,8 +293,7 @@ Review of the signed-off circuit
 --------------------------------
 
 The circuit that signed off was reviewed by reading its netlists, datasheet and waveforms and
-by short decks on a scratch copy (S1 to S8). S4, S5 and S7 (brown-out with EN held high, the
-first microsecond of the wake-up, the trim range) are the next margins and are not built yet.
+by short decks on a scratch copy (S1 to S8).
 
 .. list-table::
    :header-rows: 1
@@ -346,15 +345,32 @@ first microsecond of the wake-up, the trim range) are the next margins and are n
      - handled
    * - S4
      - serious
-     - A supply dip with EN held high can leave VREF near zero for several µs.
-     - not built
-     - not yet run
+     - A supply dip with EN held high left VREF near zero for several µs (16.6 µs at ss) and
+       overshot to 1.3 to 2.2 V after the 1.4 V and 2.0 V dips, because the fast charge fired
+       only at EN's edge and the loop wound up against a supply that could not carry it. A
+       supply monitor in sopar_start (a replica of the input pair at its density, gated by a
+       pnp's V_EB) raises DIP, which holds VBG in the zero state and empties the timer; the
+       bias start-up reads a copy of the cell's current (BK) as well as NBIAS, which keeps
+       charge through a dip to 0 V; a rising edge of ZS (VBG low after BOOST has ended) fires
+       one more fast charge. Six attempts are in doc/failures.md.
+     - dip bench (twelve dips, 0 to 2.0 V, 3 and 30 µs, 1 and 0.1 µs returns, instants from
+       the schedule): dip_settle 8.09 µs worst (ff_passives_high), dip_peak at the settled
+       value at every corner (1.2078 V at sf), dip_spike 1.2430 V (fs, the feedthrough of the
+       0.1 µs return). Planted fault dip_monitor_gate_on_vss, caught by dip_peak.
+     - handled
    * - S5
      - minor
-     - The wake-up spends its first microsecond in the bias start-up.
-     - stretch rows only; the wake-up is slower than before the offset work (8.54 µs at ss
-       against 6.11)
-     - not yet run
+     - The wake-up spent its first microsecond in the bias start-up, and the slow tail at ss
+       (M1) came from the kick, whose clamp diode the size of xm5 let xm5 mirror nearly the
+       source's current, and from the loop's linear settling into the 1.15 pF Miller
+       capacitor. A stronger bias seed (xsk w=1 l=4) and a clamp diode four times xm5 win the
+       time back; a fast charge timed by the core's state as a level gave a false DC balance
+       and was replaced by the edge of ZS. Three attempts are in doc/failures.md.
+     - wake_enable 4.66, 7.19, 3.84, 4.96, 5.75 and 6.40 µs (tt, ss, ff, sf, fs,
+       ff_passives_high; 8.54 µs at ss before). wake_enable_stretch (3 µs) is missed at
+       every corner and wake_supply_stretch is met at fs only (2.54 µs); both stay in
+       signoff/pending as stretch rows.
+     - handled (stretch rows missed)
    * - S6
      - minor
      - The output noise is the pnps' base-current flicker through R_B and was not explained.

@@ -27,6 +27,11 @@ ramp_peak). BOOST fires once at each rising edge of EN; its timing capacitor is 
 power-down of 1 µs re-arms it (row wake_short_off), and so did one of 100 ns, the shortest
 simulated (`make datasheet-runs`).
 With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell runs.
+A supply dip below the operating range with EN held high is handled as a new wake-up: a
+supply monitor (a replica of the op-amp's input pair) raises DIP, which holds VBG in the zero
+state while the supply cannot carry the first stage, and the fast charge fires again when the
+supply or the bias cell returns, or when VBG collapses. VREF then settles within 8.1 µs of the
+supply's return without overshoot (rows dip_settle, dip_peak and dip_spike).
 
 ## Block diagram
 
@@ -35,8 +40,9 @@ With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell
                  |
    EN ---->[ sopar_start ]--PB (PTAT bias)-------------+------------------+
               | bias cell and its start-up              |                  |
+              | pull-downs while EN is low              |                  |
               | BOOST one-shot: fast charge of A, B     v                  v
-              | pull-downs while EN is low        [ sopar_opamp ]    [ sopar_pwl ]
+              | supply monitor --DIP-->           [ sopar_opamp ]    [ sopar_pwl ]
               |                            INP=A -->+        |             | I_PW
               |                            INN=B -->-   OUT  +--> VBG      v
               +---- A, B (fast charge) ----------------------+-----> NB (base node)
@@ -55,9 +61,9 @@ With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell
 |---|---|---|
 | sopar | VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF | top netlist, instances only |
 | sopar_core | VBG A B NB T5 T4 T3 T2 T1 VREF VSS | drawn: pnp array, R_B, unit res_high_po ratios with the R2b segments, output divider, lead capacitors |
-| sopar_opamp | INP INN OUT PB ENB VDD VSS | two-stage Miller op-amp, PMOS input pair with four-device nfet mirror stacks, filtered source gate and headroom cascode, supply-ripple dummy and balance capacitors at A and B, zero-state kick |
+| sopar_opamp | INP INN OUT PB ENB DIP VDD VSS | two-stage Miller op-amp, PMOS input pair with four-device nfet mirror stacks, filtered source gate and headroom cascode, supply-ripple dummy and balance capacitors at A and B, zero-state kick, hold of VBG while DIP is high |
 | sopar_pwl | PB NB ENB VDD VSS | knee transistor on the PTAT node, its current mirrored into NB |
-| sopar_start | EN VBG A B PB ENB VDD VSS | EN buffer, PTAT bias cell with start-up, BOOST one-shot and the fast charge of A and B, pull-downs |
+| sopar_start | EN VBG A B PB ENB DIP VDD VSS | EN buffer, PTAT bias cell with a start-up that reads NBIAS and a copy of the cell's current, supply monitor (DIP), BOOST one-shot re-armed by EN, the bias start-up, DIP and a collapse of VBG, the fast charge of A and B, pull-downs |
 | sopar_trim | TRIM4..TRIM0 T5 T4 T3 T2 T1 B PB VDD VSS | gate rail VG (a PB copy into two pnp junctions), pin buffers on VG, native segment switches |
 
 TRIM4 is the most significant bit, and a higher code gives a higher output. SOPAR has no
@@ -97,31 +103,34 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 |---|---|---|---|---|---|---|---|---|
 | function_typical | ≤ 40 ppm/°C | 7.72 | | | | | | met |
 | drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.11 | 26.9 | 18.8 | 9.40 | met |
-| drift_matching (50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | met |
+| drift_matching (50 samples) | ≤ 60 ppm/°C | 40.0 | | | | | | met |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | met |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | met |
-| wake_enable | ≤ 10 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | met |
-| wake_supply | ≤ 10 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | met |
+| wake_enable | ≤ 10 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | met |
+| wake_supply | ≤ 10 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | met |
 | startup | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
-| current_on | ≤ 40 µA | 35.6 | | | | | | met |
-| current_off | ≤ 100 nA | 0.24 | 0.16 | 1.55 | 0.15 | 0.16 | 1.55 | met |
+| current_on | ≤ 40 µA | 37.5 | | | | | | met |
+| current_off | ≤ 100 nA | 0.29 | 0.19 | 2.38 | 0.19 | 0.19 | 2.38 | met |
 | psrr | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | met |
-| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.7 | 79.7 | met |
+| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.6 | 79.7 | met |
 | model_agreement | ≤ 0.5 mV | 0.040 | | | | | | met (model against the transistors) |
 | drift_typical_stretch | ≤ 12 ppm/°C | 7.72 | | | | | | met (stretch) |
-| wake_enable_stretch | ≤ 3 µs | 6.02 | 8.54 | 4.55 | 6.46 | 7.90 | 7.41 | missed (stretch) |
-| wake_supply_stretch | ≤ 3 µs | 4.14 | 5.55 | 5.10 | 3.64 | 3.87 | 6.55 | missed (stretch) |
+| wake_enable_stretch | ≤ 3 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | missed (stretch) |
+| wake_supply_stretch | ≤ 3 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | met at fs only (stretch) |
 | wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | met |
-| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2044 | 1.2078 | 1.1988 | 1.2044 | met |
-| wake_short_off (project) | ≤ 10 µs | 5.39 | 7.42 | 3.96 | 5.45 | 6.13 | 6.75 | met |
+| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2046 | 1.2076 | 1.1988 | 1.2044 | met |
+| wake_short_off (project) | ≤ 10 µs | 4.16 | 5.78 | 3.17 | 3.94 | 4.58 | 5.60 | met |
+| dip_settle (project, 12 dips, EN tied to VDD) | ≤ 10 µs | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | met |
+| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | met |
+| dip_spike (project, return edge and 0.5 µs) | ≤ 1.3 V | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | met |
 | startup_skew_plus (project) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | met |
 | startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | met |
 | psrr_working_point, loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |
 | psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | missed at ss, ff, sf, ff_passives_high (pending) |
-| psrr_10k (project) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 47.0 | met |
-| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 7.83 | 6.58 | 7.75 | 4.54 | 7.14 | 8.74 | met |
+| psrr_10k (project) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 46.9 | met |
+| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 7.68 | 6.49 | 7.61 | 4.48 | 7.00 | 8.63 | met |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 (model) | | | | | | met |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | met |
 | ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.06 to 54.21 over the five corners, extracted | | | | | | met |
@@ -196,7 +205,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top netlist |
-| `benches/` | ngspice decks (drift, wake, ramp, startup, psrr, loop, noise, core, code, zout, wake_short, offset), `measure.py`, which reads the settling, peak, current, drift, loop and supply-rejection figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the two benches that only the datasheet uses, and `offset.toml` with the offset bench |
+| `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, offset), `measure.py`, which reads the settling, peak, current, drift, dip, loop and supply-rejection figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the two benches that only the datasheet uses, and `offset.toml` with the offset bench |
 | `model/` | `sopar_model.py`, the Python model of the core, `bench.py`, the model bench that simulates its parameters and compares it with the whole circuit, and `yield.py`, the trim yield |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
 | `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |

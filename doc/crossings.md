@@ -21,35 +21,38 @@ Slow and cold at the lowest supply is the locked ss corner and runs in CI.
 
 ## Results on the signed-off circuit
 
-Run: `make crossings` of 2026-12-25 on the circuit with the resized op-amp and the trim's gate
-rail, the circuit of `signoff run signoff/sopar.toml` of the same day (3.5 minutes on 8 cores).
+Run: `make crossings` of 2026-12-25 on the circuit with the supply monitor and the faster
+start-up, the circuit of `signoff run signoff/sopar.toml` of the same day (about 17 minutes on
+8 cores shared with `make offset` and `make matching`).
 
 | Figure | ff_low_supply | ss_passives_low | ff_passives_high | Row |
 |---|---|---|---|---|
 | drift, trimmed at 27 °C, 2.4/3.0/3.6 V | 9.11/7.23/7.23 ppm/°C | 13.74/15.68/17.42 ppm/°C | 9.40/7.40/6.79 ppm/°C | ≤ 40, met |
 | value at 27 °C | 1.1994 to 1.1995 V | 1.2011 to 1.2012 V | 1.2009 to 1.2011 V | 1.194 to 1.206 V, met |
 | trim step, worst | 0.2668% | 0.2652% | 0.2670% | ≤ 0.3%, met |
-| wake settle, first and after 1 µs off | 4.86, 4.92 µs | 6.72, 4.63 µs | 7.41, 6.75 µs | ≤ 10 µs, met |
-| ramp settle | 1.79 µs | 2.77 µs | 6.55 µs | ≤ 10 µs, met |
-| wake peak, ramp peak | 1.2573, 1.2022 V | 1.2009, 1.2003 V | 1.2044, 1.2044 V | ≤ 1.26 V, met |
-| BOOST length | 2.92 µs | 3.05 µs | 2.89 µs | fires and ends |
+| wake settle, first and after 1 µs off | 3.72, 3.33 µs | 4.23, 3.12 µs | 6.40, 5.60 µs | ≤ 10 µs, met |
+| ramp settle | 1.74 µs | 1.68 µs | 6.39 µs | ≤ 10 µs, met |
+| dip settle, worst of 12 dips | 4.16 µs | 4.17 µs | 8.09 µs | ≤ 10 µs, met |
+| dip peak outside the return windows, dip spike | 1.2039, 1.2108 V | 1.2006, 1.1390 V | 1.2044, 1.2306 V | ≤ 1.26 V and ≤ 1.3 V, met |
+| wake peak, ramp peak | 1.2022, 1.2036 V | 1.2004, 1.1996 V | 1.2044, 1.2044 V | ≤ 1.26 V, met |
+| BOOST length | 1.77 µs | 1.66 µs | 2.38 µs | fires and ends |
 | startup, nominal and ±1 mV skew | 1.2022, 1.1900, 1.2144 V | 1.1993, 1.1871, 1.2115 V | 1.2044, 1.1922, 1.2165 V | 1.14 to 1.26 V, met |
 | psrr at DC, worst of codes 0, 16, 31 | 63.1 dB | 66.6 dB | 66.0 dB | ≥ 50 dB, met; ≥ 80 dB (psrr_dc_margin), missed |
-| psrr at 10 kHz, worst code | 47.0 dB | 46.1 dB | 47.0 dB | ≥ 40 dB, met |
-| lowest psrr, 1 Hz to 10 MHz | 8.18 dB | 6.43 dB | 8.74 dB | ≥ 0 dB, met |
+| psrr at 10 kHz, worst code | 47.0 dB | 46.0 dB | 46.9 dB | ≥ 40 dB, met |
+| lowest psrr, 1 Hz to 10 MHz | 8.04 dB | 6.27 dB | 8.63 dB | ≥ 0 dB, met |
 | phase margin | 67.9° | 70.4° | 79.7° | ≥ 55°, met |
-| enabled current | 45.2 µA | 32.8 µA | 36.4 µA | ≤ 40 µA at tt only |
-| power-down current | 1.27 nA | 0.16 nA | 1.55 nA | ≤ 100 nA, met |
+| enabled current | 47.5 µA | 34.5 µA | 38.4 µA | ≤ 40 µA at tt only |
+| power-down current | 1.84 nA | 0.19 nA | 2.38 nA | ≤ 100 nA, met |
 
-The enabled current at ff_low_supply, 45.2 µA, is over the 40 µA that the specification sets at
+The enabled current at ff_low_supply, 47.5 µA, is over the 40 µA that the specification sets at
 the typical corner only; it is recorded here and bounds nothing. The DC rejection misses the
 80 dB of psrr_dc_margin at all three, as at ss, ff and sf (`signoff/pending`). The wake peak at
-ff_low_supply, 1.2573 V, is the thinnest margin of any row: the first run of this circuit
-read 1.268 V there, and 1.286 V at ss_passives_low after the 1 µs power-down, with the ramp at
-ss_passives_low settling in 13.0 µs; the op-amp's leg balance, zero-state kick and power-down
-were changed for it (doc/failures.md, "Crossings after the op-amp was resized"). The stretch
-rows are missed here as at the locked corners, except the ramp at ff_low_supply and
-ss_passives_low.
+ff_low_supply, 1.2573 V on the circuit before the supply monitor, is now 1.2022 V; the stronger
+bias start-up lets the first stage take control before the legs run ahead (doc/failures.md,
+"Wake-up time (S5)"). Earlier runs of these crossings read 1.268 V there and 1.286 V at
+ss_passives_low after the 1 µs power-down, with the ramp at ss_passives_low settling in
+13.0 µs (doc/failures.md, "Crossings after the op-amp was resized"). The stretch rows are
+missed here as at the locked corners, except the ramp at ff_low_supply and ss_passives_low.
 
 Extreme codes, `code` bench (value at 27 °C and box drift from −40 to 85 °C at a fixed code):
 

@@ -47,9 +47,9 @@ start-up, the circuit of `signoff run signoff/sopar.toml` of the same day (about
 The enabled current at ff_low_supply, 47.5 µA, is over the 40 µA that the specification sets at
 the typical corner only; it is recorded here and bounds nothing. The DC rejection misses the
 80 dB of psrr_dc_margin at all three, as at ss, ff and sf (`signoff/pending`). The wake peak at
-ff_low_supply, 1.2573 V on the circuit before the supply monitor, is now 1.2022 V; the stronger
-bias start-up lets the first stage take control before the legs run ahead (doc/failures.md,
-"Wake-up time (S5)"). Earlier runs of these crossings read 1.268 V there and 1.286 V at
+ff_low_supply, 1.2573 V on the circuit before the supply monitor, is now 1.2022 V, after the
+start-up changes of doc/failures.md ("Wake-up time (S5)"); which change lowered it was not
+traced. Earlier runs of these crossings read 1.268 V there and 1.286 V at
 ss_passives_low after the 1 µs power-down, with the ramp at ss_passives_low settling in
 13.0 µs (doc/failures.md, "Crossings after the op-amp was resized"). The stretch rows are
 missed here as at the locked corners, except the ramp at ff_low_supply and ss_passives_low.

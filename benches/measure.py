@@ -146,10 +146,17 @@ def drift(args):
         fail("output not positive")
 
     step = np.max(np.abs(np.diff(vref))) / vref[code]
+
+    # ends of the range at the run's supply. The room is the nearer end, and is negative when
+    # the range does not reach the target.
+    low, high = 100 * (vref[0] / TARGET - 1), 100 * (vref[-1] / TARGET - 1)
     return [
         f"code = {code}",
         figure("vref_v", vref[code]),
         figure("step_pct", 100 * step),
+        figure("trim_low_pct", low),
+        figure("trim_high_pct", high),
+        figure("trim_room_pct", min(-low, high)),
         figure("drift_ppm", box_drift(temp, swept)),
         figure("v_r2a_mv", 1e3 * vr2a[code]),
     ]

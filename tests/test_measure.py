@@ -87,6 +87,31 @@ def test_drift_step_either_end(tmp_path, big_step, vref_kept):
     assert values["step_pct"] == pytest.approx(100 * 0.012 / vref_kept, rel=1e-4)
 
 
+def test_drift_range_ends_known_answer(tmp_path):
+    drift_files(tmp_path)
+    values = figures(run(tmp_path, "drift"))
+    assert values["trim_low_pct"] == pytest.approx(100 * (1.15 / 1.2 - 1), rel=1e-6)
+    assert values["trim_high_pct"] == pytest.approx(100 * (1.282 / 1.2 - 1), rel=1e-6)
+    assert values["trim_room_pct"] == pytest.approx(100 * 0.05 / 1.2, rel=1e-6)
+
+
+def trim_ends(folder, low, high):
+    """trim_vdd.dat in a shuffled code order, straight from low at code 0 to high at code 31"""
+    codes = np.random.default_rng(2).permutation(32)
+    write(folder, "trim_vdd.dat", ["code", "vref", "vr2a"],
+          [(c, low + (high - low) * c / 31, 0.55) for c in codes])
+
+
+@pytest.mark.parametrize("low, high, room", [(1.152, 1.254, 4.0), (1.146, 1.251, 4.25), (1.21, 1.3, -0.8333333)])
+def test_drift_room_is_the_nearer_end(tmp_path, low, high, room):
+    drift_files(tmp_path)
+    trim_ends(tmp_path, low, high)
+    values = figures(run(tmp_path, "drift"))
+    assert values["trim_low_pct"] == pytest.approx(100 * (low / 1.2 - 1), rel=1e-6)
+    assert values["trim_high_pct"] == pytest.approx(100 * (high / 1.2 - 1), rel=1e-6)
+    assert values["trim_room_pct"] == pytest.approx(room, rel=1e-6)
+
+
 def test_drift_tie_takes_lower_code(tmp_path):
     drift_files(tmp_path)
     write(tmp_path, "trim_ref.dat", ["code", "vref"],
@@ -103,6 +128,22 @@ def test_drift_dir_option(tmp_path):
 
 def drop_temp(value):
     return lambda lines: [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) != value]
+
+
+def drop_code(code):
+    return lambda lines: [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) != code]
+
+
+def garble_code(code):
+    def change(lines):
+        rows = [lines[0]]
+        for line in lines[1:]:
+            fields = line.split()
+            if float(fields[0]) == code:
+                fields[1] += "x"
+            rows.append(" ".join(fields))
+        return rows
+    return change
 
 
 def set_field(row, column, text):
@@ -127,6 +168,8 @@ DRIFT_FAULTS = {
     "gap": ("temp.dat", drop_temp(50)),
     "no drop across R2a": ("temp.dat", set_field(4, 2, "0")),
     "trim no drop across R2a": ("trim_vdd.dat", set_field(7, 2, "0")),
+    "no code 31 at the supply": ("trim_vdd.dat", drop_code(31)),
+    "garbled code 0 at the supply": ("trim_vdd.dat", garble_code(0)),
 }
 
 

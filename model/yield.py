@@ -20,6 +20,7 @@ DRIFT_LIMIT = 40.0
 STRETCH_LIMIT = 12.0
 MATCHING_LIMIT = 60.0
 OFFSET_SAMPLES = 100
+MID_CODE = 16
 COLD, HOT = -40.0, 85.0
 
 # per-unit mismatch of the kit (sky130A combined models: the global matching switches and the
@@ -177,9 +178,38 @@ def run_yield(record, offset, count=DRAWS, seed=SEED):
     celsius = np.arange(COLD, HOT + 0.5, 1.0)
     v_ref = model.solve(parameters, celsius, codes, draw).v_ref
     room = np.argmin(np.abs(celsius - model.ROOM))
+
+    # untrimmed output at both ends and the middle of the range, and the typical step
+    ends = [model.solve(parameters, [model.ROOM], code, draw).v_ref[:, 0] for code in (0, MID_CODE, model.CODES - 1)]
+    typical = np.array([model.solve(parameters, [model.ROOM], code).v_ref[0] for code in range(model.CODES)])
+    step = float(np.max(np.abs(np.diff(typical))) / typical[MID_CODE])
     return {"drift": model.box_drift(celsius, v_ref), "value": v_ref[:, room], "code": codes,
+            "range": range_use(*ends, codes), "step_pct": 100 * step,
             "sigma_unit": unit, "sigma_knee": float(np.std(draw.m_knee)),
             "sigma_mirror": float(np.std(draw.m_mirror))}
+
+
+def range_use(low, mid, high, codes, target=model.TARGET):
+    """how the draws use the trim range at 27 C: the spread of the untrimmed output at the mid
+    code in % of the target, the lowest and highest codes chosen, the draws that chose code 0
+    or 31 (where the range may clip them), and the room left, the least distance in % from the
+    target to a draw's own code 0 or 31"""
+    low, mid, high, chosen = (np.asarray(values, dtype=float) for values in (low, mid, high, codes))
+    if low.ndim != 1 or low.size < 2 or any(values.shape != low.shape for values in (mid, high, chosen)):
+        raise YieldError("range: need the outputs at codes 0, 16 and 31 and the chosen code of every draw")
+    if not all(np.all(np.isfinite(values)) for values in (low, mid, high, chosen)):
+        raise YieldError("range: an output or a code is not finite")
+    if np.any(chosen != np.rint(chosen)) or np.any((chosen < 0) | (chosen > model.CODES - 1)):
+        raise YieldError(f"range: a chosen code is not an integer from 0 to {model.CODES - 1}")
+
+    untrimmed = 100 * (mid / target - 1)
+    room = 100 * np.minimum(target - low, high - target) / target
+    lowest, highest = int(chosen.min()), int(chosen.max())
+    return {"mean": float(untrimmed.mean()), "sigma": float(untrimmed.std(ddof=1)),
+            "lowest": float(untrimmed.min()), "highest": float(untrimmed.max()),
+            "code_low": lowest, "code_high": highest,
+            "at_ends": int(np.sum((chosen == 0) | (chosen == model.CODES - 1))),
+            "room_pct": float(room.min()), "room_codes": min(lowest, model.CODES - 1 - highest)}
 
 
 # the knee's drive and the mirrors share xp1, so the branch is also drawn whole
@@ -270,6 +300,15 @@ def main(argv=None):
           f"knee drive {100 * result['sigma_knee']:.2f} %, "
           f"piecewise mirrors {100 * result['sigma_mirror']:.2f} % of I_P/2")
     print(f"value within 0.5 % at 27 C: {100 * shares['value']:.2f} %")
+    use = result["range"]
+    print(f"untrimmed output at code {MID_CODE} and 27 C, from {model.TARGET:.3f} V: mean {use['mean']:+.3f} %, "
+          f"sigma {use['sigma']:.3f} %, lowest {use['lowest']:+.3f} %, highest {use['highest']:+.3f} %")
+    print(f"codes chosen: lowest {use['code_low']}, highest {use['code_high']}, "
+          f"{use['at_ends']} of {args.draws} draws at code 0 or {model.CODES - 1}")
+    print(f"room to the ends of the range: at least {use['room_pct']:.3f} % from {model.TARGET:.3f} V to a draw's "
+          f"code 0 or {model.CODES - 1}, and {use['room_codes']} codes beyond those chosen")
+    print(f"4 sigma of the untrimmed output and one typical step ({result['step_pct']:.3f} %): "
+          f"{4 * use['sigma'] + result['step_pct']:.3f} %")
     print(f"drift at most {DRIFT_LIMIT:g} ppm/C: {100 * shares['drift']:.2f} %")
     print(f"drift at most {STRETCH_LIMIT:g} ppm/C (stretch): {100 * shares['stretch']:.2f} %")
     print(f"median drift of one draw: {np.median(drift):.1f} ppm/C")

@@ -334,6 +334,45 @@ def test_yields_count_each_limit():
         trim_yield.yields(drift[:3], value)
 
 
+def test_range_use_known_answer_in_both_orders():
+    low, mid, high = [1.15, 1.16, 1.14], [1.2, 1.212, 1.194], [1.25, 1.26, 1.245]
+    for order in (slice(None), slice(None, None, -1)):
+        use = trim_yield.range_use(low[order], mid[order], high[order], [16, 12, 18][order])
+        assert use["mean"] == pytest.approx(0.5 / 3)
+        assert use["sigma"] == pytest.approx(math.sqrt(7 / 12))
+        assert (use["lowest"], use["highest"]) == (pytest.approx(-0.5), pytest.approx(1.0))
+        assert (use["code_low"], use["code_high"], use["at_ends"]) == (12, 18, 0)
+        assert use["room_pct"] == pytest.approx(100 * 0.04 / 1.2)
+        assert use["room_codes"] == 12
+
+
+def test_range_use_room_from_the_high_end():
+    use = trim_yield.range_use([1.15, 1.14, 1.13], [1.2, 1.2, 1.2], [1.25, 1.23, 1.26], [16, 20, 14])
+    assert use["room_pct"] == pytest.approx(100 * 0.03 / 1.2)
+    assert (use["code_low"], use["code_high"], use["room_codes"]) == (14, 20, 11)
+
+
+def test_range_use_counts_the_draws_at_an_end_code():
+    use = trim_yield.range_use([1.19, 1.15, 1.1, 1.1], [1.25, 1.2, 1.15, 1.15], [1.3, 1.25, 1.19, 1.2],
+                               np.array([0, 16, 31, 31]))
+    assert use["at_ends"] == 3
+    assert use["room_codes"] == 0
+    assert use["room_pct"] == pytest.approx(-100 * 0.01 / 1.2)
+
+
+@pytest.mark.parametrize("low, mid, high, codes", [
+    ([1.15, 1.15], [1.2, 1.2], [1.25, 1.25], [16]),
+    ([1.15, 1.15], [1.2, float("nan")], [1.25, 1.25], [16, 16]),
+    ([1.15, 1.15], [1.2, 1.2], [1.25, 1.25], [16, 32]),
+    ([1.15, 1.15], [1.2, 1.2], [1.25, 1.25], [16, 15.5]),
+    ([1.15, 1.15], [1.2, 1.2], [1.25, 1.25], [-1, 16]),
+    ([], [], [], []),
+])
+def test_range_use_refuses_garbled_input(low, mid, high, codes):
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.range_use(low, mid, high, codes)
+
+
 OFFSET = {"sigma": 0.3e-3, "slope_sigma": 0.5e-6, "correlation": -0.6}
 
 
@@ -346,6 +385,8 @@ def test_yield_of_the_ideal_core_round_trips_through_its_record():
     assert result["drift"].shape == (200,)
     assert np.all(result["drift"] >= 0)
     assert np.all((result["code"] >= 0) & (result["code"] < 32))
+    assert result["range"]["code_low"] == result["code"].min()
+    assert result["step_pct"] == pytest.approx(0.0)
     del record["parameters"]["piecewise"]["knee_emitter"]
     with pytest.raises(model.ModelError):
         trim_yield.run_yield(json.loads(json.dumps(record)), OFFSET, count=10)

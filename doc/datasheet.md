@@ -71,9 +71,34 @@ testbenches drive EN and the trim pins from VDD or VSS through 1 kΩ.
 | Trim supply (once) | | 3.0 | | V |
 
 The trim code is chosen once at 27 °C and 3.0 V as the code whose output is nearest 1.200 V,
-and is then held on TRIM4..TRIM0. One step moves VREF by about 0.27%. Over the 32 codes VREF
-spans 1.153 to 1.250 V at tt (1.151 to 1.256 V over the five process corners), and the kept
-code at 3.0 V is 15 at tt, ss and ff, 13 at sf and 16 at fs (drift runs of `make plots`).
+and is then held on TRIM4..TRIM0. One step moves VREF by 0.267% at tt (trim_step). Over the
+200 fixed-seed mismatch samples of `make matching` of 2026-12-25 (tt, 3.0 V, extracted core)
+the largest step is 0.299%, in sample 148 from code 15 to 16. The table gives the ends of the
+range at 27 °C and 3.0 V, and the room of the project row trim_room, which is the distance
+from 1.200 V to the nearer end at the worst of 2.4, 3.0 and 3.6 V
+(`signoff sim signoff/sopar.toml drift --corner C --samples 0 --at temp=27` of 2026-12-25 at
+each corner C, extracted core).
+
+| Corner | Kept code | Code 0 | Code 31 | Room (trim_room, ≥ 1.7%) |
+|---|---|---|---|---|
+| tt | 15 | −3.96% | +4.19% | 3.95% |
+| ss | 15 | −3.94% | +4.19% | 3.94% |
+| ff | 15 | −3.96% | +4.19% | 3.96% |
+| sf | 13 | −3.53% | +4.69% | 3.52% |
+| fs | 16 | −4.10% | +4.02% | 4.01% |
+| ff_passives_high | 15 | −3.84% | +4.33% | 3.84% |
+
+The range is narrower than the specification's ±4.5% and is not widened. Over 31 steps,
+±4.5% needs a nominal step of 0.29%, while mismatch already raises the largest step from
+0.267% to 0.299%, so a wider range would miss the 0.3% of trim_step. A larger step would also
+mean a new core layout. The range has to cover the spread that mismatch adds to each corner's
+untrimmed output. In the model's 10,000 draws at tt (`make yield` of 2026-12-25, model) the
+output at code 16 before trim has a σ of 0.345% and lies from −1.01% to +1.52% from
+1.200 V, the kept codes run from 10 to 20, no draw keeps code 0 or 31, and every draw's own
+ends lie at least 2.72% from 1.200 V. Over the 200 transistor samples of `make matching` the
+kept codes run from 11 to 18 and the room is at least 2.81%. trim_room asks for 4 σ of the
+model's spread and one step, rounded up to 1.7%, at every corner and supply.
+
 Only the 3 pF load was simulated. Another capacitance at VREF loads VBG through Rd1 and so
 enters the loop, and is not characterized.
 

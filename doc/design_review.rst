@@ -383,9 +383,15 @@ by short decks on a scratch copy (S1 to S8).
      - handled
    * - S7
      - minor
-     - The trim range is −3.9 % to +4.2 % against about ±4.5 %.
-     - not built
-     - not yet run
+     - The trim range is −3.9 % to +4.2 % against about ±4.5 %. It is not widened: ±4.5 % over
+       31 steps needs a nominal step of 0.29 %, and mismatch already raises the largest step
+       to 0.299 % (M3). The datasheet states what the range covers instead, and a project row
+       bounds the room to its nearer end at every corner.
+     - row trim_room (at least 1.7 %, 4 σ of the model's untrimmed spread and one step): 3.52
+       % at sf to 4.01 % at fs. ``make yield``: the untrimmed output at code 16 has a σ of
+       0.345 % over 10,000 draws, the kept codes run from 10 to 20 and no draw keeps code 0
+       or 31.
+     - handled (range not widened)
    * - S8
      - serious
      - Near the loop's crossover VREF carried two to three times the supply ripple (down to
@@ -394,4 +400,52 @@ by short decks on a scratch copy (S1 to S8).
      - row psrr_min (at least 0 dB from 1 Hz to 10 MHz, three codes): 4.54 dB at sf
        (0.63 MHz), the worst, 8.74 dB at ff_passives_high. Planted fault balance_cap_on_inn
        (xca on B): −2.27 dB at sf, caught.
+     - handled
+
+Review after the margins
+------------------------
+
+The circuit after the offset and supply-rejection work was reviewed by reading its netlists
+and failure notes and by running ``.ci/run``, the wake-up at five corners, the psrr bench over
+40 mismatch samples and a second draw of 200 matching samples (M1 to M5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 10
+
+   * - ID
+     - Failing case and fix
+     - Bench and run
+     - State
+   * - M1
+     - The wake-up at ss went from 6.11 to 8.54 µs after the op-amp was resized. Handled
+       with S5: the kick's clamp diode is four times xm5 and the bias seed is stronger.
+     - wake_enable 7.19 µs at ss, 6.40 µs at ff_passives_high, the slowest two.
+     - handled
+   * - M2
+     - 80 dB of DC rejection at every corner is out of reach in this architecture: the bias
+       current moves 1.2 %/V and ideal cascodes on every path gave 75 dB at tt. The row stays
+       printed as unmet with its best figures, and its three records are in
+       doc/failures.md; an ``out_of_reach`` entry in the locked limits is outside the
+       project.
+     - psrr_dc_margin 62.2 dB at sf, 80.4 dB at tt; the specification's 50 dB holds at every
+       corner.
+     - open (pending)
+   * - M3
+     - Over 200 mismatch samples the largest trim step nears 0.3 %, so a wider trim range
+       would break trim_step. The range is kept (S7), and the datasheet gives the largest
+       step of the 200 samples beside the nominal one.
+     - ``make matching``: largest step 0.299 % (0.267 % nominal).
+     - handled
+   * - M4
+     - Halving R_B did not change the noise, so S6 named the wrong path. The datasheet states
+       that the pnps' base-current flicker acts through each junction and that R_B can be
+       chosen for the curvature alone.
+     - noise bench at tt, code 31: 82.1 µV rms from 0.1 to 10 Hz.
+     - handled
+   * - M5
+     - Paragraphs of what was tried before stood beside the devices of sopar_opamp,
+       sopar_trim and sopar_start. Each group of devices now has a label or one sentence with
+       the action and its reason, and the history is in doc/failures.md.
+     - reading the three netlists.
      - handled

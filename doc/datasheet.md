@@ -140,6 +140,7 @@ project's own, and *stretch* rows gate nothing.
 | drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 40.0 | | | | | | extracted core |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | extracted core |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | extracted core |
+| trim_room (project, nearer end of the range) | ≥ 1.7% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | extracted core |
 | wake_enable | ≤ 10 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | extracted core |
 | wake_supply | ≤ 10 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | extracted core |
 | startup (100 µs after a 1 ms ramp) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |

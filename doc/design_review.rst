@@ -385,11 +385,11 @@ by short decks on a scratch copy (S1 to S8).
      - minor
      - The trim range is −3.9 % to +4.2 % against about ±4.5 %. It is not widened: ±4.5 % over
        31 steps needs a nominal step of 0.29 %, and mismatch already raises the largest step
-       to 0.299 % (M3). The datasheet states what the range covers instead, and a project row
+       to 0.301 % (M3). The datasheet states what the range covers instead, and a project row
        bounds the room to its nearer end at every corner.
-     - row trim_room (at least 1.7 %, 4 σ of the model's untrimmed spread and one step): 3.52
+     - row trim_room (at least 1.8 %, 4 σ of the model's untrimmed spread and one step): 3.52
        % at sf to 4.01 % at fs. ``make yield``: the untrimmed output at code 16 has a σ of
-       0.345 % over 10,000 draws, the kept codes run from 10 to 20 and no draw keeps code 0
+       0.363 % over 10,000 draws, the kept codes run from 10 to 20 and no draw keeps code 0
        or 31.
      - handled (range not widened)
    * - S8
@@ -434,9 +434,12 @@ and failure notes and by running ``.ci/run``, the wake-up at five corners, the p
    * - M3
      - Over 200 mismatch samples the largest trim step nears 0.3 %, so a wider trim range
        would break trim_step. The range is kept (S7), and the datasheet gives the largest
-       step of the 200 samples beside the nominal one.
-     - ``make matching``: largest step 0.299 % (0.267 % nominal).
-     - handled
+       step of the 200 samples beside the nominal one. With the draws of this circuit one
+       sample exceeds 0.3 %, at the midscale step where the 16-unit segment meets the
+       lower ones; the locked row judges the corners without mismatch and is met.
+     - ``make matching``: largest step 0.301 % (sample 134, code 15 to 16; 0.267 % nominal,
+       0.2692 % at sf, the worst corner).
+     - open (pending, trim_step_mismatch)
    * - M4
      - Halving R_B did not change the noise, so S6 named the wrong path. The datasheet states
        that the pnps' base-current flicker acts through each junction and that R_B can be

@@ -125,7 +125,7 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 | dip_spike (project, return edge and 0.5 µs) | ≤ 1.3 V | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | met |
 | startup_skew_plus (project) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | met |
 | startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | met |
-| trim_room (project, nearer end of the trim range) | ≥ 1.7% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | met |
+| trim_room (project, nearer end of the trim range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | met |
 | psrr_working_point, loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |

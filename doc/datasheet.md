@@ -79,13 +79,15 @@ testbenches drive EN and the trim pins from VDD or VSS through 1 kΩ.
 The trim code is chosen once at 27 °C and 3.0 V as the code whose output is nearest 1.200 V,
 and is then held on TRIM4..TRIM0. One step moves VREF by 0.267% at tt (trim_step). Over the
 200 fixed-seed mismatch samples of `make matching` of 2026-12-25 (tt, 3.0 V, extracted core)
-the largest step is 0.299%, in sample 148 from code 15 to 16. The table gives the ends of the
+the largest step is 0.301%, in sample 134 from code 15 to 16, where the 16-unit segment meets
+the sum of the lower ones. That is 0.001% over the 0.3% of trim_step, which the specification
+judges at the corners without mismatch (0.2692% worst), and stands in `signoff/pending`. The table gives the ends of the
 range at 27 °C and 3.0 V, and the room of the project row trim_room, which is the distance
 from 1.200 V to the nearer end at the worst of 2.4, 3.0 and 3.6 V
 (`signoff sim signoff/sopar.toml drift --corner C --samples 0 --at temp=27` of 2026-12-25 at
 each corner C, extracted core).
 
-| Corner | Kept code | Code 0 | Code 31 | Room (trim_room, ≥ 1.7%) |
+| Corner | Kept code | Code 0 | Code 31 | Room (trim_room, ≥ 1.8%) |
 |---|---|---|---|---|
 | tt | 15 | −3.96% | +4.19% | 3.95% |
 | ss | 15 | −3.94% | +4.19% | 3.94% |
@@ -96,14 +98,14 @@ each corner C, extracted core).
 
 The range is narrower than the specification's ±4.5% and is not widened. Over 31 steps,
 ±4.5% needs a nominal step of 0.29%, while mismatch already raises the largest step from
-0.267% to 0.299%, so a wider range would miss the 0.3% of trim_step. A larger step would also
+0.267% to 0.301%, so a wider range would miss the 0.3% of trim_step by more. A larger step would also
 mean a new core layout. The range has to cover the spread that mismatch adds to each corner's
 untrimmed output. In the model's 10,000 draws at tt (`make yield` of 2026-12-25, model) the
-output at code 16 before trim has a σ of 0.345% and lies from −1.01% to +1.52% from
+output at code 16 before trim has a σ of 0.363% and lies from −1.08% to +1.60% from
 1.200 V, the kept codes run from 10 to 20, no draw keeps code 0 or 31, and every draw's own
-ends lie at least 2.72% from 1.200 V. Over the 200 transistor samples of `make matching` the
-kept codes run from 11 to 18 and the room is at least 2.81%. trim_room asks for 4 σ of the
-model's spread and one step, rounded up to 1.7%, at every corner and supply.
+ends lie at least 2.65% from 1.200 V. Over the 200 transistor samples of `make matching` the
+kept codes run from 12 to 18 and the room is at least 3.31%. trim_room asks for 4 σ of the
+model's spread and one step, rounded up to 1.8%, at every corner and supply.
 
 Only the 3 pF load was simulated. Another capacitance at VREF loads VBG through Rd1 and so
 enters the loop, and is not characterized.
@@ -140,7 +142,7 @@ project's own, and *stretch* rows gate nothing.
 | drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 40.0 | | | | | | extracted core |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | extracted core |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | extracted core |
-| trim_room (project, nearer end of the range) | ≥ 1.7% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | extracted core |
+| trim_room (project, nearer end of the range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | extracted core |
 | wake_enable | ≤ 10 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | extracted core |
 | wake_supply | ≤ 10 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | extracted core |
 | startup (100 µs after a 1 ms ramp) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
@@ -176,8 +178,8 @@ Every binding row is met at every corner in that run. psrr_dc_margin, a project 
 stands in `signoff/pending` (see Supply rejection). The stretch row wake_enable_stretch is
 missed at every corner, and wake_supply_stretch is met at fs (2.54 µs) only. Over 200 fixed-seed mismatch samples at tt
 (`make matching` of 2026-12-25, extracted core) the drift after trim has a median of
-14.4 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 44.5, sample 194), and
-each set of 50 has its worst at 35.8, 33.4, 41.4 and 44.5 ppm/°C.
+12.0 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 48.8, sample 51), and
+each set of 50 has its worst at 40.0, 48.8, 40.1 and 28.9 ppm/°C.
 
 The settling rows run from EN's 50% point (or, for wake_supply, from the instant a 10 µs ramp
 crosses 2.4 V) to the last exit from a band of 0.1% around the final value. Currents are
@@ -533,37 +535,40 @@ G mirror, R_K and QK's IS), which gives 6.4% on the knee's drive and 6.4% on the
 mirrors. A MOS instance draws its threshold once, so a copy made with m = 2 has a single
 unit's spread. The op-amp's whole offset is not computed from the model: it comes from the
 op-amp's own Monte Carlo (`make offset`, 100 samples of the op-amp alone at the trimmed
-circuit's working point, following it from −40 to 85 °C), which gives 0.318 mV σ at 27 °C and
-a change from −40 to 85 °C of 22 µV σ, correlated −0.40 with the offset; the model draws both
+circuit's working point, following it from −40 to 85 °C), which gives 0.337 mV σ at 27 °C and
+a change from −40 to 85 °C of 21 µV σ, correlated −0.25 with the offset; the model draws both
 together. Not drawn: the trim switches (R_on is under 1% of each segment) and the devices that
 are off in the working state. Run: `make yield` of 2026-12-25 (in `make plots`), parameters
 from its own model bench run.
 
 | Op-amp offset, `make offset`, 100 samples at tt, 3.0 V | Value |
 |---|---|
-| σ at 27 °C | 0.318 mV |
-| Mean at 27 °C (the systematic offset) | 0.284 mV |
-| Worst sample | 1.112 mV (sample 60) |
-| σ of the change from −40 to 85 °C | 22.4 µV |
+| σ at 27 °C | 0.337 mV |
+| Mean at 27 °C (the systematic offset) | 0.297 mV |
+| Worst sample | 1.067 mV (sample 30) |
+| σ of the change from −40 to 85 °C | 21.1 µV |
 | Samples that did not converge or gave no figure | 0 of 100 |
 
-The same deck gave 0.426 mV σ for the op-amp before it was resized.
+The same deck gave 0.426 mV σ for the op-amp before it was resized, and 0.318 mV σ (mean
+0.284 mV) before the supply-dip hold and the larger kick diode were added. Those devices also
+reorder the fixed-seed draws, and whether the difference comes from them or from the new
+draws was not separated.
 
 | Trim yield, model, 10,000 draws | Value |
 |---|---|
 | VREF within ±0.5% of 1.200 V at 27 °C | 100.00% |
 | Drift at most 40 ppm/°C | 98.9% |
-| Drift at most 12 ppm/°C (stretch) | 38.4% |
-| Median drift of one draw | 13.9 ppm/°C |
+| Drift at most 12 ppm/°C (stretch) | 37.8% |
+| Median drift of one draw | 14.1 ppm/°C |
 | Worst of 50 draws at most 60 ppm/°C (drift_matching), 200 sets | 99.0% of sets |
-| Worst of 50 draws: median, 10th and 90th percentile, highest | 39.1, 32.4, 49.1, 67.9 ppm/°C |
+| Worst of 50 draws: median, 10th and 90th percentile, highest | 39.5, 32.6, 49.7, 67.3 ppm/°C |
 
 | Drift after trim, ppm/°C | Mean | σ | Worst |
 |---|---|---|---|
-| Model, 10,000 draws | 16.0 | 7.9 | 67.9 |
-| Transistors, 50 samples, core extracted | 16.3 | 6.5 | 35.8 |
-| Transistors, 50 samples, core schematic | 15.7 | 6.9 | 32.3 |
-| Model, op-amp offset alone | 13.0 | 6.1 | 50.9 |
+| Model, 10,000 draws | 16.1 | 8.0 | 67.3 |
+| Transistors, 50 samples, core extracted | 15.4 | 8.0 | 40.0 |
+| Transistors, 50 samples, core schematic | 17.0 | 7.1 | 35.0 |
+| Model, op-amp offset alone | 13.2 | 6.3 | 57.6 |
 | Model, pnp IS and XTI alone | 10.0 | 3.3 | 38.1 |
 | Model, piecewise branch alone | 11.2 | 4.1 | 28.5 |
 | Model, knee drive and QK alone | 10.0 | 3.1 | 27.8 |
@@ -571,9 +576,9 @@ The same deck gave 0.426 mV σ for the op-amp before it was resized.
 | Model, resistor ratios alone | 8.2 | 0.8 | 10.1 |
 | Model, pnp β alone | 7.7 | 0.4 | 14.9 |
 
-Over 200 transistor samples (`make matching`) the median drift is 14.4 ppm/°C against the
-model's 13.9, and none exceeds 60 ppm/°C (worst 44.5), against 1.0% of the model's sets of 50
-that have one. The model's mean lies within 2% of both 50-sample sets and its σ above them,
-so its yield is now more likely low than high. The op-amp offset is still the largest single
-term; the median worst of 50 draws, 39.1 ppm/°C, is above the 35 ppm/°C that the margin plan
+Over 200 transistor samples (`make matching`) the median drift is 12.0 ppm/°C against the
+model's 14.1, and none exceeds 60 ppm/°C (worst 48.8), against 1.0% of the model's sets of 50
+that have one. The model's mean lies within 6% of both 50-sample sets and its σ at or above
+them, so its yield is more likely low than high. The op-amp offset is still the largest single
+term; the median worst of 50 draws, 39.5 ppm/°C, is above the 35 ppm/°C that the margin plan
 aims at.

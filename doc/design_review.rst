@@ -314,11 +314,12 @@ by short decks on a scratch copy (S1 to S8).
        couples more supply ripple into the legs than S3's balance holds (three attempts in
        doc/failures.md). The model now takes the op-amp's whole offset from its own Monte
        Carlo and draws the bias mirrors and the branch devices too.
-     - drift_matching 35.8 ppm/°C (sample 29). ``make offset``: 0.318 mV σ over 100 samples,
-       none failing (0.426 mV for the old op-amp in the same deck). ``make matching`` (200
-       samples): median 14.4 ppm/°C, two over 40, none over 60, worst 44.5 (before: 18.1,
-       16, two, 82.5). ``make yield``: the worst of 50 draws at most 60 ppm/°C in 99.0% of
-       200 sets, median 39.1 ppm/°C (the aim of 35 is missed).
+     - drift_matching 40.0 ppm/°C (sample 11; 35.8 before the supply monitor's devices
+       reordered the draws). ``make offset``: 0.337 mV σ over 100 samples, none failing
+       (0.426 mV for the old op-amp in the same deck). ``make matching`` (200 samples):
+       median 12.0 ppm/°C, two over 40, none over 60, worst 48.8 (before the offset work:
+       18.1, 16, two, 82.5). ``make yield``: the worst of 50 draws at most 60 ppm/°C in
+       99.0% of 200 sets, median 39.5 ppm/°C (the aim of 35 is missed).
      - open (offset above its budget; matching handled)
    * - S2
      - serious

@@ -138,10 +138,14 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
 the core extracted, are met at every corner with the extracted core. The mismatch row reads
-35.8 ppm/°C (sample 29); it read 58.0 before the op-amp's offset was reduced. Over 200
-fixed-seed samples (`make matching`) the median is 14.4 ppm/°C, two samples exceed 40 and none
-exceeds 60 (worst 44.5, sample 194; it was 82.5 before). The op-amp's own offset is 0.318 mV
-σ over 100 samples with none failing to converge (`make offset`; 0.426 mV before), above the 0.25 mV that the margin plan budgets, and stays open in
+40.0 ppm/°C (sample 11); it read 58.0 before the op-amp's offset was reduced and 35.8 on the
+circuit before the supply monitor, whose devices reorder the fixed-seed draws. Over 200
+fixed-seed samples (`make matching`) the median is 12.0 ppm/°C, two samples exceed 40 and none
+exceeds 60 (worst 48.8, sample 51). Over the same samples the largest trim step is 0.301%
+(sample 134), just over the 0.3% that trim_step holds at the corners, and it stands in
+`signoff/pending`. The op-amp's own offset is 0.337 mV σ over 100 samples with none failing
+to converge (`make offset`; 0.426 mV before it was resized), above the 0.25 mV that the margin
+plan budgets, and stays open in
 `signoff/pending` with the trade behind it in `doc/failures.md`.
 
 The DC supply rejection with margin (psrr_dc_margin, 80 dB) is met at tt and fs only. The trim
@@ -155,8 +159,8 @@ makes at the run's corner, and follows the transistors within 0.040 mV from −4
 Over 10,000 mismatch draws at tt (`make yield`), which now draw the op-amp's whole offset and
 its slope from `make offset` and every device of the piecewise branch, every draw trims to
 within 0.5% of 1.200 V, 98.9% drift at most 40 ppm/°C, and the worst of 50 draws stays at
-most 60 ppm/°C in 99.0% of 200 sets, with a median of 39.1 ppm/°C (the aim of 35 is not
-reached). The noise at VREF, an estimate from `.noise` at tt with code 31, is 82 µV rms from 0.1 to
+most 60 ppm/°C in 99.0% of 200 sets, with a median of 39.5 ppm/°C (the aim of 35 is not
+reached). No draw needs code 0 or 31; the trim range and what it covers are in the datasheet. The noise at VREF, an estimate from `.noise` at tt with code 31, is 82 µV rms from 0.1 to
 10 Hz, 99% of it pnp flicker noise (Q1 44%, Q2 55%), which the kit puts in the base current
 and R_B turns into a voltage at the bases. The datasheet (`doc/datasheet.md`) gives these
 figures with their runs.

@@ -123,6 +123,7 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 | dip_settle (project, 12 dips, EN tied to VDD) | ≤ 10 µs | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | met |
 | dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | met |
 | dip_spike (project, return edge and 0.5 µs) | ≤ 1.3 V | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | met |
+| dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2072 | 1.1988 | 1.2044 | met |
 | startup_skew_plus (project) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | met |
 | startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | met |
 | trim_room (project, nearer end of the trim range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | met |

@@ -160,6 +160,7 @@ project's own, and *stretch* rows gate nothing.
 | dip_settle (project, worst of 12 dips) | ≤ 10 µs | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | extracted core |
 | dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | extracted core |
 | dip_spike (project, return windows) | ≤ 1.3 V | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | extracted core |
+| dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2072 | 1.1988 | 1.2044 | extracted core |
 | startup_skew_plus (project, +1 mV) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | extracted core |
 | startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | extracted core |
 | psrr_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
@@ -309,7 +310,8 @@ at the corner's supply: to 0, 0.8, 1.4 and 2.0 V, held 3 µs and 30 µs with 1 �
 held 30 µs with a 1 µs fall and a 0.1 µs return. `measure.py dip` takes every instant from the
 schedule, checks the recorded supply against it, and measures each dip's settling from the end
 of its return edge to the last exit from 0.1% of the value before the next dip. The return
-edge and the 0.5 µs after it are judged apart, as the supply edge's feedthrough (dip_spike).
+edge and the 0.5 µs after it are judged apart, as the supply edge's feedthrough (dip_spike),
+and the value that VREF settles to after each dip must lie in the trim window (dip_final).
 
 | Figure, worst of the twelve dips | tt | ss | ff | sf | fs | ffph | Unit |
 |---|---|---|---|---|---|---|---|

@@ -130,8 +130,9 @@ yield: layout offset
 	  { cat $(YIELD)/summary.txt; exit 1; }
 	@cat $(YIELD)/summary.txt
 
-# the output resistance and the 100 ns power-down of the datasheet, at the five locked corners
-DATASHEET_RUNS := $(foreach b,zout wake_short,$(foreach c,tt ss ff sf fs,$(b)-$(c)))
+# the output resistance, the 100 ns power-down and the supply monitor's threshold of the
+# datasheet, at the five locked corners
+DATASHEET_RUNS := $(foreach b,zout wake_short dip_threshold,$(foreach c,tt ss ff sf fs,$(b)-$(c)))
 
 datasheet-runs: layout
 	@mkdir -p build/datasheet

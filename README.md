@@ -194,7 +194,7 @@ Other targets:
     make layout     # the drawn core into build/layout/sopar_core.gds
     make layout-png # doc/layout.png from the built GDS, with KLayout's Python module ($PYTHON_EXE)
     make crossings  # every bench at the crossings and the extreme codes, into build/crossings/
-    make datasheet-runs  # output resistance and the 100 ns power-down at the five corners, for the datasheet
+    make datasheet-runs  # output resistance, the 100 ns power-down and the supply monitor's threshold at the five corners, for the datasheet
     make offset     # the op-amp's own offset over 100 mismatch samples at tt, into build/offset/summary.txt
     make matching   # the drift bench over 200 mismatch samples at tt and 3.0 V, into build/matching/summary.txt
     make yield      # the model's trim yield over 10,000 mismatch draws (after make offset), against the 50 transistor samples
@@ -211,7 +211,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top netlist |
-| `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, offset), `measure.py`, which reads the settling, peak, current, drift, dip, loop and supply-rejection figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the two benches that only the datasheet uses, and `offset.toml` with the offset bench |
+| `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, dip_threshold, offset), `measure.py`, which reads the settling, peak, current, drift, dip, loop and supply-rejection figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the three benches that only the datasheet uses, and `offset.toml` with the offset bench |
 | `model/` | `sopar_model.py`, the Python model of the core, `bench.py`, the model bench that simulates its parameters and compares it with the whole circuit, and `yield.py`, the trim yield |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
 | `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |

@@ -296,13 +296,23 @@ VREF inside the trim window 100 µs after a 1 ms ramp, with the input pair skewe
 A supply dip below the operating range while EN stays high is a brown-out, and the start-up
 block handles it as a new wake-up. A supply monitor, a replica of the op-amp's input pair at
 its current density, fed by a tail unit and gated by a pnp's V_EB, raises DIP once VDD no
-longer covers A, the pair's V_SG and the tail's saturation (about 2.2 V at ss, −40 °C, and
-lower at the fast and hot corners). While DIP is high the op-amp holds VBG in the zero state
+longer covers A, the pair's V_SG and the tail's saturation (table below). While DIP is high the op-amp holds VBG in the zero state
 and BOOST's timer is empty, so the loop cannot wind up against a supply that cannot carry it.
 When the supply returns, the fast charge fires as at enable. A deeper dip also stops the bias
 cell, and its start-up reads BK rather than NBIAS, which keeps charge through a dip to 0 V.
 A collapse of VBG that the monitor does not see (a fast supply fall at tt) fires one more
 fast charge at the next rising edge of ZS, VBG below an nfet threshold.
+
+| Supply monitor, supply falling and rising over 200 µs | tt | ss | ff | sf | fs | Unit |
+|---|---|---|---|---|---|---|
+| VDD at which DIP rises | 1.80 | 2.05 | 1.59 | 2.10 | 1.93 | V |
+| VDD at which DIP falls again | 1.82 | 2.06 | 1.61 | 2.12 | 1.94 | V |
+
+Run: `signoff sim benches/datasheet.toml dip_threshold --corner C --samples 0` (in
+`make datasheet-runs`) of 2026-12-25 at each corner C, extracted core. The threshold follows
+the first stage's own headroom, so it sits highest at the slow pfet corners, cold, and DIP
+falls again by 2.12 V at sf, 0.28 V below the operating range. The two thresholds lie 15 to
+20 mV apart in this run. The threshold was not run over mismatch or at the crossings.
 
 The dip bench (`benches/dip.sp`) ties EN to VDD through 1 kΩ at the mid code with the 3 pF
 load. After a 10 µs ramp to the corner's supply it applies twelve dips, each followed by 20 µs

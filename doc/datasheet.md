@@ -333,8 +333,8 @@ From the sign-off run named under Electrical characteristics, extracted core. Th
 values outside the return windows are the settled values, so the recovery does not overshoot.
 The largest feedthrough, 43 mV above the value, follows the 0.1 µs return from 2.0 V at fs.
 A return from 2.0 V at ff_passives_high (3.6 V, 85 °C), where the core keeps running through
-the dip, first pulls VREF down to about 0.77 V for a few µs, because the fast supply edge
-couples into the leg nodes unequally. Dips within the operating range, other depths, other
+the dip, first pulls VREF down to about 0.77 V for a few µs (see the curve); its cause was not
+traced. Dips within the operating range, other depths, other
 holds and edges faster than 0.1 µs were not simulated. At the crossings ff_low_supply and
 ss_passives_low the worst settling is 4.16 and 4.17 µs (`make crossings`).
 

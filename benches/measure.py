@@ -29,6 +29,8 @@ TOP = 10
 PSRR_CODES = (0, 16, 31)
 PSRR_SPAN = (1.0, 10e6)
 PSRR_SPOT = 10e3
+STEP_TAIL = 5e-6
+MIN_STEP = 1e-3
 
 
 class Failure(Exception):
@@ -221,10 +223,14 @@ def window_mean(t, y, start, stop, what):
     return np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (ts[-1] - ts[0])
 
 
+def rising_crossings(t, y, threshold):
+    rising = np.flatnonzero((y[:-1] < threshold) & (y[1:] >= threshold))
+    fraction = (threshold - y[rising]) / (y[rising + 1] - y[rising])
+    return t[rising] + fraction * (t[rising + 1] - t[rising])
+
+
 def enable_instant(t, en, near, threshold):
-    rising = np.flatnonzero((en[:-1] < threshold) & (en[1:] >= threshold))
-    fraction = (threshold - en[rising]) / (en[rising + 1] - en[rising])
-    crossings = t[rising] + fraction * (t[rising + 1] - t[rising])
+    crossings = rising_crossings(t, en, threshold)
     crossings = crossings[crossings >= near - WINDOW]
     if not crossings.size or crossings[0] > near + WINDOW:
         fail(f"no rising enable within 1 us of {near:g} s")
@@ -235,6 +241,12 @@ def settle_time(t, v, start, reference, end, must_leave=True):
     if end > t[-1] + 1e-12 or end - WINDOW <= reference:
         fail(f"interval end {end:g} s leaves no 1 us final window after {reference:g} s")
     final = window_mean(t, v, end - WINDOW, end, "final value")
+    return band_exit(t, v, start, reference, end, final, end - WINDOW, must_leave)
+
+
+def band_exit(t, v, start, reference, end, final, tail, must_leave=True):
+    """Last exit from the band around final after start, counted from reference; not settled
+    when v is still outside the band from tail to end."""
     if final <= 0:
         fail(f"final output {final:g} V not positive")
     band = BAND * final
@@ -247,7 +259,7 @@ def settle_time(t, v, start, reference, end, must_leave=True):
         if must_leave:
             fail(f"output never left the 0.1% band after {start:g} s")
         return 0.0, True
-    if outside[times >= end - WINDOW].any():
+    if outside[times >= tail].any():
         return end - reference, False
 
     k = np.flatnonzero(outside)[-1]
@@ -406,6 +418,133 @@ def dip(args):
 
     # a recovery into a wrong state settles as well, so the lowest final value is shown
     return lines + [figure("dip_final_v", min(finals)), f"dip_final_worst = {int(np.argmin(finals)) + 1}"]
+
+
+# chopped mode
+
+def clock_edges(t, p1, start, stop, threshold):
+    if start < t[0] - 1e-12 or stop > t[-1] + 1e-12:
+        fail(f"clock window {start:g}:{stop:g} s lies outside the record")
+    edges = rising_crossings(t, p1, threshold)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        fail(f"{len(edges)} rising clock edges between {start:g} and {stop:g} s, need 3")
+    return edges
+
+
+def integral_to(t, y, instants):
+    """Integral of y, linear between samples, from t[0] to each instant."""
+    running = np.concatenate(([0.0], np.cumsum((y[1:] + y[:-1]) * np.diff(t)) / 2))
+    k = np.clip(np.searchsorted(t, instants, side="right") - 1, 0, len(t) - 2)
+    step = t[k + 1] - t[k]
+    slope = np.divide(y[k + 1] - y[k], step, out=np.zeros(np.shape(step)), where=step > 0)
+    elapsed = instants - t[k]
+    return running[k] + (y[k] + slope * elapsed / 2) * elapsed
+
+
+def period_mean(t, y, edges):
+    first, last = integral_to(t, y, np.array([edges[0], edges[-1]]))
+    return (last - first) / (edges[-1] - edges[0])
+
+
+def whole_period_mean(t, y, p1, start, stop, threshold):
+    """Mean of y from the first to the last rising edge of p1 between start and stop."""
+    t, y, p1 = (np.asarray(values, dtype=float) for values in (t, y, p1))
+    if not len(t) == len(y) == len(p1):
+        fail(f"{len(t)} times for {len(y)} values and {len(p1)} clock samples")
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(p1))):
+        fail("clocked record not finite")
+    time_axis(t)
+    return period_mean(t, y, clock_edges(t, p1, start, stop, threshold))
+
+
+def chop_residual(clocked_t, clocked_y, p1, start, stop, threshold, static_one, static_two):
+    """Clocked whole-period mean of y less the mean of its two static phases."""
+    if not (math.isfinite(static_one) and math.isfinite(static_two)):
+        fail(f"static values {static_one:g} and {static_two:g} not finite")
+    clocked = whole_period_mean(clocked_t, clocked_y, p1, start, stop, threshold)
+    return clocked - (static_one + static_two) / 2
+
+
+def span(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        fail(f"fewer than 2 samples between {start:g} and {stop:g} s for the ripple")
+    return float(np.max(v[inside]) - np.min(v[inside]))
+
+
+def smoothed_extreme(t, v, period, start, stop, upward):
+    # the time step is not uniform, so the one-period average is taken over time, from the integral
+    if start - period < t[0]:
+        fail(f"no full clock period of record before {start:g} s")
+    instants = np.concatenate((t, t + period, [start, stop]))
+    instants = np.unique(instants[(instants >= start) & (instants <= stop)])
+    smooth = (integral_to(t, v, instants) - integral_to(t, v, instants - period)) / period
+    return smooth.max() if upward else smooth.min()
+
+
+def clock_frequency(edges):
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def chop(args):
+    folder = data_folder(args)
+    vdd = supply_voltage()
+    data = read_table(folder, "chop.dat", ["time", "vref", "ivdd", "en", "p1"])
+    t = time_axis(data["time"])
+    vref, threshold = data["vref"], 0.5 * vdd
+    first, last = args.window
+    if args.step_at < last:
+        fail(f"step at {args.step_at:g} s falls inside the window {first:g}:{last:g} s")
+    if args.end - STEP_TAIL < args.step_at:
+        fail(f"end {args.end:g} s leaves less than 5 us after the step at {args.step_at:g} s")
+    if args.end > t[-1] + 1e-12:
+        fail(f"end {args.end:g} s lies after the record, which ends at {t[-1]:g} s")
+
+    enable = enable_instant(t, data["en"], args.en_rise, threshold)
+    if enable >= first:
+        fail(f"enable at {enable:g} s is not before the window {first:g}:{last:g} s")
+    edges = clock_edges(t, data["p1"], first, last, threshold)
+    before = period_mean(t, vref, edges)
+    lines = [
+        figure("chop_freq_mhz", clock_frequency(edges) / 1e6),
+        figure("chop_current_ua", 1e6 * period_mean(t, data["ivdd"], edges)),
+        figure("chop_ripple_mv", 1e3 * span(t, vref, first, last)),
+    ]
+    lines += settle_lines("chop_wake_us", band_exit(t, vref, enable, enable, last, before, first))
+    lines.append(figure("chop_peak_v", peak(t, vref, enable, args.end)))
+
+    # small step, with the ripple averaged over one clock period
+    after = whole_period_mean(t, vref, data["p1"], args.end - STEP_TAIL, args.end, threshold)
+    step = after - before
+    if abs(step) < MIN_STEP:
+        fail(f"step of {1e3 * step:.3g} mV is below 1 mV, too small to judge the overshoot")
+    extreme = smoothed_extreme(t, vref, 1 / clock_frequency(edges), args.step_at, args.end, step > 0)
+    return lines + [figure("chop_step_mv", 1e3 * step),
+                    figure("chop_step_pct", 100 * max(0.0, (extreme - after) / step))]
+
+
+def chop_ramp(args):
+    folder = data_folder(args)
+    vdd = supply_voltage()
+    if vdd < 2.4 - 1e-9:
+        fail(f"supply {vdd:g} V never reaches 2.4 V")
+    data = read_table(folder, "chop_ramp.dat", ["time", "vref", "p1"])
+    t = time_axis(data["time"])
+    vref = data["vref"]
+    first, last = args.window
+    reference = args.ramp_time * 2.4 / vdd
+    if reference >= first:
+        fail(f"the ramp reaches 2.4 V at {reference:g} s, not before the window {first:g}:{last:g} s")
+
+    edges = clock_edges(t, data["p1"], first, last, 0.5 * vdd)
+    final = period_mean(t, vref, edges)
+    lines = settle_lines("chop_wake_supply_us", band_exit(t, vref, t[0], reference, last, final, first))
+    return lines + [
+        figure("chop_peak_supply_v", peak(t, vref, t[0], t[-1])),
+        figure("chop_ripple_supply_mv", 1e3 * span(t, vref, first, last)),
+        figure("chop_freq_supply_mhz", clock_frequency(edges) / 1e6),
+    ]
 
 
 # loop gain
@@ -786,6 +925,18 @@ def parser():
     command.add_argument("--dips", type=dip_list, required=True)
     command.add_argument("--spike-window", type=positive, required=True)
     command.set_defaults(run=dip)
+
+    command = commands.add_parser("chop", parents=[common])
+    command.add_argument("--en-rise", type=number, required=True)
+    command.add_argument("--window", type=window, required=True)
+    command.add_argument("--step-at", type=number, required=True)
+    command.add_argument("--end", type=number, required=True)
+    command.set_defaults(run=chop)
+
+    command = commands.add_parser("chop-ramp", parents=[common])
+    command.add_argument("--ramp-time", type=positive, required=True)
+    command.add_argument("--window", type=window, required=True)
+    command.set_defaults(run=chop_ramp)
 
     command = commands.add_parser("loop", parents=[common])
     command.add_argument("--file", default="loop.dat")

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -9,6 +10,9 @@ import numpy as np
 import pytest
 
 MEASURE = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+spec = importlib.util.spec_from_file_location("sopar_measure", MEASURE)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
 LN1000 = math.log(1000)
 
 
@@ -504,6 +508,264 @@ def test_dip_bad_options(tmp_path, option, value):
     args = dip_args()
     args[args.index(option) + 1] = value
     fails(run(tmp_path, *args, vdd=3.0))
+
+
+# chopped mode
+
+CHOP_EN, CHOP_CLOCK = 5e-6, 5.137e-6
+CHOP_PERIOD, CHOP_DUTY, CHOP_EDGE = 0.5e-6, 0.3, 20e-9
+CHOP_TAU, CHOP_STEP_AT, CHOP_END = 2e-6, 40e-6, 70e-6
+
+
+def chop_time(end, seed=3):
+    # steps of 1 to 5 ns, so every clock edge has samples on its slope
+    steps = np.random.default_rng(seed).uniform(1e-9, 5e-9, int(end / 2.5e-9))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= end]
+
+
+def clock(t, start, vdd=3.0, period=CHOP_PERIOD):
+    """Rises through vdd/2 at start + 10 ns + k * period, high for 30 % of the period."""
+    phase = np.mod(t - start, period)
+    level = np.minimum(np.clip(phase / CHOP_EDGE, 0, 1), np.clip(1 - (phase - CHOP_DUTY * period) / CHOP_EDGE, 0, 1))
+    return np.where(t < start, 0, vdd * level)
+
+
+def triangle(t, peak_to_peak, trough):
+    """Zero-mean triangle at the clock period with a trough at each trough + k * period."""
+    phase = np.mod(t - trough, CHOP_PERIOD) / CHOP_PERIOD
+    return peak_to_peak / 2 * (1 - 4 * np.abs(phase - 0.5))
+
+
+def second_order(t):
+    # unit step with exactly 10 % overshoot, ringing at 200 kHz
+    wd = 2 * np.pi * 200e3
+    sigma = wd * math.log(10) / math.pi
+    return np.where(t < 0, 0, 1 - np.exp(-sigma * t) * (np.cos(wd * t) + sigma / wd * np.sin(wd * t)))
+
+
+def first_order_step(t):
+    return np.where(t < 0, 0, 1 - np.exp(-t / 1e-6))
+
+
+def ripple_wake(tau, peak_to_peak):
+    """Trough and last exit from the band of an exponential wake with a triangle ripple, from its start.
+
+    The envelope 1.2 exp(-t/tau) leaves room for the ripple's trough until it falls to
+    1.2 mV - peak_to_peak / 2. A trough is put a quarter period before that instant, so the last
+    exit follows it once the ripple's rise has made up the envelope's lead."""
+    room = tau * math.log(1.2 / (1.2e-3 - peak_to_peak / 2))
+    trough = room - CHOP_PERIOD / 4
+    slope = (1.2e-3 - peak_to_peak / 2) / tau
+    return trough, trough + slope * CHOP_PERIOD / 4 / (2 * peak_to_peak / CHOP_PERIOD + slope)
+
+
+def chop_file(folder, step=3e-3, response=second_order, ripple=0.2e-3, tau=CHOP_TAU, extra=None, end=72e-6):
+    t = chop_time(end)
+    p1 = clock(t, CHOP_CLOCK)
+    trough = CHOP_EN + ripple_wake(tau, ripple)[0]
+    running = t >= CHOP_EN
+    vref = np.where(running, 1.2 * (1 - np.exp(-(t - CHOP_EN) / tau)) + triangle(t, ripple, trough), 0)
+    vref = vref + step * response(t - CHOP_STEP_AT)
+    if extra is not None:
+        vref = vref + extra(t)
+    ivdd = np.where(running, 36e-6 + 10e-6 * p1 / 3.0, 50e-9)
+    write(folder, "chop.dat", ["time", "vref", "ivdd", "en", "p1"], zip(t, vref, ivdd, rise(t, CHOP_EN), p1))
+
+
+# the window holds 19.6 periods, so only a whole-period mean gives the current exactly
+CHOP = ["chop", "--en-rise", "5e-6", "--window", "30e-6:39.8e-6", "--step-at", "40e-6", "--end", "70e-6"]
+
+
+def chop_option(option, value):
+    args = list(CHOP)
+    args[args.index(option) + 1] = value
+    return args
+
+
+def test_chop_clock_and_current(tmp_path):
+    chop_file(tmp_path)
+    values = figures(run(tmp_path, *CHOP, vdd=3.0))
+    assert values["chop_freq_mhz"] == pytest.approx(2.0, rel=1e-3)
+    assert values["chop_current_ua"] == pytest.approx(36 + 10 * CHOP_DUTY, rel=1e-4)
+
+
+def test_chop_ripple(tmp_path):
+    chop_file(tmp_path, ripple=0.5e-3)
+    values = figures(run(tmp_path, *CHOP, vdd=3.0))
+    # the wake's tail adds about 5 uV in the window
+    assert values["chop_ripple_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple, exit_us", [(1.2e-3, 15.084), (0.6e-3, 14.286), (0.2e-3, 13.915)])
+def test_chop_wake_with_ripple(tmp_path, ripple, exit_us):
+    # without the ripple the exit would come at 2 us * ln 1000 = 13.8 us
+    chop_file(tmp_path, ripple=ripple)
+    result = run(tmp_path, *CHOP, vdd=3.0)
+    assert "note: not settled" not in result.stdout
+    assert 1e6 * ripple_wake(CHOP_TAU, ripple)[1] == pytest.approx(exit_us, abs=1e-3)
+    assert figures(result)["chop_wake_us"] == pytest.approx(exit_us, abs=0.01)
+
+
+def test_chop_wake_not_settled(tmp_path):
+    chop_file(tmp_path, tau=10e-6)
+    result = run(tmp_path, *CHOP, vdd=3.0)
+    assert "note: not settled" in result.stdout.splitlines()
+    assert figures(result)["chop_wake_us"] == pytest.approx(39.8 - 5, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [3e-3, -3e-3])
+def test_chop_step_overshoot(tmp_path, step):
+    chop_file(tmp_path, step=step)
+    values = figures(run(tmp_path, *CHOP, vdd=3.0))
+    assert values["chop_step_mv"] == pytest.approx(1e3 * step, abs=0.01)
+    # the one-period average lowers the 10 % peak of the 200 kHz ringing to 9.75 %
+    assert values["chop_step_pct"] == pytest.approx(9.75, abs=0.05)
+
+
+@pytest.mark.parametrize("step", [3e-3, -3e-3])
+def test_chop_ripple_makes_no_overshoot(tmp_path, step):
+    # unsmoothed, the ripple's 0.1 mV peak would read as 3.3 %
+    chop_file(tmp_path, step=step, response=first_order_step)
+    values = figures(run(tmp_path, *CHOP, vdd=3.0))
+    assert values["chop_step_pct"] < 0.1
+
+
+@pytest.mark.parametrize("height, highest", [(6e-3, 1.206), (2e-3, 1.2034)])
+def test_chop_peak_either_event(tmp_path, height, highest):
+    chop_file(tmp_path, extra=bump(25e-6, height))
+    assert figures(run(tmp_path, *CHOP, vdd=3.0))["chop_peak_v"] == pytest.approx(highest, abs=1e-4)
+
+
+def test_chop_peak_ignores_power_down_and_after_end(tmp_path):
+    chop_file(tmp_path, step=-3e-3, extra=lambda t: np.where((t < 4.9e-6) | (t > 70.5e-6), 2.0, 0))
+    assert figures(run(tmp_path, *CHOP, vdd=3.0))["chop_peak_v"] == pytest.approx(1.2001, abs=2e-5)
+
+
+@pytest.mark.parametrize("change, args, vdd", [
+    (None, CHOP, 3.0),
+    (lambda lines: [lines[0].replace("p1", "p2")] + lines[1:], CHOP, 3.0),
+    (set_field(5000, 1, "1.2x"), CHOP, 3.0),
+    (set_field(5000, 4, "nan"), CHOP, 3.0),
+    (lambda lines: lines[:5000] + [" ".join(lines[5000].split()[:4])] + lines[5001:], CHOP, 3.0),
+    ("", CHOP, None),
+    ("", chop_option("--window", "30e-6:30.9e-6"), 3.0),
+    ("", chop_option("--window", "60e-6:80e-6"), 3.0),
+    ("", chop_option("--end", "75e-6"), 3.0),
+    ("", chop_option("--step-at", "39e-6"), 3.0),
+    ("", chop_option("--end", "44e-6"), 3.0),
+    ("", chop_option("--en-rise", "8e-6"), 3.0),
+    ("", CHOP, 7.0),
+])
+def test_chop_faults(tmp_path, change, args, vdd):
+    chop_file(tmp_path)
+    if change != "":
+        spoil(tmp_path, "chop.dat", change)
+    fails(run(tmp_path, *args, vdd=vdd))
+
+
+def test_chop_step_too_small(tmp_path):
+    chop_file(tmp_path, step=0.5e-3)
+    fails(run(tmp_path, *CHOP, vdd=3.0))
+
+
+def test_chop_clock_stopped(tmp_path):
+    chop_file(tmp_path, extra=None)
+    edit(tmp_path / "chop.dat", lambda lines: lines[:1] + [
+        " ".join(fields[:4] + ["0"]) if float(fields[0]) > 31e-6 else line
+        for line, fields in ((line, line.split()) for line in lines[1:])])
+    fails(run(tmp_path, *CHOP, vdd=3.0))
+
+
+# chopped mode on a supply ramp
+
+RAMP_START = 3e-6
+CHOP_RAMP = ["chop-ramp", "--ramp-time", "10e-6", "--window", "30e-6:39.8e-6"]
+
+
+def chop_ramp_file(folder, tau=CHOP_TAU, ripple=1.2e-3, vdd=3.0, extra=None):
+    t = chop_time(45e-6, seed=4)
+    trough = RAMP_START + ripple_wake(tau, ripple)[0]
+    vref = np.where(t < RAMP_START, 0, 1.2 * (1 - np.exp(-(t - RAMP_START) / tau)) + triangle(t, ripple, trough))
+    if extra is not None:
+        vref = vref + extra(t)
+    p1 = np.minimum(clock(t, RAMP_START + 0.137e-6, vdd), vdd * t / 10e-6)
+    write(folder, "chop_ramp.dat", ["time", "v(vref)", "p1"], zip(t, vref, p1))
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
+def test_chop_ramp_wake_with_ripple(tmp_path, vdd):
+    chop_ramp_file(tmp_path, vdd=vdd)
+    values = figures(run(tmp_path, *CHOP_RAMP, vdd=vdd))
+    expected = RAMP_START + ripple_wake(CHOP_TAU, 1.2e-3)[1] - 10e-6 * 2.4 / vdd
+    assert values["chop_wake_supply_us"] == pytest.approx(1e6 * expected, abs=0.01)
+    assert values["chop_freq_supply_mhz"] == pytest.approx(2.0, rel=1e-3)
+    assert values["chop_ripple_supply_mv"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_chop_ramp_peak(tmp_path):
+    chop_ramp_file(tmp_path, ripple=0.2e-3, extra=bump(25e-6, 0.05))
+    assert figures(run(tmp_path, *CHOP_RAMP, vdd=3.0))["chop_peak_supply_v"] == pytest.approx(1.25, abs=2e-3)
+
+
+def test_chop_ramp_not_settled(tmp_path):
+    chop_ramp_file(tmp_path, tau=10e-6)
+    result = run(tmp_path, *CHOP_RAMP, vdd=3.0)
+    assert "note: not settled" in result.stdout.splitlines()
+    assert figures(result)["chop_wake_supply_us"] == pytest.approx(39.8 - 8, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, args, vdd", [
+    (None, CHOP_RAMP, 3.0),
+    (lambda lines: [lines[0].replace("v(vref)", "v(vbg)")] + lines[1:], CHOP_RAMP, 3.0),
+    (set_field(4000, 2, "3.0x"), CHOP_RAMP, 3.0),
+    ("", CHOP_RAMP, 2.0),
+    ("", CHOP_RAMP[:-2] + ["40e-6:50e-6"], 3.0),
+    ("", CHOP_RAMP[:-2] + ["30e-6:30.9e-6"], 3.0),
+    ("", CHOP_RAMP[:-2] + ["5e-6:39.8e-6"], 3.0),
+    ("", CHOP_RAMP[:3], 3.0),
+])
+def test_chop_ramp_faults(tmp_path, change, args, vdd):
+    chop_ramp_file(tmp_path)
+    if change != "":
+        spoil(tmp_path, "chop_ramp.dat", change)
+    fails(run(tmp_path, *args, vdd=vdd))
+
+
+# whole-period mean and residual
+
+def clocked_sine(mean=1.0005, amplitude=0.5):
+    t = chop_time(12e-6, seed=5)
+    return t, mean + amplitude * np.sin(2 * np.pi * t / CHOP_PERIOD + 0.3), clock(t, 0.2e-6)
+
+
+def test_whole_period_mean(tmp_path):
+    t, y, p1 = clocked_sine()
+    assert measure.whole_period_mean(t, y, p1, 1.03e-6, 9.71e-6, 1.5) == pytest.approx(1.0005, abs=1e-6)
+
+
+@pytest.mark.parametrize("static_one, static_two", [(1.001, 0.998), (0.998, 1.001)])
+def test_chop_residual_either_order(static_one, static_two):
+    t, y, p1 = clocked_sine()
+    residual = measure.chop_residual(t, y, p1, 1.03e-6, 9.71e-6, 1.5, static_one, static_two)
+    assert residual == pytest.approx(1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("window, statics, spoilt", [
+    ((1.03e-6, 1.9e-6), (1.0, 1.0), None),
+    ((1.03e-6, 13e-6), (1.0, 1.0), None),
+    ((1.03e-6, 9.71e-6), (1.0, math.nan), None),
+    ((1.03e-6, 9.71e-6), (1.0, 1.0), "nan"),
+    ((1.03e-6, 9.71e-6), (1.0, 1.0), "short"),
+])
+def test_chop_residual_faults(window, statics, spoilt):
+    t, y, p1 = clocked_sine()
+    if spoilt == "nan":
+        y[100] = math.nan
+    if spoilt == "short":
+        p1 = p1[:-1]
+    with pytest.raises(measure.Failure):
+        measure.chop_residual(t, y, p1, *window, 1.5, *statics)
 
 
 # loop

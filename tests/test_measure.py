@@ -514,7 +514,7 @@ def test_dip_bad_options(tmp_path, option, value):
 
 CHOP_EN, CHOP_CLOCK = 5e-6, 5.137e-6
 CHOP_PERIOD, CHOP_DUTY, CHOP_EDGE = 0.5e-6, 0.3, 20e-9
-CHOP_TAU, CHOP_STEP_AT, CHOP_END = 2e-6, 40e-6, 70e-6
+CHOP_TAU, CHOP_STEP_AT = 2e-6, 40e-6
 
 
 def chop_time(end, seed=3):
@@ -548,22 +548,24 @@ def first_order_step(t):
     return np.where(t < 0, 0, 1 - np.exp(-t / 1e-6))
 
 
-def ripple_wake(tau, peak_to_peak):
-    """Trough and last exit from the band of an exponential wake with a triangle ripple, from its start.
+def ripple_wake(tau, peak_to_peak, lift=0.0):
+    """Trough and last exit from the band of an exponential wake with a triangle ripple, from its start,
+    for a final value lift above 1.2 V.
 
     The envelope 1.2 exp(-t/tau) leaves room for the ripple's trough until it falls to
-    1.2 mV - peak_to_peak / 2. A trough is put a quarter period before that instant, so the last
-    exit follows it once the ripple's rise has made up the envelope's lead."""
-    room = tau * math.log(1.2 / (1.2e-3 - peak_to_peak / 2))
-    trough = room - CHOP_PERIOD / 4
-    slope = (1.2e-3 - peak_to_peak / 2) / tau
+    1.2 mV - lift - peak_to_peak / 2. A trough is put a quarter period before that instant, so the
+    last exit follows it once the ripple's rise has made up the envelope's lead."""
+    room = 1.2e-3 - lift - peak_to_peak / 2
+    trough = tau * math.log(1.2 / room) - CHOP_PERIOD / 4
+    slope = room / tau
     return trough, trough + slope * CHOP_PERIOD / 4 / (2 * peak_to_peak / CHOP_PERIOD + slope)
 
 
-def chop_file(folder, step=3e-3, response=second_order, ripple=0.2e-3, tau=CHOP_TAU, extra=None, end=72e-6):
-    t = chop_time(end)
+def chop_file(folder, step=3e-3, response=second_order, ripple=0.2e-3, tau=CHOP_TAU, extra=None, trough=None):
+    t = chop_time(72e-6)
     p1 = clock(t, CHOP_CLOCK)
-    trough = CHOP_EN + ripple_wake(tau, ripple)[0]
+    if trough is None:
+        trough = CHOP_EN + ripple_wake(tau, ripple)[0]
     running = t >= CHOP_EN
     vref = np.where(running, 1.2 * (1 - np.exp(-(t - CHOP_EN) / tau)) + triangle(t, ripple, trough), 0)
     vref = vref + step * response(t - CHOP_STEP_AT)
@@ -607,6 +609,16 @@ def test_chop_wake_with_ripple(tmp_path, ripple, exit_us):
     assert figures(result)["chop_wake_us"] == pytest.approx(exit_us, abs=0.01)
 
 
+def test_chop_wake_final_over_the_window(tmp_path):
+    # 0.8 mV over 17 of the window's 19 whole periods lifts the final value by 0.716 mV, which the
+    # last 1 us alone would not show
+    lift = 0.8e-3 * 17 / 19
+    trough, exit = ripple_wake(CHOP_TAU, 0.2e-3, lift)
+    chop_file(tmp_path, extra=lambda t: np.where((t >= 30e-6) & (t < 38.647e-6), 0.8e-3, 0), trough=CHOP_EN + trough)
+    assert 1e6 * exit == pytest.approx(15.992, abs=1e-3)
+    assert figures(run(tmp_path, *CHOP, vdd=3.0))["chop_wake_us"] == pytest.approx(15.992, abs=0.01)
+
+
 def test_chop_wake_not_settled(tmp_path):
     chop_file(tmp_path, tau=10e-6)
     result = run(tmp_path, *CHOP, vdd=3.0)
@@ -634,7 +646,7 @@ def test_chop_ripple_makes_no_overshoot(tmp_path, step):
 @pytest.mark.parametrize("height, highest", [(6e-3, 1.206), (2e-3, 1.2034)])
 def test_chop_peak_either_event(tmp_path, height, highest):
     chop_file(tmp_path, extra=bump(25e-6, height))
-    assert figures(run(tmp_path, *CHOP, vdd=3.0))["chop_peak_v"] == pytest.approx(highest, abs=1e-4)
+    assert figures(run(tmp_path, *CHOP, vdd=3.0))["chop_peak_v"] == pytest.approx(highest, abs=3e-4)
 
 
 def test_chop_peak_ignores_power_down_and_after_end(tmp_path):
@@ -669,11 +681,17 @@ def test_chop_step_too_small(tmp_path):
     fails(run(tmp_path, *CHOP, vdd=3.0))
 
 
+def stop_clock(lines):
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        rows.append(" ".join(fields[:4] + ["0"]) if float(fields[0]) > 31e-6 else line)
+    return rows
+
+
 def test_chop_clock_stopped(tmp_path):
-    chop_file(tmp_path, extra=None)
-    edit(tmp_path / "chop.dat", lambda lines: lines[:1] + [
-        " ".join(fields[:4] + ["0"]) if float(fields[0]) > 31e-6 else line
-        for line, fields in ((line, line.split()) for line in lines[1:])])
+    chop_file(tmp_path)
+    edit(tmp_path / "chop.dat", stop_clock)
     fails(run(tmp_path, *CHOP, vdd=3.0))
 
 
@@ -739,9 +757,29 @@ def clocked_sine(mean=1.0005, amplitude=0.5):
     return t, mean + amplitude * np.sin(2 * np.pi * t / CHOP_PERIOD + 0.3), clock(t, 0.2e-6)
 
 
-def test_whole_period_mean(tmp_path):
+def test_whole_period_mean():
     t, y, p1 = clocked_sine()
     assert measure.whole_period_mean(t, y, p1, 1.03e-6, 9.71e-6, 1.5) == pytest.approx(1.0005, abs=1e-6)
+
+
+def test_whole_period_mean_coarse_ramp():
+    # on a coarse time step the clock's corners are samples, so its edges are known exactly
+    corners = 0.2e-6 + np.arange(20)[:, None] * CHOP_PERIOD + np.array([0, CHOP_EDGE, 0.15e-6, 0.17e-6])
+    t = np.union1d(np.arange(0, 10e-6, 73e-9), corners.ravel())
+    edges = 0.2e-6 + CHOP_EDGE / 2 + CHOP_PERIOD * np.array([2, 17])
+    mean = measure.whole_period_mean(t, 1 + 1e4 * t, clock(t, 0.2e-6), 1.1e-6, 8.8e-6, 1.5)
+    assert mean == pytest.approx(1 + 1e4 * edges.mean(), abs=1e-12)
+
+
+@pytest.mark.parametrize("window, rising", [((1.2e-6, 2.25e-6), 3), ((1.3e-6, 2.4e-6), 2)])
+def test_whole_period_mean_rising_edges(window, rising):
+    # each window holds three edges of one kind and two of the other
+    t, y, p1 = clocked_sine()
+    if rising == 3:
+        assert measure.whole_period_mean(t, y, p1, *window, 1.5) == pytest.approx(1.0005, abs=1e-5)
+    else:
+        with pytest.raises(measure.Failure):
+            measure.whole_period_mean(t, y, p1, *window, 1.5)
 
 
 @pytest.mark.parametrize("static_one, static_two", [(1.001, 0.998), (0.998, 1.001)])

@@ -1,7 +1,7 @@
 # SOPAR: typical-corner characterization (make), the drawn core (make layout), sign-off with
 # the tests (make test) and the datasheet's curves (make plots). Results go to build/.
 
-BENCHES := drift wake ramp dip startup psrr loop
+BENCHES := drift wake ramp dip startup psrr loop chop chop_ramp chop_residual chop_loop
 CONFIG  := signoff/sopar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAR    := build/char

@@ -9,6 +9,7 @@ rt3 D3 TRIM3 1k
 rt2 D2 TRIM2 1k
 rt1 D1 TRIM1 1k
 rt0 D0 TRIM0 1k
+rch 0 CHOP 1k
 vt4 D4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vt3 D3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vt2 D2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -16,7 +17,7 @@ vt1 D1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vt0 D0 0 {vdd*(code - 2*floor(code/2))}
 vcode CODE 0 {code}
 
-xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
 .control

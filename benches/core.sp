@@ -1,5 +1,6 @@
 SOPAR core: PTAT drop across R1 in the closed loop, mid trim code, from a 10 us supply ramp
 .include cells/sopar.spice
+.include cells/sopar_clock.spice
 .include cells/sopar_start.spice
 .include cells/sopar_opamp.spice
 .include cells/sopar_pwl.spice
@@ -12,8 +13,9 @@ rt3 0 TRIM3 1k
 rt2 0 TRIM2 1k
 rt1 0 TRIM1 1k
 rt0 0 TRIM0 1k
+rch 0 CHOP 1k
 
-xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
 .control

@@ -15,8 +15,9 @@ rt3 D3 TRIM3 1k
 rt2 D2 TRIM2 1k
 rt1 D1 TRIM1 1k
 rt0 D0 TRIM0 1k
+rch 0 CHOP 1k
 
-xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
 .control

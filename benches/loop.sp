@@ -9,11 +9,13 @@ rt3 0 TRIM3 1k
 rt2 0 TRIM2 1k
 rt1 0 TRIM1 1k
 rt0 0 TRIM0 1k
+rch 0 CHOP 1k
 
 * the top netlist opened at VBG; vinj and iinj inject, vload senses the load side
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
 xstart EN VBGL A B PB ENB DIP VDD 0 sopar_start
-xopamp A B OUT PB ENB DIP VDD 0 sopar_opamp
+xclock ENB CHOP PB P1 P1B P2 P2B VDD 0 sopar_clock
+xopamp A B OUT PB ENB DIP CHOP DIP P1 P1B P2 P2B VDD 0 sopar_opamp
 xpwl PB NB ENB VDD 0 sopar_pwl
 xcore VBGL A B NB T5 T4 T3 T2 T1 VREF 0 sopar_core
 vinj VBG OUT dc 0 ac 1

@@ -547,6 +547,32 @@ def chop_ramp(args):
     ]
 
 
+def chop_residual_figures(args):
+    folder = data_folder(args)
+    vdd = supply_voltage()
+    static = read_scalars(folder, "chop_static.dat")
+    names = ("ab_one", "vref_one", "ab_two", "vref_two")
+    missing = [name for name in names if name not in static]
+    if missing:
+        fail(f"chop_static.dat: no column {' '.join(missing)}")
+    data = read_table(folder, "chop_residual.dat", ["time", "ab", "vref", "p1"])
+    t = time_axis(data["time"])
+    first, last = args.window
+    threshold = 0.5 * vdd
+    residual_in = chop_residual(t, data["ab"], data["p1"], first, last, threshold,
+                                static["ab_one"], static["ab_two"])
+    residual_vref = chop_residual(t, data["vref"], data["p1"], first, last, threshold,
+                                  static["vref_one"], static["vref_two"])
+    return [
+        figure("chop_static_one_v", static["vref_one"]),
+        figure("chop_static_two_v", static["vref_two"]),
+        figure("chop_static_v", (static["vref_one"] + static["vref_two"]) / 2),
+        figure("chop_clocked_v", whole_period_mean(t, data["vref"], data["p1"], first, last, threshold)),
+        figure("chop_residual_in_uv", 1e6 * residual_in),
+        figure("chop_residual_vref_mv", 1e3 * residual_vref),
+    ]
+
+
 # loop gain
 
 def loop(args):
@@ -937,6 +963,10 @@ def parser():
     command.add_argument("--ramp-time", type=positive, required=True)
     command.add_argument("--window", type=window, required=True)
     command.set_defaults(run=chop_ramp)
+
+    command = commands.add_parser("chop-residual", parents=[common])
+    command.add_argument("--window", type=window, required=True)
+    command.set_defaults(run=chop_residual_figures)
 
     command = commands.add_parser("loop", parents=[common])
     command.add_argument("--file", default="loop.dat")

@@ -14,8 +14,9 @@ rt3 VDD TRIM3 1k
 rt2 VDD TRIM2 1k
 rt1 VDD TRIM1 1k
 rt0 VDD TRIM0 1k
+rch 0 CHOP 1k
 
-xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
 .control

@@ -1,4 +1,5 @@
 SOPAR op-amp offset: the op-amp alone at the working point of the trimmed circuit, {vdd}
+.include cells/sopar_clock.spice
 .include cells/sopar_core.spice
 .include cells/sopar_opamp.spice
 .include cells/sopar_pwl.spice
@@ -19,9 +20,11 @@ rt3 D3 TRIM3 1k
 rt2 D2 TRIM2 1k
 rt1 D1 TRIM1 1k
 rt0 D0 TRIM0 1k
+rch 0 CHOP 1k
 
 xstart EN VBG A B PB ENB DIP VDD 0 sopar_start
-xopamp A B OUT PB ENB DIP VDD 0 sopar_opamp
+xclock ENB CHOP PB P1 P1B P2 P2B VDD 0 sopar_clock
+xopamp A B OUT PB ENB DIP CHOP DIP P1 P1B P2 P2B VDD 0 sopar_opamp
 vload OUT VBG 0
 xpwl PB NB ENB VDD 0 sopar_pwl
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T5 T4 T3 T2 T1 B PB VDD 0 sopar_trim
@@ -40,7 +43,8 @@ bleg LEG 0 V = v(B)
 bload OUTS 0 I = i(vload)
 bservo INS 0 V = v(LEG) + 0.02*tanh((v(VBG) - v(OUTS))/0.02)
 xbias EN OUTS INS LEG PBS ENBS DIPS VDD 0 sopar_start
-xamp INS LEG OUTS PBS ENBS DIPS VDD 0 sopar_opamp
+xclocks ENBS CHOP PBS P1S P1BS P2S P2BS VDD 0 sopar_clock
+xamp INS LEG OUTS PBS ENBS DIPS CHOP DIPS P1S P1BS P2S P2BS VDD 0 sopar_opamp
 .nodeset v(OUTS)=1.235 v(INS)=0.69
 
 .control

@@ -9,12 +9,13 @@ rt3 0 TRIM3 1k
 rt2 0 TRIM2 1k
 rt1 0 TRIM1 1k
 rt0 0 TRIM0 1k
+rch 0 CHOP 1k
 
 * EN: off 20 us, on 30 us, off 1 us, on 29 us
 ven ENS 0 pwl(0 0 20u 0 20.01u {vdd} 50u {vdd} 50.01u 0 51u 0 51.01u {vdd})
 ren ENS EN 1k
 
-xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
+xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
 .control

@@ -173,7 +173,9 @@ bcm B 0 V = pwl(temper, {v_b})
 bservo A 0 V = v(B) + 0.05*tanh((pwl(temper, {v_bg}) - v(VBG))/0.05)
 bload VBG 0 I = pwl(temper, {i_load})
 xstart EN VBG A B PB ENB DIP VDD 0 sopar_start
-xop A B VBG PB ENB DIP VDD 0 sopar_opamp
+rch 0 CHOP 1k
+xclock ENB CHOP PB P1 P1B P2 P2B VDD 0 sopar_clock
+xop A B VBG PB ENB DIP CHOP DIP P1 P1B P2 P2B VDD 0 sopar_opamp
 .nodeset v(VBG)={v_bg0}
 {options}
 

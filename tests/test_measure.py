@@ -806,6 +806,53 @@ def test_chop_residual_faults(window, statics, spoilt):
         measure.chop_residual(t, y, p1, *window, 1.5, *statics)
 
 
+
+def residual_files(folder, ab_mean=30e-6, vref_mean=1.2003, statics=(-20e-6, 1.2005, 24e-6, 1.2009)):
+    t = chop_time(12e-6, seed=7)
+    p1 = clock(t, 0.2e-6)
+    square = np.where(p1 > 1.5, 1.0, -1.0)
+    ab = ab_mean + 40e-6 * square + 10e-6 * np.sin(2 * np.pi * t / CHOP_PERIOD)
+    vref = vref_mean + 0.2e-3 * triangle(t, 1.0, 0.3e-6)
+    write(folder, "chop_residual.dat", ["time", "ab", "vref", "p1"], zip(t, ab, vref, p1))
+    names = ["ab_one", "vref_one", "ab_two", "vref_two"]
+    write(folder, "chop_static.dat", names, [statics])
+
+
+RESIDUAL = ["chop-residual", "--window", "1.03e-6:9.71e-6"]
+
+
+def test_chop_residual_figures(tmp_path):
+    # the square is high for 30 % of each period, so it adds 40 uV * (0.3 - 0.7) to the clocked
+    # mean; the static phases' mean is 2 uV
+    residual_files(tmp_path)
+    values = figures(run(tmp_path, *RESIDUAL, vdd=3.0))
+    assert values["chop_residual_in_uv"] == pytest.approx(30 - 16 - 2, abs=0.5)
+    assert values["chop_residual_vref_mv"] == pytest.approx((1.2003 - 1.2007) * 1e3, abs=1e-3)
+    assert values["chop_static_v"] == pytest.approx(1.2007, abs=1e-7)
+    assert values["chop_clocked_v"] == pytest.approx(1.2003, abs=1e-6)
+
+
+@pytest.mark.parametrize("statics", [(-20e-6, 1.2005, 24e-6, 1.2009), (24e-6, 1.2009, -20e-6, 1.2005)])
+def test_chop_residual_static_order(tmp_path, statics):
+    residual_files(tmp_path, ab_mean=2e-6, statics=statics)
+    values = figures(run(tmp_path, *RESIDUAL, vdd=3.0))
+    assert values["chop_static_one_v"] == pytest.approx(statics[1], abs=1e-7)
+    assert values["chop_residual_vref_mv"] == pytest.approx(-0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("chop_static.dat", None),
+    ("chop_residual.dat", None),
+    ("chop_static.dat", lambda lines: [lines[0].replace("ab_two", "ab_2"), lines[1]]),
+    ("chop_static.dat", lambda lines: [lines[0], lines[1].replace("e-05", "x-05", 1)]),
+    ("chop_residual.dat", lambda lines: lines[:50] + ["1.0e-6 garbled"] + lines[51:]),
+])
+def test_chop_residual_bad_input(tmp_path, name, change):
+    residual_files(tmp_path)
+    spoil(tmp_path, name, change)
+    fails(run(tmp_path, *RESIDUAL, vdd=3.0))
+
+
 # loop
 
 def loop_file(folder, gain, f=None):

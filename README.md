@@ -16,8 +16,14 @@ of 0.31 mV, and a dummy of the pair's device at A gives both legs the same suppl
 the rejection holds above the loop's bandwidth. The trim changes R2b alone, so one code sets
 both value and slope; its switches take their gate drive from a rail derived from the bias, so
 their on-resistance does not follow the supply.
+A strap pin, CHOP, selects a second mode for the op-amp's offset and flicker noise: the large
+pair is switched off, a small PMOS pair drives the second stage through a folded cascode with
+choppers at its inputs and at low-impedance nodes of equal voltage, and a ripple loop senses
+the chopped stage's offset where it is still DC and cancels it, so VREF carries a ripple of
+0.1 to 0.5 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
+chopped stage draws no current.
 The core (pnp array, ratio resistors and lead capacitors) is drawn in Magic and simulated from
-its extraction; the other blocks are hand-written netlists.
+its extraction; the other blocks are SPICE netlists.
 
 At enable, a one-shot BOOST (the fast-charge path) lets two nfet followers lift the leg nodes A
 and B to a replica pnp's V_EB, so both legs conduct at once instead of charging through R2a and
@@ -41,13 +47,16 @@ supply's return without overshoot (rows dip_settle, dip_peak and dip_spike).
    EN ---->[ sopar_start ]--PB (PTAT bias)-------------+------------------+
               | bias cell and its start-up              |                  |
               | pull-downs while EN is low              |                  |
-              | BOOST one-shot: fast charge of A, B     v                  v
-              | supply monitor --DIP-->           [ sopar_opamp ]    [ sopar_pwl ]
-              |                            INP=A -->+        |             | I_PW
-              |                            INN=B -->-   OUT  +--> VBG      v
-              +---- A, B (fast charge) ----------------------+-----> NB (base node)
-                                                             |
-      +------------------------------------------------------+--------------------+
+              | BOOST one-shot: fast charge of A, B     |                  |
+              | supply monitor --DIP-->--------+        v                  v
+              |                                |  [ sopar_opamp ]    [ sopar_pwl ]
+ CHOP --->[ sopar_clock ]--P1 P1B P2 P2B------>|  plain: large pair      | I_PW
+              relaxation oscillator, stopped   |  chopped: small pair,    |
+              while CHOP or EN is low          |  choppers, ripple loop   |
+                                     INP=A -->+|            OUT +--> VBG  v
+              +---- A, B (fast charge) ------------------------+-----> NB (base node)
+                                                               |
+      +--------------------------------------------------------+------------------+
       | sopar_core (drawn)   R2a    R2b (fixed, T5..T1 segments)    Rd1             |
       |              A --+    VBG --+--[segments]-- B --R1-- E2 +   +-- VREF (3 pF) |
       |            Q1 (x2)                          Q2 (x16)        Rd2             |
@@ -59,12 +68,18 @@ supply's return without overshoot (rows dip_settle, dip_peak and dip_spike).
 
 | Cell | Ports | Contents |
 |---|---|---|
-| sopar | VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF | top netlist, instances only |
+| sopar | VDD VSS EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF | top netlist, instances only |
 | sopar_core | VBG A B NB T5 T4 T3 T2 T1 VREF VSS | drawn: pnp array, R_B, unit res_high_po ratios with the R2b segments, output divider, lead capacitors |
-| sopar_opamp | INP INN OUT PB ENB DIP VDD VSS | two-stage Miller op-amp, PMOS input pair with four-device nfet mirror stacks, filtered source gate and headroom cascode, supply-ripple dummy and balance capacitors at A and B, zero-state kick, hold of VBG while DIP is high |
+| sopar_opamp | INP INN OUT PB ENB DIP CHOP HOLD P1 P1B P2 P2B VDD VSS | two-stage Miller op-amp. Plain mode (CHOP low): PMOS input pair with four-device nfet mirror stacks, filtered source gate and headroom cascode, supply-ripple dummy and balance capacitors at A and B, zero-state kick, hold of VBG while DIP is high. Chopped mode (CHOP high): the large pair's tail is switched off and a small PMOS pair drives X1 through a folded cascode, with choppers at its inputs, at the cascode sources and at the top sources' mid nodes; a ripple loop senses the offset left at the folding nodes and cancels it, held at no correction while HOLD (DIP) is high and for about 5 µs after enable |
+| sopar_clock | ENB CHOP PB P1 P1B P2 P2B VDD VSS | chopper clock: two PB-fed ramps, one a phase, against a PB copy into a resistor, a phase latch and non-overlapping phases with their complements; static and drawing no current while CHOP or EN is low |
 | sopar_pwl | PB NB ENB VDD VSS | knee transistor on the PTAT node, its current mirrored into NB |
 | sopar_start | EN VBG A B PB ENB DIP VDD VSS | EN buffer, PTAT bias cell with a start-up that reads NBIAS and a copy of the cell's current, supply monitor (DIP), BOOST one-shot re-armed by EN, the bias start-up, DIP and a collapse of VBG, the fast charge of A and B, pull-downs |
 | sopar_trim | TRIM4..TRIM0 T5 T4 T3 T2 T1 B PB VDD VSS | gate rail VG (a PB copy into two pnp junctions), pin buffers on VG, native segment switches |
+
+CHOP is a strap like the trim pins: it is set before the trim, because a part is trimmed in the
+mode in which it runs (the plain op-amp's offset, 0.34 mV σ, times the loop's gain of about 11
+from the input to VREF would move a part trimmed in one mode by about 0.3 % σ in the other), and
+it is never changed in use.
 
 TRIM4 is the most significant bit, and a higher code gives a higher output. SOPAR has no
 digital logic (the trim pins drive static switches), so it has no synthesis, logic bench or
@@ -210,7 +225,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block, and the top netlist |
+| `cells/` | one SPICE subcircuit a block, and the top netlist |
 | `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, dip_threshold, offset), `measure.py`, which reads the settling, peak, current, drift, dip, loop and supply-rejection figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the three benches that only the datasheet uses, and `offset.toml` with the offset bench |
 | `model/` | `sopar_model.py`, the Python model of the core, `bench.py`, the model bench that simulates its parameters and compares it with the whole circuit, and `yield.py`, the trim yield |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |

@@ -25,8 +25,8 @@ the supply leaves the first stage no headroom, and the one-shot fires again when
 the bias cell returns, or when VBG collapses while EN is high.
 
 The core (pnp array, ratio resistors and lead capacitors) is drawn and simulated from its
-extraction. The op-amp, the piecewise branch, the bias and start-up block and the trim
-switches are hand-written netlists.
+extraction. The op-amp, the chopper clock, the piecewise branch, the bias and start-up block
+and the trim switches are SPICE netlists.
 
 ## Block diagram
 
@@ -60,10 +60,13 @@ switches are hand-written netlists.
 | VSS | ground | 0 V | ground and substrate, which holds the pnp collectors |
 | EN | input | CMOS, VDD domain | high enables the reference and low powers it down (each rising edge fires BOOST) |
 | TRIM4..TRIM0 | input | CMOS, VDD domain | static trim code, TRIM4 the most significant bit (a higher code gives a higher output) |
+| CHOP | input | CMOS, VDD domain | static mode strap: low for the plain op-amp, high for the chopped first stage and its clock. It is fixed before the trim, since a part is trimmed in the mode in which it runs, and is never changed in use |
 | VREF | output | 1.200 V | reference output, resistive (about 17 kΩ, see below), to VSS while EN is low |
 
 Every input drives a CMOS gate and has no pull resistor, so no input may be left floating. The
-testbenches drive EN and the trim pins from VDD or VSS through 1 kΩ.
+testbenches drive EN, CHOP and the trim pins from VDD or VSS through 1 kΩ. With CHOP low the
+chopper clock is stopped and static, the chopped stage draws no current, and every figure of
+this datasheet applies; the chopped mode's figures are in its own section below.
 
 ## Operating conditions
 

@@ -419,3 +419,67 @@ line says otherwise.
   corner but wake_supply_stretch at fs (2.54 us). What is left at ss is mostly cause 4, which a
   smaller Miller capacitor would shorten at the cost of psrr_min (0.76 pF gave -1.27 dB at sf,
   see S8); not tried again here.
+
+## Chopped mode: the first stage and its ripple loop
+- Seen, with a stand-in clock (ideal pulses through 1 kOhm) at tt, ss and ff, in a block-level
+  scratch deck:
+  1. A first ripple loop that sensed F1 - F2 with a plain 5-transistor stage and chopped its
+     output at the integrator node: with the chopped pair skewed by 4 mV (about 3 sigma) the
+     ripple stayed at 1.1 to 3.5 mV. The integrator node sat 30 mV from the stage's diode
+     node, and the output chopper's node capacitance, switched between them at 2 MHz, leaked
+     the integrator: the loop's gain was about 70 instead of several hundred. Fix: a Miller
+     stage (xg, xci) holds the chopped output at the diode's level; the skewed ripple fell to
+     0.20 to 0.26 mV, the same as without the skew.
+  2. The ripple loop's integrator, referred to the filtered node DF, followed DF's slow
+     settling (8 us); referred to VSS and held at D's level until its release it settles in
+     about 5 us.
+  3. Released at enable, the loop wound up while the main loop slewed (130 mV at its output)
+     and shifted VREF by 4 mV for tens of us. Fix: the hold-off timer (TD), which ties the
+     loop's nodes to D for about 5 us after enable (tt), so it starts from no correction once
+     the main loop has settled.
+  4. Residual of the clocked output against the static phases: 104 uV at the input and
+     -1.4 mV at VREF at ff, 161 uV and -2.1 mV at ff_passives_high. It did not depend on the
+     switches (ideal switches gave the same) but on the clock frequency (20, 107 and 225 uV
+     at 1, 2 and 4 MHz): the cascodes' drains sat at H (the top mirror's diode, VDD - 1.4 V)
+     and at X1 (1.0 V), so F1 and F2 moved by about 1.5 mV at each swap. Fix: the mirror
+     moved to the folding sinks, whose gate is the diode-side cascode's drain H, so H sits
+     near X1 and the top devices are plain sources; the residual fell to -28 to +1 uV at the
+     input and at most 0.36 mV at VREF (chop_residual, every corner, -40, 27 and 85 C).
+  5. A floating TAIL of the large pair in the chopped mode charged during the supply ramp and
+     leaked into X1 for tens of us (chop_wake_supply 10.3 to 16.4 us). Fix: xcxt holds TAIL at
+     VSS in the chopped mode; 5.6 to 7.7 us at five corners.
+- Known from a run that was not repeated on the final circuit: with the top sources skewed by
+  1 sigma (4 mV), the ripple was 1.1 to 1.3 mV at tt and ff. The ripple loop senses only the
+  F-side offset, so it does not remove the top sources' mismatch; not addressed.
+
+## Chopper clock
+- Seen: a first relaxation oscillator with a single ramp, a one-shot and a transmission-gate
+  toggle drew 3.4 uA at tt and double-toggled: charge coupled into the latch's small storage
+  nodes at each clock edge. A NAND master-slave fixed the toggle, but the frequency still
+  moved with ngspice's step: 3.3, 2.4 and 2.2 MHz at ff for 10 ns, 4 ns and 1 ns steps.
+- Fix: two ramps, one a phase, each with its own comparator and each emptied by the other
+  phase's output, so every comparator holds its latch input until the phase has changed;
+  1.36 uA at tt once its bias copies took their gate from a switched rail (PBK) instead of a
+  switched source, which had let 0.33 uA flow with CHOP low. The chopped benches run with `.options trtol=1`, which gives the 1 ns step's
+  figures at 10 ns steps (2.30 against 2.23 MHz at ff, 1.322 against 1.319 MHz at
+  ff_passives_high) in about 50 s a run.
+
+## Chopped wake-up at ff_passives_high
+- Seen: chop_wake_supply 12.94 us at ff_passives_high, met at the other five corners (5.6 to
+  7.7 us). VREF climbs with the supply until about 13 us as in the plain mode, but the ripple
+  loop is released at about 6.3 us, during the climb, winds up, and VREF wanders by +-1.5 mV
+  until about 19.6 us. With the loop held, the same ramp settles at about 13.5 us (6.9 us
+  after the 2.4 V crossing).
+- Attempts (chop_wake_supply and chop_wake at ff_passives_high):
+  1. A longer hold-off (14 x 14 um instead of 10 x 10 um timing capacitor): 13.8 us, and
+     chop_wake from EN grew to 11.1 us at ss. Not kept.
+  2. A faster sense filter at F1 and F2 (6 x 6 um instead of 11 x 11 um): 12.88 us. Kept.
+  3. A slower ripple loop (integrator 56 x 56 um instead of 40 x 40 um): 15.9 us, and chop_wake
+     10.9 us at ff. Not kept.
+  4. The RC filter between the integrator and the correction pair removed, which took phase
+     from the ripple loop: 9.24 us, but chop_wake from EN 10.67 us at the same corner (the
+     loop still rang at its release); with it, a hold-off of 12 x 12 um: 9.26 us and 7.13 us.
+     Kept.
+- State: met at every corner; at ss and ff_passives_high chop_wake_supply keeps 0.7 to 0.9 us
+  of margin. A release tied to the main loop's settling, rather than to a timer from the
+  bias, would add margin.

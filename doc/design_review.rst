@@ -453,3 +453,61 @@ and failure notes and by running ``.ci/run``, the wake-up at five corners, the p
        the action and its reason, and the history is in doc/failures.md.
      - reading the three netlists.
      - handled
+
+Review of the plan for the chopped mode
+---------------------------------------
+
+The plan's chopped mode was reviewed against the circuit as built, by reading and by short
+scratch runs (Q1 to Q5). Q4, the cost of clocked transients, shaped the benches: one enable
+transient, one supply ramp and one residual bench a corner, with the DC figures left to the
+static phases (not built yet, in ``signoff/pending``). Figures are from ``signoff run
+signoff/sopar.toml`` of 2026-12-25, with the chopped benches at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 10
+
+   * - ID
+     - Failing case and fix
+     - Bench and run
+     - State
+   * - Q1
+     - Chopping the large pair would put its 5.24 pF a device between A and B as 12 to
+       48 kΩ. CHOP switches the large pair's tail off and uses a small pair of its own,
+       80 µm² a device (about 0.12 pF), so its switched gate charge is about 1.8 MΩ at the
+       fastest clock (2.29 MHz at ff), over ten times the legs' 49 kΩ. No row on VREF's
+       difference between the modes was added: the chopped mode's static value differs from
+       the plain mode's by the plain op-amp's own offset (chop_static_v 1.2058 V against
+       1.2026 V at tt), and the shunt itself would show in the clocked residual.
+     - chop_residual_vref (clocked average less the mean of the static phases) within
+       ±0.6 mV at every corner and −40, 27 and 85 °C; chop_clock 1.34 to 2.29 MHz.
+     - handled
+   * - Q2
+     - An output chopper at the Miller node would switch between X1 and X2. The chopped
+       stage is a folded cascode: its output chopper sits at the cascode sources and a second
+       one at the top sources' mid nodes, all low-impedance nodes of equal voltage, and the
+       sinks' mirror takes its gate from the diode-side cascode drain, so both cascodes' drains
+       sit near X1 (with the mirror at the top, the residual reached 161 µV at the input;
+       doc/failures.md). The ripple loop's output chopper sits at the input of a Miller stage
+       that holds it at its diode's voltage.
+     - chop_residual_in within ±50 µV and chop_residual_vref within ±0.6 mV, every corner and
+       −40, 27 and 85 °C; planted fault ripple_loop_phases_swapped (the ripple loop's output
+       chopper with its phases swapped): chop_ripple 50 to 129 mV over the six corners, caught.
+     - handled
+   * - Q3
+     - A static phase hides the running loop. There is no notch filter in the signal path:
+       the offset is chopped out and the ripple loop cancels it at the folding nodes, so the
+       loop has no sampled delay. Stability in the chopped mode is judged by a small step with
+       the clock running (10 nA into leg B, about 4 mV at VREF), and the static-phase margin
+       is printed.
+     - chop_step at most 13 % at every corner; chop_static_phase_margin (clock stopped in
+       phase 1).
+     - handled
+   * - Q5
+     - A part trimmed in one mode and run in the other moves by the plain op-amp's offset
+       times the loop's gain. CHOP is a strap like the trim pins, fixed before the trim, and
+       the pin table and README say that a part is trimmed in the mode in which it runs.
+     - pin table of the datasheet; the chopped mode's own trim and value (chop_value) are not
+       built yet and stand in ``signoff/pending``.
+     - handled
+

@@ -20,7 +20,7 @@ A strap pin, CHOP, selects a second mode for the op-amp's offset and flicker noi
 pair is switched off, a small PMOS pair drives the second stage through a folded cascode with
 choppers at its inputs and at low-impedance nodes of equal voltage, and a ripple loop senses
 the chopped stage's offset where it is still DC and cancels it, so VREF carries a ripple of
-0.1 to 0.5 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
+0.13 to 0.32 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
 chopped stage draws no current.
 The core (pnp array, ratio resistors and lead capacitors) is drawn in Magic and simulated from
 its extraction; the other blocks are SPICE netlists.
@@ -104,8 +104,8 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 
 Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c, which ends
 SIGNOFF OPEN with psrr_dc_margin as its one open row (in `signoff/pending`);
-`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 8 min 35 s on 8
-cores, with 231 tests passing and the four planted faults of sopar.toml caught. The core is simulated from its extracted layout (capacitance extracted, no wire
+`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 25 min 5 s on 8
+cores, with 291 tests passing and the five planted faults of sopar.toml caught. The core is simulated from its extracted layout (capacitance extracted, no wire
 resistance) and the other four leaves from their netlists with estimated wire loads; signoff's
 tables call every figure "on the schematic" because not every leaf is drawn. Corners: tt 3.0 V,
 27 °C; ss 2.4 V, −40 °C, resistors and capacitors high; ff 3.6 V, 85 °C, low; sf and fs 2.4 V,
@@ -117,45 +117,62 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 | Row | Limit | tt | ss | ff | sf | fs | ff_passives_high | State |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | ≤ 40 ppm/°C | 7.72 | | | | | | met |
-| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.11 | 26.9 | 18.8 | 9.40 | met |
-| drift_matching (50 samples) | ≤ 60 ppm/°C | 40.0 | | | | | | met |
+| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.06 | 26.6 | 18.8 | 9.32 | met |
+| drift_matching (50 samples) | ≤ 60 ppm/°C | 32.3 | | | | | | met |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | met |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | met |
-| wake_enable | ≤ 10 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | met |
-| wake_supply | ≤ 10 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | met |
+| wake_enable | ≤ 10 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | met |
+| wake_supply | ≤ 10 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | met |
 | startup | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | current_on | ≤ 40 µA | 37.5 | | | | | | met |
-| current_off | ≤ 100 nA | 0.29 | 0.19 | 2.38 | 0.19 | 0.19 | 2.38 | met |
+| current_off | ≤ 100 nA | 0.51 | 0.33 | 4.63 | 0.33 | 0.34 | 4.63 | met |
 | psrr | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | met |
 | phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.6 | 79.7 | met |
-| model_agreement | ≤ 0.5 mV | 0.040 | | | | | | met (model against the transistors) |
+| model_agreement | ≤ 0.5 mV | 0.041 | | | | | | met (model against the transistors) |
 | drift_typical_stretch | ≤ 12 ppm/°C | 7.72 | | | | | | met (stretch) |
-| wake_enable_stretch | ≤ 3 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | missed (stretch) |
-| wake_supply_stretch | ≤ 3 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | met at fs only (stretch) |
+| wake_enable_stretch | ≤ 3 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | missed (stretch) |
+| wake_supply_stretch | ≤ 3 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | met at fs only (stretch) |
 | wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | met |
-| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2046 | 1.2076 | 1.1988 | 1.2044 | met |
-| wake_short_off (project) | ≤ 10 µs | 4.16 | 5.78 | 3.17 | 3.94 | 4.58 | 5.60 | met |
-| dip_settle (project, 12 dips, EN tied to VDD) | ≤ 10 µs | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | met |
-| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | met |
-| dip_spike (project, return edge and 0.5 µs) | ≤ 1.3 V | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | met |
+| ramp_peak (project) | ≤ 1.26 V | 1.2027 | 1.2010 | 1.2048 | 1.2076 | 1.1988 | 1.2044 | met |
+| wake_short_off (project) | ≤ 10 µs | 4.17 | 5.79 | 3.17 | 3.93 | 4.58 | 5.66 | met |
+| dip_settle (project, 12 dips, EN tied to VDD) | ≤ 10 µs | 5.60 | 6.51 | 5.87 | 5.05 | 5.22 | 8.10 | met |
+| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2045 | 1.2078 | 1.1993 | 1.2044 | met |
+| dip_spike (project, return edge and 0.5 µs) | ≤ 1.3 V | 1.2299 | 1.0437 | 1.2236 | 0.7870 | 1.2444 | 1.2297 | met |
 | dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2072 | 1.1988 | 1.2044 | met |
 | startup_skew_plus (project) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | met |
-| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | met |
+| startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2166 | met |
 | trim_room (project, nearer end of the trim range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | met |
 | psrr_working_point, loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |
 | psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | missed at ss, ff, sf, ff_passives_high (pending) |
-| psrr_10k (project) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 46.9 | met |
-| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 7.68 | 6.49 | 7.61 | 4.48 | 7.00 | 8.63 | met |
+| psrr_10k (project) | ≥ 40 dB | 46.4 | 43.8 | 49.2 | 46.0 | 44.8 | 46.8 | met |
+| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 7.89 | 6.64 | 7.59 | 4.59 | 7.31 | 8.80 | met |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 (model) | | | | | | met |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | met |
 | ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.06 to 54.21 over the five corners, extracted | | | | | | met |
 
+Chopped mode (CHOP high), the project's own rows, same run:
+
+| Row | Limit | tt | ss | ff | sf | fs | ff_passives_high | State |
+|---|---|---|---|---|---|---|---|---|
+| chop_clock | 1.2 to 3.0 MHz | 1.82 | 1.43 | 2.29 | 1.85 | 1.79 | 1.34 | met |
+| chop_wake (from EN) | ≤ 10 µs | 6.25 | 8.79 | 5.36 | 5.88 | 7.72 | 7.14 | met |
+| chop_wake_supply (10 µs ramp) | ≤ 10 µs | 5.46 | 9.13 | 6.92 | 4.79 | 7.83 | 9.26 | met |
+| chop_ripple (VREF, peak to peak) | ≤ 0.6 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 | met |
+| chop_ripple_aim (stretch) | ≤ 0.15 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 | met at sf only |
+| chop_peak, chop_peak_supply | ≤ 1.26 V | 1.207 | 1.205 | 1.209 | 1.211 | 1.204 | 1.210 | met |
+| chop_current | ≤ 40 µA | 39.5 | | | | | | met |
+| chop_step (overshoot, clock running) | ≤ 13 % | 1.24 | 0.31 | 0.34 | 0.48 | 1.05 | 0.20 | met |
+| chop_residual_in (−40, 27, 85 °C) | ±50 µV | −2.4 to +2.8 over the six corners | | | | | | met |
+| chop_residual_vref (−40, 27, 85 °C) | ±0.6 mV | −0.034 to +0.044 over the six corners | | | | | | met |
+| chop_static_phase_margin (clock stopped) | ≥ 55° | 101 | 102 | 99.5 | 98.6 | 98.7 | 105 | met |
+
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
 the core extracted, are met at every corner with the extracted core. The mismatch row reads
-40.0 ppm/°C (sample 11); it read 58.0 before the op-amp's offset was reduced and 35.8 on the
-circuit before the supply monitor, whose devices reorder the fixed-seed draws. Over 200
+32.3 ppm/°C (sample 3); the chopped mode's devices reorder the fixed-seed draws, and it read
+40.0 on the circuit before them. The figures of `make matching`, `make offset` and `make yield`
+in this section are from that earlier circuit and were not run again on this one. Over 200
 fixed-seed samples (`make matching`) the median is 12.0 ppm/°C, two samples exceed 40 and none
 exceeds 60 (worst 48.8, sample 51). Over the same samples the largest trim step is 0.301%
 (sample 134), just over the 0.3% that trim_step holds at the corners, and it stands in
@@ -226,7 +243,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top netlist |
-| `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, dip_threshold, offset), `measure.py`, which reads the settling, peak, current, drift, dip, loop and supply-rejection figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the three benches that only the datasheet uses, and `offset.toml` with the offset bench |
+| `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, dip_threshold, offset, and chop, chop_ramp, chop_residual and chop_loop for the chopped mode), `measure.py`, which reads the settling, peak, current, drift, dip, loop, supply-rejection and chopped-mode figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the three benches that only the datasheet uses, and `offset.toml` with the offset bench |
 | `model/` | `sopar_model.py`, the Python model of the core, `bench.py`, the model bench that simulates its parameters and compares it with the whole circuit, and `yield.py`, the trim yield |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
 | `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |

@@ -36,13 +36,16 @@ and the trim switches are SPICE netlists.
    EN ---->[ sopar_start ]--PB (PTAT bias)-------------+------------------+
               | bias cell and its start-up              |                  |
               | pull-downs while EN is low              |                  |
-              | BOOST one-shot: fast charge of A, B     v                  v
-              | supply monitor --DIP-->           [ sopar_opamp ]    [ sopar_pwl ]
-              |                            INP=A -->+        |             | I_PW
-              |                            INN=B -->-   OUT  +--> VBG      v
-              +---- A, B (fast charge) ----------------------+-----> NB (base node)
-                                                             |
-      +------------------------------------------------------+--------------------+
+              | BOOST one-shot: fast charge of A, B     |                  |
+              | supply monitor --DIP-->--------+        v                  v
+              |                                |  [ sopar_opamp ]    [ sopar_pwl ]
+ CHOP --->[ sopar_clock ]--P1 P1B P2 P2B------>|  plain: large pair      | I_PW
+              relaxation oscillator, stopped   |  chopped: small pair,    |
+              while CHOP or EN is low          |  choppers, ripple loop   |
+                                     INP=A -->+|            OUT +--> VBG  v
+              +---- A, B (fast charge) ------------------------+-----> NB (base node)
+                                                               |
+      +--------------------------------------------------------+------------------+
       | sopar_core (drawn)   R2a    R2b (fixed, T5..T1 segments)    Rd1             |
       |              A --+    VBG --+--[segments]-- B --R1-- E2 +   +-- VREF (3 pF) |
       |            Q1 (x2)                          Q2 (x16)        Rd2             |
@@ -141,37 +144,37 @@ project's own, and *stretch* rows gate nothing.
 | Row | Limit | tt | ss | ff | sf | fs | ffph | Source |
 |---|---|---|---|---|---|---|---|---|
 | function_typical (drift at tt, 3.0 V) | ≤ 40 ppm/°C | 7.72 | | | | | | extracted core |
-| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.11 | 26.9 | 18.8 | 9.40 | extracted core |
-| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 40.0 | | | | | | extracted core |
+| drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.06 | 26.6 | 18.8 | 9.32 | extracted core |
+| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 32.3 | | | | | | extracted core |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | extracted core |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | extracted core |
 | trim_room (project, nearer end of the range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | extracted core |
-| wake_enable | ≤ 10 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | extracted core |
-| wake_supply | ≤ 10 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | extracted core |
+| wake_enable | ≤ 10 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | extracted core |
+| wake_supply | ≤ 10 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | extracted core |
 | startup (100 µs after a 1 ms ramp) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | current_on | ≤ 40 µA | 37.5 | | | | | | extracted core |
-| current_off | ≤ 100 nA | 0.29 | 0.19 | 2.38 | 0.19 | 0.19 | 2.38 | extracted core |
+| current_off | ≤ 100 nA | 0.51 | 0.33 | 4.63 | 0.33 | 0.34 | 4.63 | extracted core |
 | psrr (DC, worst of codes 0, 16, 31) | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core |
 | phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.6 | 79.7 | extracted core |
-| model_agreement | ≤ 0.5 mV | 0.040 | | | | | | model against extracted core |
+| model_agreement | ≤ 0.5 mV | 0.041 | | | | | | model against extracted core |
 | drift_typical_stretch (stretch) | ≤ 12 ppm/°C | 7.72 | | | | | | extracted core |
-| wake_enable_stretch (stretch) | ≤ 3 µs | 4.66 | 7.19 | 3.84 | 4.96 | 5.75 | 6.40 | extracted core |
-| wake_supply_stretch (stretch) | ≤ 3 µs | 3.83 | 4.56 | 5.17 | 3.27 | 2.54 | 6.39 | extracted core |
+| wake_enable_stretch (stretch) | ≤ 3 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | extracted core |
+| wake_supply_stretch (stretch) | ≤ 3 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | extracted core |
 | wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | extracted core |
-| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2046 | 1.2076 | 1.1988 | 1.2044 | extracted core |
-| wake_short_off (project, 1 µs off) | ≤ 10 µs | 4.16 | 5.78 | 3.17 | 3.94 | 4.58 | 5.60 | extracted core |
-| dip_settle (project, worst of 12 dips) | ≤ 10 µs | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | extracted core |
-| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | extracted core |
-| dip_spike (project, return windows) | ≤ 1.3 V | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | extracted core |
+| ramp_peak (project) | ≤ 1.26 V | 1.2027 | 1.2010 | 1.2048 | 1.2076 | 1.1988 | 1.2044 | extracted core |
+| wake_short_off (project, 1 µs off) | ≤ 10 µs | 4.17 | 5.79 | 3.17 | 3.93 | 4.58 | 5.66 | extracted core |
+| dip_settle (project, worst of 12 dips) | ≤ 10 µs | 5.60 | 6.51 | 5.87 | 5.05 | 5.22 | 8.10 | extracted core |
+| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2045 | 1.2078 | 1.1993 | 1.2044 | extracted core |
+| dip_spike (project, return windows) | ≤ 1.3 V | 1.2299 | 1.0437 | 1.2236 | 0.7870 | 1.2444 | 1.2297 | extracted core |
 | dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2072 | 1.1988 | 1.2044 | extracted core |
 | startup_skew_plus (project, +1 mV) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | extracted core |
-| startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2165 | extracted core |
+| startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2166 | extracted core |
 | psrr_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | extracted core |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | extracted core |
 | psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core, missed |
-| psrr_10k (project, worst code) | ≥ 40 dB | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 46.9 | extracted core |
-| psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 7.68 | 6.49 | 7.61 | 4.48 | 7.00 | 8.63 | extracted core |
+| psrr_10k (project, worst code) | ≥ 40 dB | 46.4 | 43.8 | 49.2 | 46.0 | 44.8 | 46.8 | extracted core |
+| psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 7.89 | 6.64 | 7.59 | 4.59 | 7.31 | 8.80 | extracted core |
 | loop_working_point (project) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 | | | | | | model |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | extracted core |
@@ -180,8 +183,8 @@ project's own, and *stretch* rows gate nothing.
 Every binding row is met at every corner in that run. psrr_dc_margin, a project row with
 30 dB over the specification's 50 dB at DC, is missed at ss, ff, sf and ff_passives_high and
 stands in `signoff/pending` (see Supply rejection). The stretch row wake_enable_stretch is
-missed at every corner, and wake_supply_stretch is met at fs (2.54 µs) only. Over 200 fixed-seed mismatch samples at tt
-(`make matching` of 2026-12-25, extracted core) the drift after trim has a median of
+missed at every corner, and wake_supply_stretch is met at fs (2.52 µs) only. Over 200 fixed-seed mismatch samples at tt
+(`make matching` of 2026-12-25 on the circuit before the chopped mode, not run again on this one, extracted core) the drift after trim has a median of
 12.0 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 48.8, sample 51), and
 each set of 50 has its worst at 40.0, 48.8, 40.1 and 28.9 ppm/°C.
 
@@ -211,8 +214,8 @@ pair's device at A makes the two legs' ripples equal at every corner. Near the c
 | Supply rejection, worst of codes 0, 16, 31 | tt | ss | ff | sf | fs | ffph | Unit |
 |---|---|---|---|---|---|---|---|
 | DC | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | dB |
-| 10 kHz | 46.5 | 43.9 | 49.3 | 45.8 | 44.9 | 46.9 | dB |
-| Lowest, 1 Hz to 10 MHz | 7.68 | 6.49 | 7.61 | 4.48 | 7.00 | 8.63 | dB |
+| 10 kHz | 46.4 | 43.8 | 49.2 | 46.0 | 44.8 | 46.8 | dB |
+| Lowest, 1 Hz to 10 MHz | 7.89 | 6.64 | 7.59 | 4.59 | 7.31 | 8.80 | dB |
 | Frequency of the lowest | 0.71 | 0.63 | 0.89 | 0.63 | 0.71 | 0.63 | MHz |
 
 From the same run as the table above. Ripple near 0.6 to 0.9 MHz, where a buck converter may
@@ -252,7 +255,10 @@ over all corners. A heavier load needs a buffer.
 | Figure | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
 | Enabled current (current_on) | 37.5 | 26.2 | 50.3 | 28.6 | 29.1 | µA |
-| Power-down current (current_off) | 0.29 | 0.19 | 2.38 | 0.19 | 0.19 | nA |
+| Power-down current (current_off) | 0.51 | 0.33 | 4.63 | 0.33 | 0.34 | nA |
+
+The chopped mode's devices, idle with CHOP low, add about 0.2 nA of leakage to the power-down
+current at tt and 2.3 nA at ff (0.29 and 2.38 nA before them).
 
 The specification bounds the enabled current at tt alone (40 µA). The other corners come from
 the wake benches of the same sign-off run, which print the current at every corner. The trim's
@@ -328,9 +334,9 @@ and the value that VREF settles to after each dip must lie in the trim window (d
 
 | Figure, worst of the twelve dips | tt | ss | ff | sf | fs | ffph | Unit |
 |---|---|---|---|---|---|---|---|
-| Settling from the supply's return (dip_settle) | 5.58 | 6.52 | 5.41 | 5.05 | 5.18 | 8.09 | µs |
-| Highest VREF outside the return windows (dip_peak) | 1.2026 | 1.2010 | 1.2043 | 1.2078 | 1.1988 | 1.2044 | V |
-| Highest VREF in the return windows (dip_spike) | 1.2299 | 1.0350 | 1.2232 | 0.9830 | 1.2430 | 1.2306 | V |
+| Settling from the supply's return (dip_settle) | 5.60 | 6.51 | 5.87 | 5.05 | 5.22 | 8.10 | µs |
+| Highest VREF outside the return windows (dip_peak) | 1.2026 | 1.2010 | 1.2045 | 1.2078 | 1.1993 | 1.2044 | V |
+| Highest VREF in the return windows (dip_spike) | 1.2299 | 1.0437 | 1.2236 | 0.7870 | 1.2444 | 1.2297 | V |
 
 From the sign-off run named under Electrical characteristics, extracted core. The highest
 values outside the return windows are the settled values, so the recovery does not overshoot.
@@ -340,6 +346,42 @@ the dip, first pulls VREF down to about 0.77 V for a few µs (see the curve); it
 traced. Dips within the operating range, other depths, other
 holds and edges faster than 0.1 µs were not simulated. At the crossings ff_low_supply and
 ss_passives_low the worst settling is 4.16 and 4.17 µs (`make crossings`).
+
+## Chopped mode
+
+With CHOP high, the op-amp's large input pair is switched off and a small PMOS pair (80 µm²
+a device) drives the Miller node through a folded cascode. The pair's inputs are chopped
+between A and B, and two output choppers sit at the cascode sources and at the mid nodes of
+the top current sources, so the pair's, the sinks' and the top sources' offsets reach the
+output as a square wave at the clock frequency, which the Miller capacitor turns into a
+triangle. A ripple loop reads the pair's and sinks' offset at the folding nodes, where it is
+still DC, with a chopped sense stage and a Miller integrator, and cancels it with a correction
+pair; it starts from no correction about 5 µs after enable and whenever DIP is high. The clock
+(sopar_clock) steers a PB copy into one ramp capacitor a phase against a PB copy into a
+resistor, so its frequency follows the resistor and capacitor, not the bias current. The
+chopped mode adds 2.0 µA at tt (39.5 against 37.5 µA), the clock's 1.36 µA included; the large pair's 6 µA is off.
+
+| Row (chopped mode) | Limit | tt | ss | ff | sf | fs | ffph |
+|---|---|---|---|---|---|---|---|
+| chop_clock (project) | 1.2 to 3.0 MHz | 1.82 | 1.43 | 2.29 | 1.85 | 1.79 | 1.34 |
+| chop_wake, from EN (project) | ≤ 10 µs | 6.25 | 8.79 | 5.36 | 5.88 | 7.72 | 7.14 |
+| chop_wake_supply, 10 µs ramp (project) | ≤ 10 µs | 5.46 | 9.13 | 6.92 | 4.79 | 7.83 | 9.26 |
+| chop_ripple, peak to peak at VREF (project) | ≤ 0.6 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 |
+| chop_peak, chop_peak_supply (project) | ≤ 1.26 V | 1.207 | 1.205 | 1.209 | 1.211 | 1.204 | 1.210 |
+| chop_current (project) | ≤ 40 µA | 39.5 | | | | | |
+
+The clocked output's average differs from the mean of the chopper's two static phases (the
+clock held and the ripple loop held at no correction) by −2.4 to +2.8 µV at the op-amp's input
+and −0.034 to +0.044 mV at VREF over the six corners at −40, 27 and 85 °C (rows chop_residual_in,
+±50 µV, and chop_residual_vref, ±0.6 mV). A 10 nA step into leg B with the clock running,
+about 4 mV at VREF, overshoots by at most 1.24 % (chop_step, ≤ 13 %). With the clock stopped in
+phase 1 the loop crosses over at 0.30 to 0.52 MHz with a phase margin of 99 to 105°. These figures
+are from the schematic runs of `signoff run signoff/sopar.toml` with the core extracted.
+
+Not yet characterized: the chopped mode's drift, value after its own trim, mismatch and noise
+(all in `signoff/pending`), and its supply dips with EN held high. In one scratch run of an
+earlier version, the top sources' mismatch, which the ripple loop does not read, gave
+1.1 to 1.3 mV of ripple for a 1σ skew. The stretch aim of 0.15 mV of ripple is met at sf only.
 
 ## Noise
 
@@ -581,7 +623,7 @@ draws was not separated.
 | Drift after trim, ppm/°C | Mean | σ | Worst |
 |---|---|---|---|
 | Model, 10,000 draws | 16.1 | 8.0 | 67.3 |
-| Transistors, 50 samples, core extracted | 15.4 | 8.0 | 40.0 |
+| Transistors, 50 samples, core extracted (circuit before the chopped mode) | 15.4 | 8.0 | 40.0 |
 | Transistors, 50 samples, core schematic | 17.0 | 7.1 | 35.0 |
 | Model, op-amp offset alone | 13.2 | 6.3 | 57.6 |
 | Model, pnp IS and XTI alone | 10.0 | 3.3 | 38.1 |

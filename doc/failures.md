@@ -444,7 +444,8 @@ line says otherwise.
      and at X1 (1.0 V), so F1 and F2 moved by about 1.5 mV at each swap. Fix: the mirror
      moved to the folding sinks, whose gate is the diode-side cascode's drain H, so H sits
      near X1 and the top devices are plain sources; the residual fell to -28 to +1 uV at the
-     input and at most 0.36 mV at VREF (chop_residual, every corner, -40, 27 and 85 C).
+     input and at most 0.36 mV at VREF (chop_residual, every corner, -40, 27 and 85 C), and to
+     -2.4 to +2.8 uV and -0.034 to +0.044 mV on the final circuit (CI run).
   5. A floating TAIL of the large pair in the chopped mode charged during the supply ramp and
      leaked into X1 for tens of us (chop_wake_supply 10.3 to 16.4 us). Fix: xcxt holds TAIL at
      VSS in the chopped mode; 5.6 to 7.7 us at five corners.

@@ -512,6 +512,7 @@ def chop(args):
         figure("chop_ripple_mv", 1e3 * span(t, vref, first, last)),
     ]
     lines += settle_lines("chop_wake_us", band_exit(t, vref, enable, enable, last, before, first))
+    lines.append(figure("chop_final_v", before))
     lines.append(figure("chop_peak_v", peak(t, vref, enable, args.end)))
 
     # small step, with the ripple averaged over one clock period
@@ -541,6 +542,7 @@ def chop_ramp(args):
     final = period_mean(t, vref, edges)
     lines = settle_lines("chop_wake_supply_us", band_exit(t, vref, t[0], reference, last, final, first))
     return lines + [
+        figure("chop_final_supply_v", final),
         figure("chop_peak_supply_v", peak(t, vref, t[0], t[-1])),
         figure("chop_ripple_supply_mv", 1e3 * span(t, vref, first, last)),
         figure("chop_freq_supply_mhz", clock_frequency(edges) / 1e6),

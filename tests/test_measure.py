@@ -590,6 +590,8 @@ def test_chop_clock_and_current(tmp_path):
     values = figures(run(tmp_path, *CHOP, vdd=3.0))
     assert values["chop_freq_mhz"] == pytest.approx(2.0, rel=1e-3)
     assert values["chop_current_ua"] == pytest.approx(36 + 10 * CHOP_DUTY, rel=1e-4)
+    # the window's mean of the settled output, ripple and wake tail included
+    assert values["chop_final_v"] == pytest.approx(1.2, abs=2e-5)
 
 
 def test_chop_ripple(tmp_path):
@@ -719,6 +721,14 @@ def test_chop_ramp_wake_with_ripple(tmp_path, vdd):
     assert values["chop_wake_supply_us"] == pytest.approx(1e6 * expected, abs=0.01)
     assert values["chop_freq_supply_mhz"] == pytest.approx(2.0, rel=1e-3)
     assert values["chop_ripple_supply_mv"] == pytest.approx(1.2, abs=0.01)
+    assert values["chop_final_supply_v"] == pytest.approx(1.2, abs=2e-5)
+
+
+def test_chop_ramp_final_in_a_stuck_state(tmp_path):
+    # an output that settles in the zero state settles all the same; its final value shows it
+    chop_ramp_file(tmp_path, extra=lambda t: -0.9 * (t >= RAMP_START))
+    values = figures(run(tmp_path, *CHOP_RAMP, vdd=3.0))
+    assert values["chop_final_supply_v"] == pytest.approx(0.3, abs=2e-5)
 
 
 def test_chop_ramp_peak(tmp_path):

@@ -162,6 +162,8 @@ Chopped mode (CHOP high), the project's own rows, same run:
 | chop_ripple (VREF, peak to peak) | ≤ 0.6 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 | met |
 | chop_ripple_aim (stretch) | ≤ 0.15 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 | met at sf only |
 | chop_peak, chop_peak_supply | ≤ 1.26 V | 1.207 | 1.205 | 1.209 | 1.211 | 1.204 | 1.210 | met |
+| chop_final, chop_final_supply (settled VREF) | 1.14 to 1.26 V | 1.2058 | 1.2036 | 1.2069 | 1.2109 | 1.2012 | 1.2080 | met |
+| chop_clocked_working_point (−40, 27, 85 °C) | 1.14 to 1.26 V | 1.2012 to 1.2120 over the six corners | | | | | | met |
 | chop_current | ≤ 40 µA | 39.5 | | | | | | met |
 | chop_step (overshoot, clock running) | ≤ 13 % | 1.24 | 0.31 | 0.34 | 0.48 | 1.05 | 0.20 | met |
 | chop_residual_in (−40, 27, 85 °C) | ±50 µV | −2.4 to +2.8 over the six corners | | | | | | met |

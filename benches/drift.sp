@@ -20,17 +20,29 @@ rch 0 CHOP 1k
 xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
 
+* solver: in the HSPICE compatibility that the kit needs, ngspice solves every point of a
+* sweep from a cold start (about 500 Newton steps here, through gmin stepping) unless the
+* circuit holds an event-driven element. This A/D bridge on VDD, which loads nothing, makes it
+* start each point from the one before: 6 s a run instead of 80, every drift figure within
+* 0.003 ppm/C of the cold start's. That start needs a tolerance of 1e-5: at the default 1e-3
+* the drift read 7.09 against 7.72 ppm/C at tt, and at 1e-6 some points went to a false state
+aev [VDD] [EVD] evbridge
+.model evbridge adc_bridge(in_low=0.5 in_high=1.0)
+.options reltol=1e-5 vntol=1e-8
+
 .control
 set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
 
-* the code is chosen at 27 C and 3.0 V whatever the corner
+* the code is chosen at 27 C and 3.0 V whatever the corner; the drop across R2a shows the
+* legs running
 option temp=27
 alter vdd dc=3.0
 dc vcode 0 31 1
 let code = v(code)
 let vref = v(vref)
+let vr2a = v(xdut.vbg) - v(xdut.a)
 wrdata trim_ref.dat code vref
 let best = 0
 let k = 1
@@ -42,12 +54,14 @@ while k < 32
 end
 set kept = $&best
 
-* the drop across R2a shows the legs running
-alter vdd dc=$&supply
-dc vcode 0 31 1
-let code = v(code)
-let vref = v(vref)
-let vr2a = v(xdut.vbg) - v(xdut.a)
+* the codes again at the run's supply, unless that is the 3.0 V just swept
+if abs(supply - 3.0) gt 1e-6
+  alter vdd dc=$&supply
+  dc vcode 0 31 1
+  let code = v(code)
+  let vref = v(vref)
+  let vr2a = v(xdut.vbg) - v(xdut.a)
+end
 wrdata trim_vdd.dat code vref vr2a
 
 alter vcode dc=$kept

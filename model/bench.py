@@ -27,7 +27,10 @@ MIN_R2A = 0.1              # volts across R2a of a core in its working state
 # steps a sweep point of the op-amp's servo fell back to gmin stepping and landed at
 # VBG = -0.49 V, so the sweeps get 500
 OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
-TIGHT = "option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
+# the whole circuit's sweep starts every point from a cold start through gmin stepping (no
+# plain Newton attempt first, a gmin step of 3), which with itl2 at 20 instead of 500 gives
+# the same VREF within 2 nV in half the time
+TIGHT = "option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=20"
 
 # the whole circuit is the drift bench's own deck, given the run's models and netlists and a
 # tight tolerance from the kept code on; its code search keeps the default, since it needs
@@ -35,6 +38,14 @@ TIGHT = "option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
 DRIFT_DECK = "benches/drift.sp"
 DRIFT_TOP = ".include cells/sopar.spice\n"
 DRIFT_KEPT = "alter vcode dc=$kept\nop\n"
+# the drift deck starts each sweep point from the one before (its event-driven bridge) at a
+# tolerance of 1e-5; a trial of that start at this bench's 1e-6 sent some points to a false
+# state, so the bridge is left out here and each point starts cold
+DRIFT_SOLVER = """aev [VDD] [EVD] evbridge
+.model evbridge adc_bridge(in_low=0.5 in_high=1.0)
+.options reltol=1e-5 vntol=1e-8
+"""
+MODEL_OPTIONS = ".options noopiter gminfactor=3\n"
 
 
 def circuit_deck(root, header, netlist):
@@ -43,12 +54,13 @@ def circuit_deck(root, header, netlist):
         text = path.read_text()
     except OSError as error:
         fail(f"{path}: {error.strerror}")
-    for anchor in (DRIFT_TOP, DRIFT_KEPT):
+    for anchor in (DRIFT_TOP, DRIFT_KEPT, DRIFT_SOLVER):
         if text.count(anchor) != 1:
             fail(f"{path}: no single line {anchor.splitlines()[0]!r} to build the model bench's deck on")
     title, rest = text.split("\n", 1)
     rest = rest.replace(DRIFT_TOP, f".include {header}\n.include {netlist}\n.include {root}/cells/sopar.spice\n")
     rest = rest.replace(DRIFT_KEPT, f"{TIGHT}\n{DRIFT_KEPT}")
+    rest = rest.replace(DRIFT_SOLVER, MODEL_OPTIONS)
     return f"{title}, for the model bench\n{rest}"
 
 

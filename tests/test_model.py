@@ -275,8 +275,13 @@ def test_circuit_deck_is_the_drift_deck_with_a_tight_sweep(tmp_path):
     assert deck.index(bench.TIGHT) < deck.index("alter vcode dc=$kept") < deck.index("dc temp")
     assert deck.index("dc vcode 0 31 1") < deck.index(bench.TIGHT)
     assert deck.count("wrdata temp.dat") == drift.count("wrdata temp.dat") == 1
+    assert drift.count(bench.DRIFT_SOLVER) == deck.count(bench.MODEL_OPTIONS) == 1
+    assert "adc_bridge" not in deck
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "drift.sp").write_text(drift.replace("alter vcode dc=$kept\n", ""))
+    with pytest.raises(bench.BenchError):
+        bench.circuit_deck(str(tmp_path), "/h.spice", "/n.spice")
+    (tmp_path / "benches" / "drift.sp").write_text(drift.replace(bench.DRIFT_SOLVER, ""))
     with pytest.raises(bench.BenchError):
         bench.circuit_deck(str(tmp_path), "/h.spice", "/n.spice")
 

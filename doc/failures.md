@@ -484,3 +484,40 @@ line says otherwise.
 - State: met at every corner; at ss and ff_passives_high chop_wake_supply keeps 0.7 to 0.9 us
   of margin. A release tied to the main loop's settling, rather than to a timer from the
   bias, would add margin.
+
+## Sign-off run time with the chopped mode
+- Seen: `.ci/run` took 23 min 30 s to 25 min 5 s once the chopped mode was in, against the
+  15 min asked. Of sopar's 7 900 CPU-seconds the drift bench took 5 400 (69 runs of 60 to
+  100 s) and the model bench 226 s (most of it the whole circuit's temperature sweep); the
+  five planted faults then ran for 5.5 min, their six corners two at a time (signoff gives
+  each fault its share of the cores).
+- Cause: with the HSPICE compatibility that signoff sets for this kit, ngspice solves every
+  point of a DC sweep from a cold start, not from the point before (a resistor and a diode
+  took 8 Newton steps a point, as many as their first operating point; 2.6 without that
+  compatibility). A cold start of this circuit fails its plain Newton attempt and goes
+  through gmin stepping: about 500 steps a point, and the idle chopped stage and clock made
+  each step about twice as dear. The compatibility cannot be left out: the kit's models
+  need it.
+- Attempts, measured on the drift deck at tt (80 s a run before):
+  1. Solver options only: KLU, no plain Newton attempt before the gmin stepping and a gmin
+     step of 3 (`.options klu noopiter gminfactor=3`): 40 s, every output of the 69 runs
+     within 8 nV. Classic gmin stepping (`gminsteps=10`) ended at VREF = 1.71 V; KLU at the
+     model bench's tolerance of 1e-6 ended its sweep from 13 C up 1.8 mV off; no plain Newton
+     attempt alone, at that tolerance, 0.97 mV off. Not kept for the drift deck.
+  2. Looking for the element that stops a point converging from the one before (on the
+     wrong premise that ngspice tried that first): nodesets from the 27 C operating point
+     (its operating point in 55 steps instead of 650, but not at -40 C), a 100 MOhm shunt at
+     every node, a looser tolerance; the start cell alone solved each point without gmin
+     stepping once its supply comparator's output SU was held by a source at its own 5.8 mV,
+     and the op-amp alone once its zero-state kick (xmk3) or the mode pull-downs' gate (CHP)
+     were tied, but the whole circuit did not. Nothing changed in the cells.
+  3. Kept: an event-driven element in the drift deck (an A/D bridge on VDD that loads
+     nothing), with which ngspice starts each point from the one before, at a tolerance of
+     1e-5: 6 to 8 s a run, and all 126 drift, value, trim_step and trim_room figures of the
+     69 runs within 0.003 ppm/C and 1 uV of the cold start (which agrees with the model
+     bench's sweep at a tolerance of 1e-6 within 2 nV at tt). At the default tolerance the
+     same start read 7.09 instead of 7.72 ppm/C at tt, and at 1e-6 some points went to a
+     false state. At 3.0 V the deck no longer sweeps the codes twice. The model bench keeps
+     the cold start at its tolerance, with option 1 less KLU and an iteration limit (itl2) of
+     20 instead of 500: 114 s instead of 226, every number it writes within 2 nV.
+- State: see the README for the time of `.ci/run` with these.

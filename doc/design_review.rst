@@ -386,7 +386,7 @@ by short decks on a scratch copy (S1 to S8).
      - minor
      - The trim range is −3.9 % to +4.2 % against about ±4.5 %. It is not widened: ±4.5 % over
        31 steps needs a nominal step of 0.29 %, and mismatch already raises the largest step
-       to 0.301 % (M3). The datasheet states what the range covers instead, and a project row
+       to 0.306 % (M3). The datasheet states what the range covers instead, and a project row
        bounds the room to its nearer end at every corner.
      - row trim_room (at least 1.8 %, 4 σ of the model's untrimmed spread and one step): 3.52
        % at sf to 4.01 % at fs. ``make yield``: the untrimmed output at code 16 has a σ of
@@ -438,7 +438,7 @@ and failure notes and by running ``.ci/run``, the wake-up at five corners, the p
        step of the 200 samples beside the nominal one. With the draws of this circuit one
        sample exceeds 0.3 %, at the midscale step where the 16-unit segment meets the
        lower ones; the locked row judges the corners without mismatch and is met.
-     - ``make matching``: largest step 0.301 % (sample 134, code 15 to 16; 0.267 % nominal,
+     - ``make matching``: largest step 0.306 % (sample 173, code 15 to 16; 0.267 % nominal,
        0.2692 % at sf, the worst corner).
      - open (pending, trim_step_mismatch)
    * - M4

@@ -104,7 +104,7 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 
 Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c, which ends
 SIGNOFF OPEN with psrr_dc_margin as its one open row (in `signoff/pending`);
-`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 25 min 5 s on 8
+`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 13 min 11 s on 8
 cores, with 291 tests passing and the five planted faults of sopar.toml caught. The core is simulated from its extracted layout (capacitance extracted, no wire
 resistance) and the other four leaves from their netlists with estimated wire loads; signoff's
 tables call every figure "on the schematic" because not every leaf is drawn. Corners: tt 3.0 V,
@@ -127,7 +127,7 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 | current_on | ≤ 40 µA | 37.5 | | | | | | met |
 | current_off | ≤ 100 nA | 0.51 | 0.33 | 4.63 | 0.33 | 0.34 | 4.63 | met |
 | psrr | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | met |
-| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.6 | 79.7 | met |
+| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.3 | 77.9 | 76.6 | 79.6 | met |
 | model_agreement | ≤ 0.5 mV | 0.041 | | | | | | met (model against the transistors) |
 | drift_typical_stretch | ≤ 12 ppm/°C | 7.72 | | | | | | met (stretch) |
 | wake_enable_stretch | ≤ 3 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | missed (stretch) |
@@ -173,12 +173,12 @@ Chopped mode (CHOP high), the project's own rows, same run:
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
 the core extracted, are met at every corner with the extracted core. The mismatch row reads
 32.3 ppm/°C (sample 3); the chopped mode's devices reorder the fixed-seed draws, and it read
-40.0 on the circuit before them. The figures of `make matching`, `make offset` and `make yield`
-in this section are from that earlier circuit and were not run again on this one. Over 200
-fixed-seed samples (`make matching`) the median is 12.0 ppm/°C, two samples exceed 40 and none
-exceeds 60 (worst 48.8, sample 51). Over the same samples the largest trim step is 0.301%
-(sample 134), just over the 0.3% that trim_step holds at the corners, and it stands in
-`signoff/pending`. The op-amp's own offset is 0.337 mV σ over 100 samples with none failing
+40.0 on the circuit before them. Over 200 fixed-seed samples (`make matching` of 2026-12-25
+on this circuit) the median is 13.1 ppm/°C, two samples exceed 40 and none exceeds 60 (worst
+42.0, sample 51). Over the same samples the largest trim step is 0.306% (sample 173), just
+over the 0.3% that trim_step holds at the corners, and it stands in `signoff/pending`. The
+figures of `make offset` and `make yield` in this section are from the earlier circuit and
+were not run again on this one. The op-amp's own offset is 0.337 mV σ over 100 samples with none failing
 to converge (`make offset`; 0.426 mV before it was resized), above the 0.25 mV that the margin
 plan budgets, and stays open in
 `signoff/pending` with the trade behind it in `doc/failures.md`.

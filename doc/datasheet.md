@@ -85,8 +85,8 @@ this datasheet applies; the chopped mode's figures are in its own section below.
 The trim code is chosen once at 27 °C and 3.0 V as the code whose output is nearest 1.200 V,
 and is then held on TRIM4..TRIM0. One step moves VREF by 0.267% at tt (trim_step). Over the
 200 fixed-seed mismatch samples of `make matching` of 2026-12-25 (tt, 3.0 V, extracted core)
-the largest step is 0.301%, in sample 134 from code 15 to 16, where the 16-unit segment meets
-the sum of the lower ones. That is 0.001% over the 0.3% of trim_step, which the specification
+the largest step is 0.306%, in sample 173 from code 15 to 16, where the 16-unit segment meets
+the sum of the lower ones. That is 0.006% over the 0.3% of trim_step, which the specification
 judges at the corners without mismatch (0.2692% worst), and stands in `signoff/pending`. The table gives the ends of the
 range at 27 °C and 3.0 V, and the room of the project row trim_room, which is the distance
 from 1.200 V to the nearer end at the worst of 2.4, 3.0 and 3.6 V
@@ -104,13 +104,13 @@ each corner C, extracted core).
 
 The range is narrower than the specification's ±4.5% and is not widened. Over 31 steps,
 ±4.5% needs a nominal step of 0.29%, while mismatch already raises the largest step from
-0.267% to 0.301%, so a wider range would miss the 0.3% of trim_step by more. A larger step would also
+0.267% to 0.306%, so a wider range would miss the 0.3% of trim_step by more. A larger step would also
 mean a new core layout. The range has to cover the spread that mismatch adds to each corner's
 untrimmed output. In the model's 10,000 draws at tt (`make yield` of 2026-12-25, model) the
 output at code 16 before trim has a σ of 0.363% and lies from −1.08% to +1.60% from
 1.200 V, the kept codes run from 10 to 20, no draw keeps code 0 or 31, and every draw's own
 ends lie at least 2.65% from 1.200 V. Over the 200 transistor samples of `make matching` the
-kept codes run from 12 to 18 and the room is at least 3.31%. trim_room asks for 4 σ of the
+kept codes run from 12 to 18 and the room is at least 3.17%. trim_room asks for 4 σ of the
 model's spread and one step, rounded up to 1.8%, at every corner and supply.
 
 Only the 3 pF load was simulated. Another capacitance at VREF loads VBG through Rd1 and so
@@ -155,7 +155,7 @@ project's own, and *stretch* rows gate nothing.
 | current_on | ≤ 40 µA | 37.5 | | | | | | extracted core |
 | current_off | ≤ 100 nA | 0.51 | 0.33 | 4.63 | 0.33 | 0.34 | 4.63 | extracted core |
 | psrr (DC, worst of codes 0, 16, 31) | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core |
-| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.4 | 78.0 | 76.6 | 79.7 | extracted core |
+| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.3 | 77.9 | 76.6 | 79.6 | extracted core |
 | model_agreement | ≤ 0.5 mV | 0.041 | | | | | | model against extracted core |
 | drift_typical_stretch (stretch) | ≤ 12 ppm/°C | 7.72 | | | | | | extracted core |
 | wake_enable_stretch (stretch) | ≤ 3 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | extracted core |
@@ -184,9 +184,9 @@ Every binding row is met at every corner in that run. psrr_dc_margin, a project 
 30 dB over the specification's 50 dB at DC, is missed at ss, ff, sf and ff_passives_high and
 stands in `signoff/pending` (see Supply rejection). The stretch row wake_enable_stretch is
 missed at every corner, and wake_supply_stretch is met at fs (2.52 µs) only. Over 200 fixed-seed mismatch samples at tt
-(`make matching` of 2026-12-25 on the circuit before the chopped mode, not run again on this one, extracted core) the drift after trim has a median of
-12.0 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 48.8, sample 51), and
-each set of 50 has its worst at 40.0, 48.8, 40.1 and 28.9 ppm/°C.
+(`make matching` of 2026-12-25 on this circuit, extracted core) the drift after trim has a
+median of 13.1 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 42.0, sample
+51), and each set of 50 has its worst at 32.3, 42.0, 40.2 and 38.1 ppm/°C.
 
 The settling rows run from EN's 50% point (or, for wake_supply, from the instant a 10 µs ramp
 crosses 2.4 V) to the last exit from a band of 0.1% around the final value. Currents are
@@ -633,8 +633,9 @@ draws was not separated.
 | Model, resistor ratios alone | 8.2 | 0.8 | 10.1 |
 | Model, pnp β alone | 7.7 | 0.4 | 14.9 |
 
-Over 200 transistor samples (`make matching`) the median drift is 12.0 ppm/°C against the
-model's 14.1, and none exceeds 60 ppm/°C (worst 48.8), against 1.0% of the model's sets of 50
+Over 200 transistor samples (`make matching` on this circuit; the model's figures are from
+`make yield` on the circuit before the chopped mode) the median drift is 13.1 ppm/°C against the
+model's 14.1, and none exceeds 60 ppm/°C (worst 42.0), against 1.0% of the model's sets of 50
 that have one. The model's mean lies within 6% of both 50-sample sets and its σ at or above
 them, so its yield is more likely low than high. The op-amp offset is still the largest single
 term; the median worst of 50 draws, 39.5 ppm/°C, is above the 35 ppm/°C that the margin plan

@@ -520,4 +520,6 @@ line says otherwise.
      false state. At 3.0 V the deck no longer sweeps the codes twice. The model bench keeps
      the cold start at its tolerance, with option 1 less KLU and an iteration limit (itl2) of
      20 instead of 500: 114 s instead of 226, every number it writes within 2 nV.
-- State: see the README for the time of `.ci/run` with these.
+- State: `.ci/run` on a fresh clone took 13 min 11 s: sopar's rows 416 s, its five faults
+  328 s (still two corners at a time), every row as before. `make matching` (200 samples)
+  took 2 min 30 s with JOBS=8, every sample with its drift (worst 42.0 ppm/C).

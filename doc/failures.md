@@ -520,6 +520,12 @@ line says otherwise.
      false state. At 3.0 V the deck no longer sweeps the codes twice. The model bench keeps
      the cold start at its tolerance, with option 1 less KLU and an iteration limit (itl2) of
      20 instead of 500: 114 s instead of 226, every number it writes within 2 nV.
+  4. Not kept either: KLU in the clocked benches and the dip bench, 15 to 28% faster, but it
+     moved the chopped figures within their numerical scatter (chop_wake at sf 5.88 to 6.33
+     us, chop_step at ff 0.34 to 0.87 %), which would have left the documented figures behind
+     for little time; and `signoff run -j 32`, which ran the faults' corners in one wave but
+     did a third less work a second on this machine's 8 cores (34 drift runs: 239 s at -j 32,
+     180 s at -j 8).
 - State: `.ci/run` on a fresh clone took 13 min 11 s: sopar's rows 416 s, its five faults
   328 s (still two corners at a time), every row as before. `make matching` (200 samples)
   took 2 min 30 s with JOBS=8, every sample with its drift (worst 42.0 ppm/C).

@@ -526,6 +526,7 @@ line says otherwise.
      for little time; and `signoff run -j 32`, which ran the faults' corners in one wave but
      did a third less work a second on this machine's 8 cores (34 drift runs: 239 s at -j 32,
      180 s at -j 8).
-- State: `.ci/run` on a fresh clone took 13 min 11 s: sopar's rows 416 s, its five faults
-  328 s (still two corners at a time), every row as before. `make matching` (200 samples)
+- State: `.ci/run` on a fresh clone took 13 min 9 s to 14 min 5 s in three runs: sopar's
+  rows 402 to 430 s, its five faults 328 to 365 s (still two corners at a time, 100 to 126 s
+  a corner for the dip and chop faults), every row as before. `make matching` (200 samples)
   took 2 min 30 s with JOBS=8, every sample with its drift (worst 42.0 ppm/C).

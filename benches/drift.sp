@@ -43,7 +43,8 @@ dc vcode 0 31 1
 let code = v(code)
 let vref = v(vref)
 let vr2a = v(xdut.vbg) - v(xdut.a)
-wrdata trim_ref.dat code vref
+let at_vdd = v(vdd)
+wrdata trim_ref.dat code vref at_vdd
 let best = 0
 let k = 1
 while k < 32
@@ -61,8 +62,10 @@ if abs(supply - 3.0) gt 1e-6
   let code = v(code)
   let vref = v(vref)
   let vr2a = v(xdut.vbg) - v(xdut.a)
+  let at_vdd = v(vdd)
 end
-wrdata trim_vdd.dat code vref vr2a
+* each table carries the supply it was swept at, which the measurement checks
+wrdata trim_vdd.dat code vref vr2a at_vdd
 
 alter vcode dc=$kept
 op
@@ -72,6 +75,7 @@ wrdata kept.dat code
 dc temp -40 85 1
 let vref = v(vref)
 let vr2a = v(xdut.vbg) - v(xdut.a)
-wrdata temp.dat vref vr2a
+let at_vdd = v(vdd)
+wrdata temp.dat vref vr2a at_vdd
 .endc
 .end

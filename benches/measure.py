@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 TARGET = 1.200
+REF_VDD = 3.0
 BAND = 1e-3
 WINDOW = 1e-6
 SUPPLY_TOL = 10e-3
@@ -125,10 +126,18 @@ def code_order(filename, codes):
 
 def drift(args):
     folder = data_folder(args)
-    ref = read_table(folder, "trim_ref.dat", ["code", "vref"])
-    supply = read_table(folder, "trim_vdd.dat", ["code", "vref", "vr2a"])
-    sweep = read_table(folder, "temp.dat", ["temp-sweep", "vref", "vr2a"])
+    ref = read_table(folder, "trim_ref.dat", ["code", "vref", "at_vdd"])
+    supply = read_table(folder, "trim_vdd.dat", ["code", "vref", "vr2a", "at_vdd"])
+    sweep = read_table(folder, "temp.dat", ["temp-sweep", "vref", "vr2a", "at_vdd"])
     kept = read_table(folder, "kept.dat", ["code"])["code"]
+
+    # the deck skips the second code sweep when the run is at 3.0 V, so each table must show
+    # the supply it was swept at
+    vdd = supply_voltage()
+    for name, table, wanted in (("trim_ref.dat", ref, REF_VDD), ("trim_vdd.dat", supply, vdd),
+                                ("temp.dat", sweep, vdd)):
+        if np.max(np.abs(table["at_vdd"] - wanted)) > SUPPLY_TOL:
+            fail(f"{name}: swept at {table['at_vdd'][0]:g} V, not {wanted:g} V")
 
     ref_vref = ref["vref"][code_order("trim_ref.dat", ref["code"])]
     order = code_order("trim_vdd.dat", supply["code"])

@@ -62,22 +62,24 @@ def fails(result):
 
 # drift
 
-def drift_files(folder, slope=20e-6, big_step="low"):
+def drift_files(folder, slope=20e-6, big_step="low", vdd=3.0):
+    """the drift deck's tables for a run at vdd: the codes at 3.0 V, then the codes and the
+    temperature sweep at vdd"""
     codes = np.random.default_rng(1).permutation(32)
-    write(folder, "trim_ref.dat", ["code", "vref"], [(c, 1.1 + 0.0065 * c) for c in codes])
+    write(folder, "trim_ref.dat", ["code", "vref", "at_vdd"], [(c, 1.1 + 0.0065 * c, 3.0) for c in codes])
     bump = {"low": lambda c: 0.008 * (c >= 1), "high": lambda c: 0.008 * (c == 31)}[big_step]
-    write(folder, "trim_vdd.dat", ["code", "vref", "vr2a"],
-          [(c, 1.15 + 0.004 * c + bump(c), 0.55 + 0.001 * c) for c in codes])
+    write(folder, "trim_vdd.dat", ["code", "vref", "vr2a", "at_vdd"],
+          [(c, 1.15 + 0.004 * c + bump(c), 0.55 + 0.001 * c, vdd) for c in codes])
     temps = np.union1d(np.arange(-40, 86, 5), [27])
-    write(folder, "temp.dat", ["temp-sweep", "v(vref)", "vr2a"],
-          [(t, 1.2 * (1 + slope * (t - 27)), 0.55) for t in temps])
+    write(folder, "temp.dat", ["temp-sweep", "v(vref)", "vr2a", "at_vdd"],
+          [(t, 1.2 * (1 + slope * (t - 27)), 0.55, vdd) for t in temps])
     (folder / "kept.dat").write_text("code\n15\n")
 
 
 @pytest.mark.parametrize("slope", [20e-6, -20e-6])
 def test_drift_linear(tmp_path, slope):
     drift_files(tmp_path, slope)
-    values = figures(run(tmp_path, "drift"))
+    values = figures(run(tmp_path, "drift", vdd=3.0))
     assert values["code"] == 15
     assert values["drift_ppm"] == pytest.approx(20, rel=1e-4)
     assert values["vref_v"] == pytest.approx(1.218, abs=1e-5)
@@ -87,13 +89,13 @@ def test_drift_linear(tmp_path, slope):
 @pytest.mark.parametrize("big_step, vref_kept", [("low", 1.218), ("high", 1.21)])
 def test_drift_step_either_end(tmp_path, big_step, vref_kept):
     drift_files(tmp_path, big_step=big_step)
-    values = figures(run(tmp_path, "drift"))
+    values = figures(run(tmp_path, "drift", vdd=3.0))
     assert values["step_pct"] == pytest.approx(100 * 0.012 / vref_kept, rel=1e-4)
 
 
 def test_drift_range_ends_known_answer(tmp_path):
     drift_files(tmp_path)
-    values = figures(run(tmp_path, "drift"))
+    values = figures(run(tmp_path, "drift", vdd=3.0))
     assert values["trim_low_pct"] == pytest.approx(100 * (1.15 / 1.2 - 1), rel=1e-6)
     assert values["trim_high_pct"] == pytest.approx(100 * (1.282 / 1.2 - 1), rel=1e-6)
     assert values["trim_room_pct"] == pytest.approx(100 * 0.05 / 1.2, rel=1e-6)
@@ -102,15 +104,15 @@ def test_drift_range_ends_known_answer(tmp_path):
 def trim_ends(folder, low, high):
     """trim_vdd.dat in a shuffled code order, straight from low at code 0 to high at code 31"""
     codes = np.random.default_rng(2).permutation(32)
-    write(folder, "trim_vdd.dat", ["code", "vref", "vr2a"],
-          [(c, low + (high - low) * c / 31, 0.55) for c in codes])
+    write(folder, "trim_vdd.dat", ["code", "vref", "vr2a", "at_vdd"],
+          [(c, low + (high - low) * c / 31, 0.55, 3.0) for c in codes])
 
 
 @pytest.mark.parametrize("low, high, room", [(1.152, 1.254, 4.0), (1.146, 1.251, 4.25), (1.21, 1.3, -0.8333333)])
 def test_drift_room_is_the_nearer_end(tmp_path, low, high, room):
     drift_files(tmp_path)
     trim_ends(tmp_path, low, high)
-    values = figures(run(tmp_path, "drift"))
+    values = figures(run(tmp_path, "drift", vdd=3.0))
     assert values["trim_low_pct"] == pytest.approx(100 * (low / 1.2 - 1), rel=1e-6)
     assert values["trim_high_pct"] == pytest.approx(100 * (high / 1.2 - 1), rel=1e-6)
     assert values["trim_room_pct"] == pytest.approx(room, rel=1e-6)
@@ -118,16 +120,39 @@ def test_drift_room_is_the_nearer_end(tmp_path, low, high, room):
 
 def test_drift_tie_takes_lower_code(tmp_path):
     drift_files(tmp_path)
-    write(tmp_path, "trim_ref.dat", ["code", "vref"],
-          [(c, {10: 1.199, 11: 1.201}.get(c, 1.0 + 0.001 * c)) for c in range(32)])
+    write(tmp_path, "trim_ref.dat", ["code", "vref", "at_vdd"],
+          [(c, {10: 1.199, 11: 1.201}.get(c, 1.0 + 0.001 * c), 3.0) for c in range(32)])
     (tmp_path / "kept.dat").write_text("code\n10\n")
-    assert figures(run(tmp_path, "drift"))["code"] == 10
+    assert figures(run(tmp_path, "drift", vdd=3.0))["code"] == 10
 
 
 def test_drift_dir_option(tmp_path):
     drift_files(tmp_path)
-    assert figures(run(None, "drift", "--dir", str(tmp_path)))["code"] == 15
-    fails(run(None, "drift"))
+    assert figures(run(None, "drift", "--dir", str(tmp_path), vdd=3.0))["code"] == 15
+    fails(run(None, "drift", vdd=3.0))
+
+
+def test_drift_at_another_supply(tmp_path):
+    drift_files(tmp_path, vdd=2.4)
+    assert figures(run(tmp_path, "drift", vdd=2.4))["drift_ppm"] == pytest.approx(20, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, at, run_vdd", [
+    ("trim_vdd.dat", 3.0, 2.4),  # the codes left at 3.0 V for a 2.4 V run
+    ("temp.dat", 3.0, 3.6),
+    ("trim_ref.dat", 2.4, 2.4),  # the code chosen at the run's supply instead of 3.0 V
+])
+def test_drift_table_at_the_wrong_supply(tmp_path, name, at, run_vdd):
+    drift_files(tmp_path, vdd=run_vdd)
+    spoil(tmp_path, name, lambda lines: [lines[0]] + [" ".join(line.split()[:-1] + [str(at)]) for line in lines[1:]])
+    result = run(tmp_path, "drift", vdd=run_vdd)
+    fails(result)
+    assert f"{name}: swept at" in result.stderr
+
+
+def test_drift_needs_the_run_supply(tmp_path):
+    drift_files(tmp_path)
+    fails(run(tmp_path, "drift"))
 
 
 def drop_temp(value):
@@ -993,8 +1018,9 @@ INPUT_FAULTS = [("drift", drift_files, DRIFT_FAULTS[fault]) for fault in DRIFT_F
                          ids=[f"drift-{f}" for f in DRIFT_FAULTS] + [f"code-{f}" for f in CODE_FAULTS])
 def test_input_faults(tmp_path, bench, files, fault):
     files(tmp_path)
+    assert figures(run(tmp_path, bench, vdd=3.0))
     spoil(tmp_path, *fault)
-    fails(run(tmp_path, bench))
+    fails(run(tmp_path, bench, vdd=3.0))
 
 
 # noise

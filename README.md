@@ -105,7 +105,7 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c, which ends
 SIGNOFF OPEN with psrr_dc_margin as its one open row (in `signoff/pending`);
 `signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 13 min 9 s to 14 min 5 s
-(three runs) on 8 cores, with 292 tests passing and the five planted faults of sopar.toml caught. The core is simulated from its extracted layout (capacitance extracted, no wire
+(three runs) on 8 cores, with 297 tests passing and the five planted faults of sopar.toml caught. The core is simulated from its extracted layout (capacitance extracted, no wire
 resistance) and the other four leaves from their netlists with estimated wire loads; signoff's
 tables call every figure "on the schematic" because not every leaf is drawn. Corners: tt 3.0 V,
 27 °C; ss 2.4 V, −40 °C, resistors and capacitors high; ff 3.6 V, 85 °C, low; sf and fs 2.4 V,

@@ -517,9 +517,12 @@ line says otherwise.
      69 runs within 0.003 ppm/C and 1 uV of the cold start (which agrees with the model
      bench's sweep at a tolerance of 1e-6 within 2 nV at tt). At the default tolerance the
      same start read 7.09 instead of 7.72 ppm/C at tt, and at 1e-6 some points went to a
-     false state. At 3.0 V the deck no longer sweeps the codes twice. The model bench keeps
-     the cold start at its tolerance, with option 1 less KLU and an iteration limit (itl2) of
-     20 instead of 500: 114 s instead of 226, every number it writes within 2 nV.
+     false state. At 3.0 V the deck no longer sweeps the codes twice; each of its tables now
+     carries the supply it was swept at, and measure.py fails a table swept at another supply
+     than the one it stands for (3.0 V for the code choice, the run's for the rest). The
+     model bench keeps the cold start at its tolerance, with option 1 less KLU and an
+     iteration limit (itl2) of 20 instead of 500: 114 s instead of 226, every number it
+     writes within 2 nV.
   4. Not kept either: KLU in the clocked benches and the dip bench, 15 to 28% faster, but it
      moved the chopped figures within their numerical scatter (chop_wake at sf 5.88 to 6.33
      us, chop_step at ff 0.34 to 0.87 %), which would have left the documented figures behind

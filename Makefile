@@ -14,6 +14,9 @@ CROSS     := build/crossings
 CROSS_CORNERS := ff_low_supply ss_passives_low ff_passives_high
 CODE_CORNERS  := tt_code0 tt_code31 ss_code0 ss_code31
 
+CHOP_CROSS := build/chop-crossings
+CHOP_CROSS_CORNERS := tt,ss,ff,sf,fs,ff_passives_high
+
 PLOTS     := build/plots
 YIELD     := build/yield
 OFFSET    := build/offset
@@ -23,7 +26,7 @@ MATCHING_SAMPLES := 200
 JOBS      ?= 2
 PLOT_RUNS := drift-tt drift-ss drift-ff drift-sf drift-fs wake-tt wake-ss wake-ff dip-ss dip-ff_passives_high psrr-tt loop-tt noise-tt
 
-.PHONY: all char layout layout-png test signoff pytest crossings offset matching yield plots plot-tools \
+.PHONY: all char layout layout-png test signoff pytest crossings chop-crossings offset matching yield plots plot-tools \
 	datasheet-runs clean \
 	$(BENCHES:%=char-%) $(PLOT_RUNS:%=plot-%)
 
@@ -87,6 +90,20 @@ crossings:
 	    echo "bench $$b failed at $$c, see $(CROSS)/$$b-$$c.log"; fi; \
 	done < $(CROSS)/runs | tee $(CROSS)/summary.txt; \
 	! grep -q "^bench .* failed at" $(CROSS)/summary.txt
+
+# the chopped mode's wake-up from EN and from the supply ramp at every corner, crossed with 2.4
+# and 3.6 V and with -40 and 85 C; outside CI. A row missed here is a result to record, so the
+# run is judged by its prints: each of the 24 runs of either bench must give its settling time.
+# 48 runs took about 15 min with JOBS=8
+chop-crossings: layout
+	@rm -rf $(CHOP_CROSS) && mkdir -p build
+	@signoff sim $(CONFIG) chop chop_ramp --corner $(CHOP_CROSS_CORNERS) --samples 0 --at vdd=2.4,3.6 \
+	  --at temp=-40,85 -j $(JOBS) --out $(CHOP_CROSS) > build/chop-crossings.log 2>&1; \
+	mkdir -p $(CHOP_CROSS); \
+	grep -E "^chop(_ramp)? [a-z_]+ temp=" build/chop-crossings.log | tee $(CHOP_CROSS)/summary.txt; \
+	test "$$(grep -cE '^chop [a-z_]+ temp=.*chop_wake_us=' $(CHOP_CROSS)/summary.txt)" = 24 && \
+	test "$$(grep -cE '^chop_ramp [a-z_]+ temp=.*chop_wake_supply_us=' $(CHOP_CROSS)/summary.txt)" = 24 || \
+	  { echo "a chopped crossing gave no settling time, see build/chop-crossings.log"; exit 1; }
 
 # the op-amp's own offset over fixed-seed mismatch samples at tt, 3.0 V, 27 C, outside CI. A
 # sample that misses the working-state row makes signoff sim exit 1; samples.py counts it as

@@ -1,14 +1,26 @@
-SOPAR chopped mode: 0 to {vdd} in 10 us from a zero state, EN and CHOP tied to the supply
+SOPAR chopped mode: 0 to {vdd} in 10 us from a zero state at the kept code, EN and CHOP tied to the supply
 .include cells/sopar.spice
 
-vdd VDD 0 pwl(0 0 10u {vdd})
+* supply: the ramp, in series with a DC part that holds 3.0 V while the code is chosen
+vramp RAMP 0 pwl(0 0 10u {vdd})
+vtrim VDD RAMP 0
 ren VDD EN 1k
-rch VDD CHOP 1k
-rt4 VDD TRIM4 1k
-rt3 0 TRIM3 1k
-rt2 0 TRIM2 1k
-rt1 0 TRIM1 1k
-rt0 0 TRIM0 1k
+
+* mode and trim pins follow the supply; MODE and CODE are set in the control block
+vmode MODE 0 0
+bch CS 0 V = v(VDD)*v(MODE)
+rch CS CHOP 1k
+vcode CODE 0 0
+bt4 D4 0 V = v(VDD)*(floor(v(CODE)/16+0.01) - 2*floor(v(CODE)/32+0.01))
+bt3 D3 0 V = v(VDD)*(floor(v(CODE)/8+0.01) - 2*floor(v(CODE)/16+0.01))
+bt2 D2 0 V = v(VDD)*(floor(v(CODE)/4+0.01) - 2*floor(v(CODE)/8+0.01))
+bt1 D1 0 V = v(VDD)*(floor(v(CODE)/2+0.01) - 2*floor(v(CODE)/4+0.01))
+bt0 D0 0 V = v(VDD)*(floor(v(CODE)+0.01) - 2*floor(v(CODE)/2+0.01))
+rt4 D4 TRIM4 1k
+rt3 D3 TRIM3 1k
+rt2 D2 TRIM2 1k
+rt1 D1 TRIM1 1k
+rt0 D0 TRIM0 1k
 
 xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
@@ -19,10 +31,30 @@ cload VREF 0 3p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.p1)
-tran 2n 40u 0 10n
-let vref = v(vref)
-let p1 = v(xdut.p1)
-wrdata chop_ramp.dat vref p1
+
+* the kept code: nearest 1.200 V at 27 C and 3.0 V with CHOP low, as the drift bench keeps it;
+* the one-point temperature sweep leaves the run's own temperature for the transient
+alter vtrim dc=3.0
+dc vcode 0 31 1 temp 27 27 1
+let miss = abs(v(vref) - 1.2)
+let nearest = miss eq minimum(miss)
+let ties = mean(nearest)*length(miss)
+let chop_ramp_code = mean(nearest*v(code))*length(miss)
+set kept = $&chop_ramp_code
+
+* the ramp in the chopped mode, with a 1 ns step: halving it moves the settling by under 1%,
+* while 10 ns steps read it up to 2.7 us early. Two codes equally near leave no record, which
+* the measurement fails
+if ties eq 1
+  print chop_ramp_code
+  alter vcode dc=$kept
+  alter vtrim dc=0
+  alter vmode dc=1
+  save v(vref) v(xdut.p1)
+  tran 1n 40u 0 1n
+  let vref = v(vref)
+  let p1 = v(xdut.p1)
+  wrdata chop_ramp.dat vref p1
+end
 .endc
 .end

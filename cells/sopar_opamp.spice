@@ -171,17 +171,18 @@ xgp Q PBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xg Q O VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xci Q O sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* ripple filter on the correction pair's reference
-xrfd D DF VSS sky130_fd_pr__res_high_po w=0.35 l=350
-xcfd DF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* correction reference OF, the integrator's own input level filtered, so Q = O is no
+* correction at any bias and supply, and the release from the hold-off moves nothing
+xrfd O OF VSS sky130_fd_pr__res_high_po w=0.35 l=350
+xcfd OF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * correction pair, +-0.25 uA at F1 and F2
 xqt VDD PBC TQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1 F2 Q TQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xq2 F1 DF TQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq2 F1 OF TQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hold-off timer: the loop is held at no correction, its nodes tied to D, for about 5 us
-* after enable, since the main loop's slewing winds up its integrator
+* hold-off timer: the integrator is reset (Q tied to O) and OF tied to O for about 5 us after
+* enable, since the main loop's slewing winds up its integrator
 xtm1 TMC PBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtm2 TMC RS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xctm TMC VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -191,11 +192,10 @@ xtd2 TD TMC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * power-down and plain mode
 xz1 D RS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xz2 O RS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz4 DF RS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz4 OF RS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xz5 Q RS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz6 O TD D VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz7 Q TD DF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz9 DF TD D VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz6 Q TD O VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz9 OF TD O VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated
 Cw_tail TAIL VSS 10f

@@ -228,6 +228,7 @@ Other targets:
     make layout     # the drawn core into build/layout/sopar_core.gds
     make layout-png # doc/layout.png from the built GDS, with KLayout's Python module ($PYTHON_EXE)
     make crossings  # every bench at the crossings and the extreme codes, into build/crossings/
+    make chop-crossings  # the chopped wake-up benches at every corner, at 2.4 and 3.6 V and -40 and 85 C
     make datasheet-runs  # output resistance, the 100 ns power-down and the supply monitor's threshold at the five corners, for the datasheet
     make offset     # the op-amp's own offset over 100 mismatch samples at tt, into build/offset/summary.txt
     make matching   # the drift bench over 200 mismatch samples at tt and 3.0 V, into build/matching/summary.txt

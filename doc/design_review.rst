@@ -8,7 +8,7 @@ reading its netlists and its waveforms at the five corners (C1 to C6), and the p
 drawn core and the model was read against the sign-off command and the kit (P1 to P5).
 
 Unless a line names another run, figures are from ``signoff run signoff/sopar.toml`` of
-2026-12-25 (in ``make test``), whose tables are in ``build/signoff/sopar/spec``. In that run the
+2026-12-26 (in ``make test``), whose tables are in ``build/signoff/sopar/spec``. In that run the
 core is simulated from its extracted layout and the other leaves from their netlists with
 estimated wire loads. Corners: tt, ss, ff, sf, fs (the locked five) and ff_passives_high.
 
@@ -314,11 +314,11 @@ by short decks on a scratch copy (S1 to S8).
        couples more supply ripple into the legs than S3's balance holds (three attempts in
        doc/failures.md). The model now takes the op-amp's whole offset from its own Monte
        Carlo and draws the bias mirrors and the branch devices too.
-     - drift_matching 40.0 ppm/°C (sample 11; 35.8 before the supply monitor's devices
-       reordered the draws). ``make offset``: 0.337 mV σ over 100 samples, none failing
-       (0.426 mV for the old op-amp in the same deck). ``make matching`` (200 samples):
-       median 12.0 ppm/°C, two over 40, none over 60, worst 48.8 (before the offset work:
-       18.1, 16, two, 82.5). ``make yield``: the worst of 50 draws at most 60 ppm/°C in
+     - drift_matching 35.8 ppm/°C (sample 25; each change to the list of devices reorders
+       the draws). ``make offset``: 0.337 mV σ over 100 samples, none failing (0.426 mV for
+       the old op-amp in the same deck). ``make matching`` (200 samples, 2026-12-26):
+       median 13.7 ppm/°C, none over 40, worst 37.1 (before the offset work: 18.1, 16, two,
+       82.5). ``make yield``: the worst of 50 draws at most 60 ppm/°C in
        99.0% of 200 sets, median 39.5 ppm/°C (the aim of 35 is missed).
      - open (offset above its budget; matching handled)
    * - S2
@@ -386,7 +386,7 @@ by short decks on a scratch copy (S1 to S8).
      - minor
      - The trim range is −3.9 % to +4.2 % against about ±4.5 %. It is not widened: ±4.5 % over
        31 steps needs a nominal step of 0.29 %, and mismatch already raises the largest step
-       to 0.306 % (M3). The datasheet states what the range covers instead, and a project row
+       to 0.294 to 0.306 % (M3). The datasheet states what the range covers instead, and a project row
        bounds the room to its nearer end at every corner.
      - row trim_room (at least 1.8 %, 4 σ of the model's untrimmed spread and one step): 3.52
        % at sf to 4.01 % at fs. ``make yield``: the untrimmed output at code 16 has a σ of
@@ -435,11 +435,12 @@ and failure notes and by running ``.ci/run``, the wake-up at five corners, the p
    * - M3
      - Over 200 mismatch samples the largest trim step nears 0.3 %, so a wider trim range
        would break trim_step. The range is kept (S7), and the datasheet gives the largest
-       step of the 200 samples beside the nominal one. With the draws of this circuit one
-       sample exceeds 0.3 %, at the midscale step where the 16-unit segment meets the
+       step of the 200 samples beside the nominal one. With the draws of the circuit before
+       one sample exceeded 0.3 %, at the midscale step where the 16-unit segment meets the
        lower ones; the locked row judges the corners without mismatch and is met.
-     - ``make matching``: largest step 0.306 % (sample 173, code 15 to 16; 0.267 % nominal,
-       0.2692 % at sf, the worst corner).
+     - ``make matching``: largest step 0.294 % (sample 140, code 15 to 16), 0.306 % (sample
+       173) in the draws before the ripple loop lost one switch; 0.267 % nominal, 0.2692 % at
+       sf, the worst corner.
      - open (pending, trim_step_mismatch)
    * - M4
      - Halving R_B did not change the noise, so S6 named the wrong path. The datasheet states
@@ -461,7 +462,7 @@ The plan's chopped mode was reviewed against the circuit as built, by reading an
 scratch runs (Q1 to Q5). Q4, the cost of clocked transients, shaped the benches: one enable
 transient, one supply ramp and one residual bench a corner, with the DC figures left to the
 static phases (not built yet, in ``signoff/pending``). Figures are from ``signoff run
-signoff/sopar.toml`` of 2026-12-25, with the chopped benches at every corner.
+signoff/sopar.toml`` of 2026-12-26, with the chopped benches at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -475,12 +476,12 @@ signoff/sopar.toml`` of 2026-12-25, with the chopped benches at every corner.
      - Chopping the large pair would put its 5.24 pF a device between A and B as 12 to
        48 kΩ. CHOP switches the large pair's tail off and uses a small pair of its own,
        80 µm² a device (about 0.12 pF), so its switched gate charge is about 1.8 MΩ at the
-       fastest clock (2.29 MHz at ff), over ten times the legs' 49 kΩ. No row on VREF's
+       fastest clock (2.28 MHz at ff), over ten times the legs' 49 kΩ. No row on VREF's
        difference between the modes was added: the chopped mode's static value differs from
        the plain mode's by the plain op-amp's own offset (chop_static_v 1.2058 V against
        1.2026 V at tt), and the shunt itself would show in the clocked residual.
      - chop_residual_vref (clocked average less the mean of the static phases) within
-       ±0.6 mV at every corner and −40, 27 and 85 °C; chop_clock 1.34 to 2.29 MHz.
+       ±0.6 mV at every corner and −40, 27 and 85 °C; chop_clock 1.34 to 2.28 MHz.
      - handled
    * - Q2
      - An output chopper at the Miller node would switch between X1 and X2. The chopped
@@ -492,7 +493,7 @@ signoff/sopar.toml`` of 2026-12-25, with the chopped benches at every corner.
        that holds it at its diode's voltage.
      - chop_residual_in within ±50 µV and chop_residual_vref within ±0.6 mV, every corner and
        −40, 27 and 85 °C; planted fault ripple_loop_phases_swapped (the ripple loop's output
-       chopper with its phases swapped): chop_ripple 50 to 129 mV over the six corners, caught.
+       chopper with its phases swapped): chop_ripple 50 to 103 mV over the six corners, caught.
      - handled
    * - Q3
      - A static phase hides the running loop. There is no notch filter in the signal path:
@@ -509,5 +510,11 @@ signoff/sopar.toml`` of 2026-12-25, with the chopped benches at every corner.
        the pin table and README say that a part is trimmed in the mode in which it runs.
      - pin table of the datasheet; the chopped mode's own trim and value (chop_value) are not
        built yet and stand in ``signoff/pending``.
+     - handled
+   * - Q6
+     - At 3.6 V, 85 °C the chopped ramp settled in 10.7 to 13.1 µs, since the ripple loop's
+       release kicked its integrator. The correction now refers to the integrator's level,
+       reset while held.
+     - chop_wake_supply_hot (7.87 µs worst); ``make chop-crossings``.
      - handled
 

@@ -20,7 +20,7 @@ A strap pin, CHOP, selects a second mode for the op-amp's offset and flicker noi
 pair is switched off, a small PMOS pair drives the second stage through a folded cascode with
 choppers at its inputs and at low-impedance nodes of equal voltage, and a ripple loop senses
 the chopped stage's offset where it is still DC and cancels it, so VREF carries a ripple of
-0.13 to 0.32 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
+0.11 to 0.27 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
 chopped stage draws no current.
 The core (pnp array, ratio resistors and lead capacitors) is drawn in Magic and simulated from
 its extraction; the other blocks are SPICE netlists.
@@ -102,11 +102,12 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 
 ## Results
 
-Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-25, signoff 1.6c, which ends
+Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-26, signoff 1.6c, which ends
 SIGNOFF OPEN with psrr_dc_margin as its one open row (in `signoff/pending`);
-`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 13 min 9 s to 14 min 5 s
-(three runs) on 8 cores, with 297 tests passing and the five planted faults of sopar.toml caught. The core is simulated from its extracted layout (capacitance extracted, no wire
-resistance) and the other four leaves from their netlists with estimated wire loads; signoff's
+`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 21 min 11 s on
+8 cores, with 297 tests passing and the five planted faults of sopar.toml caught. The core is
+simulated from its extracted layout (capacitance extracted, no wire resistance) and the other
+four leaves from their netlists with estimated wire loads; signoff's
 tables call every figure "on the schematic" because not every leaf is drawn. Corners: tt 3.0 V,
 27 °C; ss 2.4 V, −40 °C, resistors and capacitors high; ff 3.6 V, 85 °C, low; sf and fs 2.4 V,
 −40 °C; ff_passives_high (a crossing kept in sign-off) ff, 3.6 V, 85 °C, resistors and
@@ -118,7 +119,7 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 |---|---|---|---|---|---|---|---|---|
 | function_typical | ≤ 40 ppm/°C | 7.72 | | | | | | met |
 | drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.06 | 26.6 | 18.8 | 9.32 | met |
-| drift_matching (50 samples) | ≤ 60 ppm/°C | 32.3 | | | | | | met |
+| drift_matching (50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | met |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | met |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | met |
 | wake_enable | ≤ 10 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | met |
@@ -156,27 +157,31 @@ Chopped mode (CHOP high), the project's own rows, same run:
 
 | Row | Limit | tt | ss | ff | sf | fs | ff_passives_high | State |
 |---|---|---|---|---|---|---|---|---|
-| chop_clock | 1.2 to 3.0 MHz | 1.82 | 1.43 | 2.29 | 1.85 | 1.79 | 1.34 | met |
-| chop_wake (from EN) | ≤ 10 µs | 6.25 | 8.79 | 5.36 | 5.88 | 7.72 | 7.14 | met |
-| chop_wake_supply (10 µs ramp) | ≤ 10 µs | 5.46 | 9.13 | 6.92 | 4.79 | 7.83 | 9.26 | met |
-| chop_ripple (VREF, peak to peak) | ≤ 0.6 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 | met |
-| chop_ripple_aim (stretch) | ≤ 0.15 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 | met at sf only |
-| chop_peak, chop_peak_supply | ≤ 1.26 V | 1.207 | 1.205 | 1.209 | 1.211 | 1.204 | 1.210 | met |
-| chop_final, chop_final_supply (settled VREF) | 1.14 to 1.26 V | 1.2058 | 1.2036 | 1.2069 | 1.2109 | 1.2012 | 1.2080 | met |
+| chop_clock | 1.2 to 3.0 MHz | 1.81 | 1.43 | 2.28 | 1.85 | 1.79 | 1.34 | met |
+| chop_wake (from EN) | ≤ 10 µs | 5.50 | 7.17 | 4.52 | 5.69 | 5.64 | 6.95 | met |
+| chop_wake_supply (10 µs ramp, kept code) | ≤ 10 µs | 5.52 | 6.71 | 6.07 | 5.20 | 4.25 | 7.87 | met |
+| chop_wake_supply_hot (the ramp at 3.6 V, 85 °C) | ≤ 10 µs | 6.89 | 7.87 | | | 6.97 | | met |
+| chop_ripple (VREF, peak to peak) | ≤ 0.6 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 | met |
+| chop_ripple_aim (stretch) | ≤ 0.15 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 | met at sf only |
+| chop_peak, chop_peak_supply | ≤ 1.26 V | 1.206 | 1.204 | 1.207 | 1.211 | 1.201 | 1.208 | met |
+| chop_final (settled VREF after enable) | 1.14 to 1.26 V | 1.2058 | 1.2036 | 1.2068 | 1.2109 | 1.2012 | 1.2080 | met |
+| chop_final_supply (settled VREF after the ramp, kept code) | 1.14 to 1.26 V | 1.2026 | 1.2011 | 1.2031 | 1.2033 | 1.2012 | 1.2043 | met |
 | chop_clocked_working_point (−40, 27, 85 °C) | 1.14 to 1.26 V | 1.2012 to 1.2120 over the six corners | | | | | | met |
 | chop_current | ≤ 40 µA | 39.5 | | | | | | met |
-| chop_step (overshoot, clock running) | ≤ 13 % | 1.24 | 0.31 | 0.34 | 0.48 | 1.05 | 0.20 | met |
-| chop_residual_in (−40, 27, 85 °C) | ±50 µV | −2.4 to +2.8 over the six corners | | | | | | met |
-| chop_residual_vref (−40, 27, 85 °C) | ±0.6 mV | −0.034 to +0.044 over the six corners | | | | | | met |
+| chop_step (overshoot, clock running) | ≤ 13 % | 2.24 | 0.44 | 0.72 | 0.35 | 0.34 | 0.22 | met |
+| chop_residual_in (−40, 27, 85 °C) | ±50 µV | −1.1 to +3.2 over the six corners | | | | | | met |
+| chop_residual_vref (−40, 27, 85 °C) | ±0.6 mV | −0.033 to +0.028 over the six corners | | | | | | met |
 | chop_static_phase_margin (clock stopped) | ≥ 55° | 101 | 102 | 99.5 | 98.6 | 98.7 | 105 | met |
 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
 the core extracted, are met at every corner with the extracted core. The mismatch row reads
-32.3 ppm/°C (sample 3); the chopped mode's devices reorder the fixed-seed draws, and it read
-40.0 on the circuit before them. Over 200 fixed-seed samples (`make matching` of 2026-12-25
-on this circuit) the median is 13.1 ppm/°C, two samples exceed 40 and none exceeds 60 (worst
-42.0, sample 51). Over the same samples the largest trim step is 0.306% (sample 173), just
-over the 0.3% that trim_step holds at the corners, and it stands in `signoff/pending`. The
+35.8 ppm/°C (sample 25). Every change to the list of devices reorders the fixed-seed draws:
+it read 32.3 before the ripple loop lost one switch, and 40.0 before the chopped mode. Over
+200 fixed-seed samples (`make matching` of 2026-12-26 on this circuit) the median is
+13.7 ppm/°C and none exceeds 40 (worst 37.1, sample 58). Over the same samples the largest
+trim step is 0.294% (sample 140, code 15 to 16), and it was 0.306% in the draws before, just
+over the 0.3% that trim_step holds at the corners, so the midscale step stands in
+`signoff/pending`. The
 figures of `make offset` and `make yield` in this section are from the earlier circuit and
 were not run again on this one. The op-amp's own offset is 0.337 mV σ over 100 samples with none failing
 to converge (`make offset`; 0.426 mV before it was resized), above the 0.25 mV that the margin
@@ -207,8 +212,13 @@ supply and the loop and could pass either row.
 The crossings of the specification's ranges (fast and hot at 2.4 V, passives against
 transistors, codes 0 and 31 at ss) are run outside CI by `make crossings` and recorded in
 `doc/crossings.md`, with the one crossing that once failed kept as the ff_passives_high corner
-above. Run again for this circuit (`make crossings` of 2026-12-25): every row that binds there
-is met, and psrr_dc_margin is missed at both crossings (63.1 and 66.6 dB), as at ss and ff.
+above. On the circuit before the chopped mode was added (`make crossings` of 2026-12-25, not
+run again since) every row that binds there is met, and psrr_dc_margin is missed at both
+crossings (63.1 and 66.6 dB), as at ss and ff. The chopped
+mode's wake-up benches run at every corner crossed with 2.4 and 3.6 V and −40 and 85 °C
+(`make chop-crossings` of 2026-12-26): VREF settles within 7.39 µs of EN and 7.91 µs of the
+ramp's 2.4 V crossing in all 48 runs, but at 2.4 V and 85 °C the chopped enable overshoots to
+1.28 to 1.49 V at tt, ss, ff and fs, which stands in `signoff/pending`.
 
 Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Design failures
 met on the way are in `doc/failures.md`, and the review findings with the runs that show them

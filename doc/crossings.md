@@ -69,6 +69,37 @@ output is far from its zero-TC value and the drift is the PTAT slope error of a 
 reference, about 130 ppm/°C in either direction; no row applies to an untrimmed code, and the
 drift bench always keeps the code nearest 1.200 V (DR7).
 
+## Chopped mode at the crossings of supply and temperature
+
+`make chop-crossings` runs the chopped mode's two wake-up benches, `chop` (enable after a
+power-down, 10 ns steps) and `chop_ramp` (the 10 µs supply ramp at the kept code, 1 ns steps),
+at each corner of `signoff/sopar.toml` with its supply and temperature replaced by 2.4 and
+3.6 V and by −40 and 85 °C, and writes `build/chop-crossings/summary.txt`. Run: `make
+chop-crossings` of 2026-12-26 on the circuit of `signoff run signoff/sopar.toml` of the same
+day, 48 runs in 14 min 44 s with JOBS=8, core extracted.
+
+| Settling, µs: from EN (chop_wake) / from the ramp's 2.4 V crossing (chop_wake_supply) | tt | ss | ff | sf | fs | ff_passives_high |
+|---|---|---|---|---|---|---|
+| 2.4 V, −40 °C | 5.68 / 4.83 | 7.17 / 6.71 | 4.39 / 3.56 | 5.69 / 5.20 | 5.64 / 4.25 | 7.38 / 6.44 |
+| 2.4 V, 85 °C | 5.69 / 3.83 | 7.08 / 5.22 | 4.47 / 2.84 | 5.60 / 3.80 | 5.79 / 4.71 | 7.39 / 5.21 |
+| 3.6 V, −40 °C | 4.89 / 6.83 | 6.12 / 7.79 | 3.67 / 5.94 | 4.69 / 6.89 | 4.94 / 6.62 | 6.05 / 7.91 |
+| 3.6 V, 85 °C | 5.62 / 6.89 | 6.96 / 7.87 | 4.52 / 6.07 | 5.64 / 6.76 | 5.65 / 6.97 | 6.95 / 7.87 |
+
+Every run settles within the 10 µs of chop_wake and chop_wake_supply. The kept code is 15 at
+tt, ss, ff and ff_passives_high, 13 at sf and 16 at fs. The ramp at 3.6 V and 85 °C is kept in
+sign-off as the row chop_wake_supply_hot at tt, ss and fs, where the op-amp before the ripple
+loop's change missed it (11.03, 13.11 and 10.72 µs; doc/failures.md, "Chopped wake-up at 3.6 V
+and 85 C").
+
+The highest VREF after enable misses the 1.26 V of chop_peak at 2.4 V and 85 °C: 1.294 V at
+tt, 1.277 V at ss, 1.349 V at ff and 1.486 V at fs, above 1.26 V from 0.4 to 0.8 µs after EN
+(1.212 V at sf and 1.208 V at ff_passives_high). Everywhere else it stays at or below 1.212 V,
+and the ramp's peak at or below 1.206 V. In scratch runs at 2.4 V and 85 °C, the plain mode's
+wake bench peaked at 1.207 V at most (tt, ss, ff, sf, fs), and the op-amp before the ripple
+loop's change gave the same chopped peaks (tt, ss, ff, fs), so the overshoot comes with the
+chopped mode. Its cause was not traced, and it stands in `signoff/pending`
+(chop_peak_low_supply_hot).
+
 ## Failures met at the crossings
 
 The first run, on the circuit before the start-up changes (`make crossings` of 2026-12-24),

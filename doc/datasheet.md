@@ -84,10 +84,12 @@ this datasheet applies; the chopped mode's figures are in its own section below.
 
 The trim code is chosen once at 27 °C and 3.0 V as the code whose output is nearest 1.200 V,
 and is then held on TRIM4..TRIM0. One step moves VREF by 0.267% at tt (trim_step). Over the
-200 fixed-seed mismatch samples of `make matching` of 2026-12-25 (tt, 3.0 V, extracted core)
-the largest step is 0.306%, in sample 173 from code 15 to 16, where the 16-unit segment meets
-the sum of the lower ones. That is 0.006% over the 0.3% of trim_step, which the specification
-judges at the corners without mismatch (0.2692% worst), and stands in `signoff/pending`. The table gives the ends of the
+200 fixed-seed mismatch samples of `make matching` of 2026-12-26 (tt, 3.0 V, extracted core)
+the largest step is 0.294%, in sample 140 from code 15 to 16, where the 16-unit segment meets
+the sum of the lower ones. The same samples drawn on the circuit before the ripple loop lost
+one switch, which reorders the draws, gave 0.306% there, 0.006% over the 0.3% of trim_step,
+which the specification judges at the corners without mismatch (0.2692% worst), so the
+midscale step stands in `signoff/pending`. The table gives the ends of the
 range at 27 °C and 3.0 V, and the room of the project row trim_room, which is the distance
 from 1.200 V to the nearer end at the worst of 2.4, 3.0 and 3.6 V
 (`signoff sim signoff/sopar.toml drift --corner C --samples 0 --at temp=27` of 2026-12-25 at
@@ -104,13 +106,13 @@ each corner C, extracted core).
 
 The range is narrower than the specification's ±4.5% and is not widened. Over 31 steps,
 ±4.5% needs a nominal step of 0.29%, while mismatch already raises the largest step from
-0.267% to 0.306%, so a wider range would miss the 0.3% of trim_step by more. A larger step would also
+0.267% to 0.294 to 0.306%, so a wider range would miss the 0.3% of trim_step by more. A larger step would also
 mean a new core layout. The range has to cover the spread that mismatch adds to each corner's
 untrimmed output. In the model's 10,000 draws at tt (`make yield` of 2026-12-25, model) the
 output at code 16 before trim has a σ of 0.363% and lies from −1.08% to +1.60% from
 1.200 V, the kept codes run from 10 to 20, no draw keeps code 0 or 31, and every draw's own
 ends lie at least 2.65% from 1.200 V. Over the 200 transistor samples of `make matching` the
-kept codes run from 12 to 18 and the room is at least 3.17%. trim_room asks for 4 σ of the
+kept codes run from 11 to 18 and the room is at least 3.00%. trim_room asks for 4 σ of the
 model's spread and one step, rounded up to 1.8%, at every corner and supply.
 
 Only the 3 pF load was simulated. Another capacitance at VREF loads VBG through Rd1 and so
@@ -118,7 +120,7 @@ enters the loop, and is not characterized.
 
 ## Electrical characteristics
 
-Run: `signoff run signoff/sopar.toml` of 2026-12-25 (in `make test`, signoff 1.6c), unless a
+Run: `signoff run signoff/sopar.toml` of 2026-12-26 (in `make test`, signoff 1.6c), unless a
 row names another. In that run sopar_core is simulated from its extracted layout (capacitance
 extracted, no wire resistance) and the other four leaves from their netlists with estimated
 wire loads, which is written *extracted core* below. signoff's own tables call these figures
@@ -145,7 +147,7 @@ project's own, and *stretch* rows gate nothing.
 |---|---|---|---|---|---|---|---|---|
 | function_typical (drift at tt, 3.0 V) | ≤ 40 ppm/°C | 7.72 | | | | | | extracted core |
 | drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.06 | 26.6 | 18.8 | 9.32 | extracted core |
-| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 32.3 | | | | | | extracted core |
+| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | extracted core |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | extracted core |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | extracted core |
 | trim_room (project, nearer end of the range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | extracted core |
@@ -184,9 +186,9 @@ Every binding row is met at every corner in that run. psrr_dc_margin, a project 
 30 dB over the specification's 50 dB at DC, is missed at ss, ff, sf and ff_passives_high and
 stands in `signoff/pending` (see Supply rejection). The stretch row wake_enable_stretch is
 missed at every corner, and wake_supply_stretch is met at fs (2.52 µs) only. Over 200 fixed-seed mismatch samples at tt
-(`make matching` of 2026-12-25 on this circuit, extracted core) the drift after trim has a
-median of 13.1 ppm/°C, two samples over 40 ppm/°C and none over 60 (the worst is 42.0, sample
-51), and each set of 50 has its worst at 32.3, 42.0, 40.2 and 38.1 ppm/°C.
+(`make matching` of 2026-12-26 on this circuit, extracted core) the drift after trim has a
+median of 13.7 ppm/°C and none over 40 ppm/°C (the worst is 37.1, sample 58), and each set
+of 50 has its worst at 35.8, 37.1, 32.4 and 33.7 ppm/°C.
 
 The settling rows run from EN's 50% point (or, for wake_supply, from the instant a 10 µs ramp
 crosses 2.4 V) to the last exit from a band of 0.1% around the final value. Currents are
@@ -356,27 +358,42 @@ the top current sources, so the pair's, the sinks' and the top sources' offsets 
 output as a square wave at the clock frequency, which the Miller capacitor turns into a
 triangle. A ripple loop reads the pair's and sinks' offset at the folding nodes, where it is
 still DC, with a chopped sense stage and a Miller integrator, and cancels it with a correction
-pair; it starts from no correction about 5 µs after enable and whenever DIP is high. The clock
-(sopar_clock) steers a PB copy into one ramp capacitor a phase against a PB copy into a
-resistor, so its frequency follows the resistor and capacitor, not the bias current. The
-chopped mode adds 2.0 µA at tt (39.5 against 37.5 µA), the clock's 1.36 µA included; the large pair's 6 µA is off.
+pair. The correction refers to the integrator's own input level, so while the loop is held
+(about 5 µs after enable, and whenever DIP is high) its integrator is reset to no correction
+and its release moves nothing. The clock (sopar_clock) steers a PB copy into one ramp
+capacitor a phase against a PB copy into a resistor, so its frequency follows the resistor
+and capacitor, not the bias current. The
+chopped mode adds 2.0 µA at tt (39.5 against 37.5 µA), the clock's 1.38 µA included; the large pair's 6 µA is off.
 
 | Row (chopped mode) | Limit | tt | ss | ff | sf | fs | ffph |
 |---|---|---|---|---|---|---|---|
-| chop_clock (project) | 1.2 to 3.0 MHz | 1.82 | 1.43 | 2.29 | 1.85 | 1.79 | 1.34 |
-| chop_wake, from EN (project) | ≤ 10 µs | 6.25 | 8.79 | 5.36 | 5.88 | 7.72 | 7.14 |
-| chop_wake_supply, 10 µs ramp (project) | ≤ 10 µs | 5.46 | 9.13 | 6.92 | 4.79 | 7.83 | 9.26 |
-| chop_ripple, peak to peak at VREF (project) | ≤ 0.6 mV | 0.289 | 0.231 | 0.320 | 0.127 | 0.286 | 0.273 |
-| chop_peak, chop_peak_supply (project) | ≤ 1.26 V | 1.207 | 1.205 | 1.209 | 1.211 | 1.204 | 1.210 |
+| chop_clock (project) | 1.2 to 3.0 MHz | 1.81 | 1.43 | 2.28 | 1.85 | 1.79 | 1.34 |
+| chop_wake, from EN (project) | ≤ 10 µs | 5.50 | 7.17 | 4.52 | 5.69 | 5.64 | 6.95 |
+| chop_wake_supply, 10 µs ramp at the kept code (project) | ≤ 10 µs | 5.52 | 6.71 | 6.07 | 5.20 | 4.25 | 7.87 |
+| chop_wake_supply_hot, the same ramp at 3.6 V and 85 °C (project) | ≤ 10 µs | 6.89 | 7.87 | | | 6.97 | |
+| chop_ripple, peak to peak at VREF (project) | ≤ 0.6 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 |
+| chop_peak, chop_peak_supply (project) | ≤ 1.26 V | 1.206 | 1.204 | 1.207 | 1.211 | 1.201 | 1.208 |
 | chop_current (project) | ≤ 40 µA | 39.5 | | | | | |
 
 The clocked output's average differs from the mean of the chopper's two static phases (the
-clock held and the ripple loop held at no correction) by −2.4 to +2.8 µV at the op-amp's input
-and −0.034 to +0.044 mV at VREF over the six corners at −40, 27 and 85 °C (rows chop_residual_in,
+clock held and the ripple loop held at no correction) by −1.1 to +3.2 µV at the op-amp's input
+and −0.033 to +0.028 mV at VREF over the six corners at −40, 27 and 85 °C (rows chop_residual_in,
 ±50 µV, and chop_residual_vref, ±0.6 mV). A 10 nA step into leg B with the clock running,
-about 4 mV at VREF, overshoots by at most 1.24 % (chop_step, ≤ 13 %). With the clock stopped in
+about 4 mV at VREF, overshoots by at most 2.24 % (chop_step, ≤ 13 %). With the clock stopped in
 phase 1 the loop crosses over at 0.30 to 0.52 MHz with a phase margin of 99 to 105°. These figures
-are from the schematic runs of `signoff run signoff/sopar.toml` with the core extracted.
+are from the schematic runs of `signoff run signoff/sopar.toml` with the core extracted. The
+supply ramp of chop_wake_supply starts at the code kept in the plain mode (nearest 1.200 V at
+27 °C and 3.0 V) and is simulated with 1 ns steps; the enable bench uses 10 ns steps, which
+gave chop_wake within 0.27 µs of 1 ns steps at every corner and crossing (scratch runs).
+
+At every corner crossed with 2.4 and 3.6 V and −40 and 85 °C (`make chop-crossings` of
+2026-12-26, schematic with the core extracted), VREF settles within 7.39 µs of EN and within
+7.91 µs of the ramp's 2.4 V crossing. At 2.4 V and 85 °C it overshoots after enable to
+1.294 V at tt, 1.277 V at ss, 1.349 V at ff and 1.486 V at fs, above 1.26 V from 0.4 to 0.8 µs
+after EN, and then settles as usual; the plain mode does not (1.207 V at most there, scratch
+runs of the wake bench at the five locked process corners). Where
+the supply can sit near 2.4 V while hot, a load on VREF that must not see more than 1.26 V
+should be connected only from 1 µs after enable, or the part run in the plain mode.
 
 Not yet characterized: the chopped mode's drift, value after its own trim, mismatch and noise
 (all in `signoff/pending`), and its supply dips with EN held high. In one scratch run of an
@@ -634,8 +651,8 @@ draws was not separated.
 | Model, pnp β alone | 7.7 | 0.4 | 14.9 |
 
 Over 200 transistor samples (`make matching` on this circuit; the model's figures are from
-`make yield` on the circuit before the chopped mode) the median drift is 13.1 ppm/°C against the
-model's 14.1, and none exceeds 60 ppm/°C (worst 42.0), against 1.0% of the model's sets of 50
+`make yield` on the circuit before the chopped mode) the median drift is 13.7 ppm/°C against the
+model's 14.1, and none exceeds 60 ppm/°C (worst 37.1), against 1.0% of the model's sets of 50
 that have one. The model's mean lies within 6% of both 50-sample sets and its σ at or above
 them, so its yield is more likely low than high. The op-amp offset is still the largest single
 term; the median worst of 50 draws, 39.5 ppm/°C, is above the 35 ppm/°C that the margin plan

@@ -481,9 +481,57 @@ line says otherwise.
      from the ripple loop: 9.24 us, but chop_wake from EN 10.67 us at the same corner (the
      loop still rang at its release); with it, a hold-off of 12 x 12 um: 9.26 us and 7.13 us.
      Kept.
-- State: met at every corner; at ss and ff_passives_high chop_wake_supply keeps 0.7 to 0.9 us
-  of margin. A release tied to the main loop's settling, rather than to a timer from the
-  bias, would add margin.
+- State: met at every corner with the bench's 10 ns steps at code 16, which read the ramp
+  early; the next section has the miss that 1 ns steps showed, its cause and its fix.
+
+## Chopped wake-up at 3.6 V and 85 C
+- Seen: the chopped supply ramp at the kept code (15 at tt, ss, ff_passives_high, 16 at fs)
+  with 1 ns steps settled 11.03 us after the 2.4 V crossing at tt, 3.6 V, 85 C, 13.11 us at
+  ss and 10.72 us at fs at the same supply and temperature, and 12.72 us at ff_passives_high
+  (chop_ramp_old in scratch runs: the present deck on the op-amp before the fix). The bench
+  had run code 16 with 10 ns steps, which read 9.26 us at ff_passives_high where 1 ns and
+  0.5 ns agreed on 12.0 us, and had not been run at these crossings.
+- Cause, from the ramp at tt, 3.6 V, 85 C with the op-amp's nodes saved (scratch deck, HOLD
+  driven by a source):
+  1. While the supply rises at 0.36 V/us, VBG sits 50 to 60 mV below its value in both
+     modes, and the main loop recovers in about 3 us once the ramp ends at 10 us. With the
+     ripple loop held throughout, the ramp settled 7.14 us after the crossing.
+  2. Held until 12 or 14 us, when the main loop had settled, the release still moved VREF by
+     up to 3.4 mV, and the ramp settled at 12.20 and 14.18 us. The hold tied O, Q and DF to D,
+     but the integrator's input O rests at xg's own gate voltage, 7 mV below D there. At the
+     release O and Q fell by 7.5 mV, D and its filtered copy DF rose by 8 mV, and the loop,
+     whose correction reference DF followed D as D moved with the sensed signal, rang with a
+     period of about 8 us.
+- Attempts (chop_wake_supply at tt, 3.6 V, 85 C):
+  1. A later release, HOLD held until 12 or 14 us (the direction of attempt 1 of the previous
+     section): 12.20 and 14.18 us, since the release still kicked the loop. Not kept.
+  2. The correction pair's reference taken from O through the same filter (OF), and the
+     hold-off resetting the integrator (Q tied to O) and tying OF to O, so the held state is
+     the loop's own zero: 6.89 us (held throughout: 7.14 us), and a release at 12 us moves
+     VREF by at most 1.3 mV instead of 3.4 mV. No device or current added, one switch fewer.
+     Kept.
+- Runs on the fixed circuit:
+  1. `make chop-crossings` of 2026-12-26 (48 runs, 14 min 44 s with JOBS=8): chop_wake 3.67
+     to 7.39 us and chop_wake_supply 2.84 to 7.91 us at every corner crossed with 2.4 and
+     3.6 V and -40 and 85 C. Before the fix, 10.72 to 13.11 us at four of them.
+  2. Time step, chop_ramp at the four slowest crossings (ff_passives_high at 3.6 V, -40 and
+     85 C; ss and tt at 3.6 V, 85 C): 0.5 ns and 2 ns move the settling by at most 0.03%
+     from 1 ns. The chop bench keeps 10 ns steps: over the 25 conditions its chop_wake is
+     within 0.27 us of 1 ns steps (5%, sf at 3.6 V, 85 C), 14 of them longer.
+  3. Eight fixed-seed mismatch samples of the chop bench at tt with 1 ns steps, against the
+     op-amp before the fix: chop_wake 5.67 to 7.87 us against 5.82 to 12.40 us in the six
+     samples that settle, ripple 0.12 to 2.89 mV against 0.15 to 2.91 mV; samples 4 and 7
+     carry 2.3 and 2.9 mV of ripple and leave the 0.1% band to the end in both. The ripple
+     loop does not read the top sources' mismatch (first section on the chopped mode).
+  4. `signoff run signoff/sopar.toml` of 2026-12-26: chop_wake_supply 4.25 to 7.87 us,
+     chop_wake_supply_hot 6.89, 7.87 and 6.97 us at tt, ss and fs, chop_wake 4.52 to 7.17 us,
+     every row met but psrr_dc_margin (pending), and the plain mode's figures as before but
+     drift_matching, 35.8 ppm/C (sample 25) against 32.3, since the switch taken out reorders
+     the fixed-seed draws.
+- Found at the crossings and not mended: at 2.4 V and 85 C the chopped enable overshoots to
+  1.28 to 1.49 V at tt, ss, ff and fs, above 1.26 V from 0.4 to 0.8 us after EN, on the
+  op-amp before the fix as well; the plain mode stays at or below 1.207 V there. In
+  `signoff/pending` (chop_peak_low_supply_hot).
 
 ## Sign-off run time with the chopped mode
 - Seen: `.ci/run` took 23 min 30 s to 25 min 5 s once the chopped mode was in, against the

@@ -11,16 +11,7 @@ vmode MODE 0 0
 bch CS 0 V = v(VDD)*v(MODE)
 rch CS CHOP 1k
 vcode CODE 0 0
-bt4 D4 0 V = v(VDD)*(floor(v(CODE)/16+0.01) - 2*floor(v(CODE)/32+0.01))
-bt3 D3 0 V = v(VDD)*(floor(v(CODE)/8+0.01) - 2*floor(v(CODE)/16+0.01))
-bt2 D2 0 V = v(VDD)*(floor(v(CODE)/4+0.01) - 2*floor(v(CODE)/8+0.01))
-bt1 D1 0 V = v(VDD)*(floor(v(CODE)/2+0.01) - 2*floor(v(CODE)/4+0.01))
-bt0 D0 0 V = v(VDD)*(floor(v(CODE)+0.01) - 2*floor(v(CODE)/2+0.01))
-rt4 D4 TRIM4 1k
-rt3 D3 TRIM3 1k
-rt2 D2 TRIM2 1k
-rt1 D1 TRIM1 1k
-rt0 D0 TRIM0 1k
+.include benches/trim_code.inc
 
 xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar
 cload VREF 0 3p
@@ -42,9 +33,8 @@ let ties = mean(nearest)*length(miss)
 let chop_ramp_code = mean(nearest*v(code))*length(miss)
 set kept = $&chop_ramp_code
 
-* the ramp in the chopped mode, with a 1 ns step: halving it moves the settling by under 1%,
-* while 10 ns steps read it up to 2.7 us early. Two codes equally near leave no record, which
-* the measurement fails
+* the ramp in the chopped mode, with a 1 ns step, since halving it moves the settling by under
+* 1% and 10 ns does not. Two codes equally near leave no record, which the measurement fails
 if ties eq 1
   print chop_ramp_code
   alter vcode dc=$kept

@@ -5,16 +5,7 @@ SOPAR drift: trim at 27 C and 3.0 V, then codes and temperature at {vdd}
 vdd VDD 0 {vdd}
 vcode CODE 0 0
 ren VDD EN 1k
-bt4 D4 0 V = v(VDD)*(floor(v(CODE)/16+0.01) - 2*floor(v(CODE)/32+0.01))
-bt3 D3 0 V = v(VDD)*(floor(v(CODE)/8+0.01) - 2*floor(v(CODE)/16+0.01))
-bt2 D2 0 V = v(VDD)*(floor(v(CODE)/4+0.01) - 2*floor(v(CODE)/8+0.01))
-bt1 D1 0 V = v(VDD)*(floor(v(CODE)/2+0.01) - 2*floor(v(CODE)/4+0.01))
-bt0 D0 0 V = v(VDD)*(floor(v(CODE)+0.01) - 2*floor(v(CODE)/2+0.01))
-rt4 D4 TRIM4 1k
-rt3 D3 TRIM3 1k
-rt2 D2 TRIM2 1k
-rt1 D1 TRIM1 1k
-rt0 D0 TRIM0 1k
+.include benches/trim_code.inc
 rch 0 CHOP 1k
 
 xdut VDD 0 EN CHOP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF sopar

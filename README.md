@@ -161,6 +161,7 @@ Chopped mode (CHOP high), the project's own rows, same run:
 | chop_wake (from EN) | ≤ 10 µs | 5.50 | 7.17 | 4.52 | 5.69 | 5.64 | 6.95 | met |
 | chop_wake_supply (10 µs ramp, kept code) | ≤ 10 µs | 5.52 | 6.71 | 6.07 | 5.20 | 4.25 | 7.87 | met |
 | chop_wake_supply_hot (the ramp at 3.6 V, 85 °C) | ≤ 10 µs | 6.89 | 7.87 | | | 6.97 | | met |
+| chop_final_supply_hot, chop_peak_supply_hot (the same runs) | 1.14 to 1.26 V, ≤ 1.26 V | 1.2029, 1.2030 | 1.2028, 1.2030 | | | 1.2046, 1.2048 | | met |
 | chop_ripple (VREF, peak to peak) | ≤ 0.6 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 | met |
 | chop_ripple_aim (stretch) | ≤ 0.15 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 | met at sf only |
 | chop_peak, chop_peak_supply | ≤ 1.26 V | 1.206 | 1.204 | 1.207 | 1.211 | 1.201 | 1.208 | met |
@@ -256,7 +257,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top netlist |
-| `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, dip_threshold, offset, and chop, chop_ramp, chop_residual and chop_loop for the chopped mode), `measure.py`, which reads the settling, peak, current, drift, dip, loop, supply-rejection and chopped-mode figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `crossings.toml`, `datasheet.toml` with the three benches that only the datasheet uses, and `offset.toml` with the offset bench |
+| `benches/` | ngspice decks (drift, wake, ramp, dip, startup, psrr, loop, noise, core, code, zout, wake_short, dip_threshold, offset, and chop, chop_ramp, chop_residual and chop_loop for the chopped mode), `measure.py`, which reads the settling, peak, current, drift, dip, loop, supply-rejection and chopped-mode figures and the noise shares from their data, `samples.py`, which sums up the mismatch runs of `make offset` and `make matching`, `trim_code.inc`, the trim pins from one code source for the drift and chop_ramp decks, `crossings.toml`, `datasheet.toml` with the three benches that only the datasheet uses, and `offset.toml` with the offset bench |
 | `model/` | `sopar_model.py`, the Python model of the core, `bench.py`, the model bench that simulates its parameters and compares it with the whole circuit, and `yield.py`, the trim yield |
 | `layout/` | `sopar_core.tcl`, the Magic script that draws the core, and `plot.py`, which draws its picture |
 | `signoff/` | `sopar.toml` and `sopar_core.toml`, the copies of the locked limits, and the pending list |

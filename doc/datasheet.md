@@ -371,6 +371,8 @@ chopped mode adds 2.0 µA at tt (39.5 against 37.5 µA), the clock's 1.38 µA in
 | chop_wake, from EN (project) | ≤ 10 µs | 5.50 | 7.17 | 4.52 | 5.69 | 5.64 | 6.95 |
 | chop_wake_supply, 10 µs ramp at the kept code (project) | ≤ 10 µs | 5.52 | 6.71 | 6.07 | 5.20 | 4.25 | 7.87 |
 | chop_wake_supply_hot, the same ramp at 3.6 V and 85 °C (project) | ≤ 10 µs | 6.89 | 7.87 | | | 6.97 | |
+| chop_final_supply_hot, settled VREF of that ramp (project) | 1.14 to 1.26 V | 1.2029 | 1.2028 | | | 1.2046 | |
+| chop_peak_supply_hot, highest VREF of that ramp (project) | ≤ 1.26 V | 1.203 | 1.203 | | | 1.205 | |
 | chop_ripple, peak to peak at VREF (project) | ≤ 0.6 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 |
 | chop_peak, chop_peak_supply (project) | ≤ 1.26 V | 1.206 | 1.204 | 1.207 | 1.211 | 1.201 | 1.208 |
 | chop_current (project) | ≤ 40 µA | 39.5 | | | | | |

@@ -24,7 +24,7 @@ MATCHING  := build/matching
 OFFSET_SAMPLES   := 100
 MATCHING_SAMPLES := 200
 JOBS      ?= 2
-PLOT_RUNS := drift-tt drift-ss drift-ff drift-sf drift-fs wake-tt wake-ss wake-ff dip-ss dip-ff_passives_high psrr-tt loop-tt noise-tt
+PLOT_RUNS := drift-tt drift-ss drift-ff drift-sf drift-fs wake-tt wake-ss wake-ff dip-ss dip-ff_passives_high psrr-tt loop-tt loop-ff noise-tt
 
 .PHONY: all char layout layout-png test signoff pytest crossings chop-crossings offset matching yield plots plot-tools \
 	datasheet-runs clean \

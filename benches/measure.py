@@ -586,17 +586,15 @@ def chop_residual_figures(args):
 
 # loop gain
 
-def loop(args):
-    name = args.file
-    data = read_table(data_folder(args), name, ["frequency", "t_re", "t_im"])
-    f = data["frequency"]
+def loop_margins(name, f, gain):
+    """Low-frequency gain, phase margin, crossover and gain margin of one loop-gain curve; the
+    gain margin is None where the phase does not fall through -180 deg after the crossover."""
     if len(f) < 10:
         fail(f"{name}: {len(f)} points, need 10")
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         fail(f"{name}: frequency must be positive and strictly increasing")
-    gain = data["t_re"] + 1j * data["t_im"]
     if gain[0].real <= 0:
-        fail("loop gain has no positive real part at the first frequency: positive feedback")
+        fail(f"{name}: loop gain has no positive real part at the first frequency: positive feedback")
     if np.any(gain == 0):
         fail(f"{name}: loop gain of zero")
 
@@ -606,32 +604,61 @@ def loop(args):
 
     # crossover
     if db[0] <= 0:
-        fail(f"loop gain starts at {db[0]:g} dB, below 1")
+        fail(f"{name}: loop gain starts at {db[0]:g} dB, below 1")
     falls = np.flatnonzero((db[:-1] > 0) & (db[1:] <= 0))
     if not falls.size:
-        fail("loop gain never falls through 1")
+        fail(f"{name}: loop gain never falls through 1")
     i = falls[0]
     fraction = db[i] / (db[i] - db[i + 1])
     crossover = 10 ** (logf[i] + fraction * (logf[i + 1] - logf[i]))
     phase_c = phase[i] + fraction * (phase[i + 1] - phase[i])
-    state = f"_{args.state}" if args.state else ""
-    lines = [
-        figure(f"a0{state}_db", db[0]),
-        figure(f"pm{state}_deg", 180 + phase_c),
-        figure(f"ugf{state}_khz", crossover / 1e3),
-    ]
 
-    # gain margin
-    if phase_c <= -180:
-        return lines + ["note: phase below -180 deg at crossover"]
+    # gain margin, at the first fall through -180 deg after the crossover; none where the
+    # phase is already below -180 deg there
+    margin = None
     phases = np.concatenate(([phase_c], phase[i + 1:]))
     gains = np.concatenate(([0.0], db[i + 1:]))
     below = np.flatnonzero(phases <= -180)
-    if not below.size:
-        return lines + ["note: phase never reaches -180 deg"]
-    j = below[0]
-    fraction = (phases[j - 1] + 180) / (phases[j - 1] - phases[j])
-    return lines + [figure(f"gm{state}_db", -(gains[j - 1] + fraction * (gains[j] - gains[j - 1])))]
+    if phase_c > -180 and below.size:
+        j = below[0]
+        fraction = (phases[j - 1] + 180) / (phases[j - 1] - phases[j])
+        margin = -(gains[j - 1] + fraction * (gains[j] - gains[j - 1]))
+    return db[0], 180 + phase_c, crossover, margin
+
+
+def loop(args):
+    """Every trim code's loop gain: the lowest phase margin over the codes with its code and
+    crossover, the lowest gain margin and low-frequency gain, the mid code's margin, and the
+    output at each code's operating point."""
+    folder = data_folder(args)
+    op = read_table(folder, "loop_op.dat", ["code", "vref"])
+    order = code_order("loop_op.dat", op["code"])
+    vref = op["vref"][order]
+
+    margins = []
+    for code in range(CODES):
+        name = f"loop_code{code}.dat"
+        data = read_table(folder, name, ["frequency", "t_re", "t_im"])
+        margins.append(loop_margins(name, data["frequency"], data["t_re"] + 1j * data["t_im"]))
+
+    worst = min(range(CODES), key=lambda code: margins[code][1])
+    lines = [
+        figure("pm_deg", margins[worst][1]),
+        figure("pm_code", worst),
+        figure("ugf_khz", margins[worst][2] / 1e3),
+        figure("ugf_highest_khz", max(m[2] for m in margins) / 1e3),
+        figure("a0_db", min(m[0] for m in margins)),
+        figure("pm_code16_deg", margins[16][1]),
+        figure("ugf_code16_khz", margins[16][2] / 1e3),
+        figure("vref_v", vref[16]),
+        figure("vref_lowest_v", vref.min()),
+    ]
+    found = [m[3] for m in margins if m[3] is not None]
+    if len(found) < CODES:
+        lines.append(f"note: no gain margin at {CODES - len(found)} of {CODES} codes")
+    if found:
+        lines.append(figure("gm_db", min(found)))
+    return lines
 
 
 # supply rejection
@@ -979,10 +1006,7 @@ def parser():
     command.add_argument("--window", type=window, required=True)
     command.set_defaults(run=chop_residual_figures)
 
-    command = commands.add_parser("loop", parents=[common])
-    command.add_argument("--file", default="loop.dat")
-    command.add_argument("--state", help="name of the loop state, put into the figure names")
-    command.set_defaults(run=loop)
+    commands.add_parser("loop", parents=[common]).set_defaults(run=loop)
     return top
 
 

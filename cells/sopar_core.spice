@@ -229,7 +229,7 @@ xrdum_3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36
 
 * lead capacitors: each leg becomes a compensated divider, so the input pair and the
 * trim switches at B and A add no lag to the loop (B about 5.5 pF against 35k)
-xclb VBG B sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcla VBG A sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+xclb VBG B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcla VBG A sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 .ends sopar_core

@@ -33,12 +33,10 @@ xmd TAIL INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=10 nf=20 ad=174 as=17
 xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Miller capacitor with its nulling resistor, and lead capacitors from VBG to the legs
+* Miller capacitor with its nulling resistor
 xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xrz1 CC RZ VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrz2 RZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
-xclb OUT INN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcla OUT INP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * zero-state escape: while OUT is below an nfet threshold, KS pulls X1 down through xmkd,
 * four times xm5, so xm5 mirrors a quarter of the kick's current

@@ -19,6 +19,7 @@ import measure  # noqa: E402
 DRIFT_CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 WAKE_CORNERS = ["tt", "ss", "ff"]
 DIP_CORNERS = ["ss", "ff_passives_high"]
+LOOP_CORNERS = ["tt", "ff"]
 CONFIG = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "signoff", "sopar.toml")
 SIZE = (6.4, 4.0)
 DPI = 100
@@ -210,24 +211,33 @@ def psrr(args):
            "PSRR (dB)", "Supply rejection at VREF, tt, 3.0 V", which="both")
 
 
-def loop(args):
-    path = run_file(args.runs, "loop", "tt", "loop.dat")
+def loop_curve(args, corner, code):
+    path = run_file(args.runs, "loop", corner, f"loop_code{code}.dat")
     frequency, real, imaginary = read_table(path, ["frequency", "t_re", "t_im"], least=10)
     frequency_axis(path, frequency)
     gain = real + 1j * imaginary
-    if np.any(gain == 0):
-        fail(f"{path}: loop gain of zero")
-    db = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if db[0] <= 0 or db.min() >= 0:
-        fail(f"{path}: loop gain does not fall through 0 dB")
+    try:
+        margin = measure.loop_margins(path, frequency, gain)[1]
+    except measure.Failure as error:
+        fail(str(error))
+    return frequency, gain, margin
 
+
+def loop(args):
+    """code 16 and the code of least phase margin, at tt and ff"""
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    top.semilogx(frequency, db)
+    for corner in LOOP_CORNERS:
+        curves = {code: loop_curve(args, corner, code) for code in range(32)}
+        worst = min(curves, key=lambda code: curves[code][2])
+        for code in sorted({16, worst}):
+            frequency, gain, margin = curves[code]
+            label = f"{corner}, code {code}, {margin:.1f}°"
+            top.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
+            bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=label)
     top.axhline(0, color="gray", linewidth=0.8)
     top.set_ylabel("|T| (dB)")
-    top.set_title("Loop gain at the op-amp output, tt, 3.0 V")
-    bottom.semilogx(frequency, phase)
+    top.set_title("Loop gain at the op-amp output, 3 pF at VREF")
+    top.legend(fontsize=7)
     bottom.axhline(-180, color="gray", linewidth=0.8)
     bottom.set_ylabel("phase (°)")
     bottom.set_xlabel("frequency (Hz)")

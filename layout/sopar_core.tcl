@@ -97,7 +97,7 @@ array set trunks {
     VSS {9.0}
     NB {-9.0}
     E2 {-3.0}
-    A {3.0 57.0}
+    A {3.0 60.0}
     B {35.0}
     VBG {27.5}
 }
@@ -113,9 +113,9 @@ set roles {
 set cell 6.44
 
 load sopar_core_clb
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22.4 l 22.4}]
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 25 l 25}]
 load sopar_core_cla
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 7.4 l 7.4}]
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 9.5 l 9.5}]
 
 load sopar_core
 snap internal
@@ -252,13 +252,13 @@ foreach net {VSS NB E2 A} {
 set capy [expr {$ay + 1.0}]
 place 29.0 $capy 29.0 $capy
 getcell sopar_core_clb
-place 55.0 $capy 55.0 $capy
+place 58.0 $capy 58.0 $capy
 getcell sopar_core_cla
 select clear
 set strap [expr {$capy - 1.2}]
-rect m4 [expr {[lindex $trunks(VBG) 0] - 0.3}] [expr {$strap - 0.3}] 61.0 [expr {$strap + 0.3}]
+rect m4 [expr {[lindex $trunks(VBG) 0] - 0.3}] [expr {$strap - 0.3}] 64.0 [expr {$strap + 0.3}]
 rect m4 39.7 [expr {$strap - 0.3}] 40.7 [expr {$capy + 1.0}]
-rect m4 60.0 [expr {$strap - 0.3}] 61.0 [expr {$capy + 1.0}]
+rect m4 63.0 [expr {$strap - 0.3}] 64.0 [expr {$capy + 1.0}]
 set reach(VBG) [expr {$strap + 0.3}]
 set reach(B) [expr {$capy + 0.6}]
 lappend reach(A) [expr {$capy + 0.6}]

@@ -890,12 +890,6 @@ def test_chop_residual_bad_input(tmp_path, name, change):
 
 # loop
 
-def loop_file(folder, gain, f=None):
-    f = np.logspace(0, 8, 801) if f is None else f
-    t = gain(2j * np.pi * f)
-    write(folder, "loop.dat", ["frequency", "t_re", "t_im"], zip(f, t.real, t.imag))
-
-
 def poles(a0, *corners):
     return lambda s: a0 / np.prod([1 + s / (2 * np.pi * p) for p in corners], axis=0)
 
@@ -907,25 +901,91 @@ def crossover(magnitude, low=1.0, high=1e8):
     return low
 
 
+def two_pole_margin(a0, p1, p2):
+    fc = crossover(lambda f: a0 / math.hypot(1, f / p1) / math.hypot(1, f / p2))
+    return fc, 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+
+
+def loop_files(folder, gains=None, f=None, vref=None, order=None):
+    """The loop deck's tables: one loop gain a code (a two-pole loop whose second pole rises
+    with the code unless gains says otherwise) and the output at each code's operating point."""
+    f = np.logspace(0, 8, 801) if f is None else f
+    gains = gains or {}
+    for code in range(32):
+        gain = gains.get(code, poles(1e3, 100, 1e5 * (1 + code / 8)))
+        t = gain(2j * np.pi * f)
+        write(folder, f"loop_code{code}.dat", ["frequency", "t_re", "t_im"], zip(f, t.real, t.imag))
+    vref = [1.15 + 0.0035 * code for code in range(32)] if vref is None else vref
+    order = range(32) if order is None else order
+    write(folder, "loop_op.dat", ["code", "vref"], [(code, vref[code]) for code in order])
+
+
 def test_loop_two_poles(tmp_path):
-    loop_file(tmp_path, poles(1e3, 100, 1e5))
-    fc = crossover(lambda f: 1e3 / math.hypot(1, f / 100) / math.hypot(1, f / 1e5))
+    loop_files(tmp_path)
     result = run(tmp_path, "loop")
     values = figures(result)
-    assert values["a0_db"] == pytest.approx(60, abs=0.01)
-    assert values["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(fc / 100) + math.atan(fc / 1e5)), abs=0.1)
+    fc, margin = two_pole_margin(1e3, 100, 1e5)
+    fc16, margin16 = two_pole_margin(1e3, 100, 3e5)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert values["pm_code"] == 0
     assert values["ugf_khz"] == pytest.approx(fc / 1e3, rel=0.005)
+    assert values["pm_code16_deg"] == pytest.approx(margin16, abs=0.1)
+    assert values["ugf_code16_khz"] == pytest.approx(fc16 / 1e3, rel=0.005)
+    assert values["ugf_highest_khz"] == pytest.approx(two_pole_margin(1e3, 100, 1e5 * (1 + 31 / 8))[0] / 1e3, rel=0.005)
+    assert values["a0_db"] == pytest.approx(60, abs=0.01)
+    assert values["vref_v"] == pytest.approx(1.15 + 0.0035 * 16)
+    assert values["vref_lowest_v"] == pytest.approx(1.15)
     assert "gm_db" not in values
-    assert "note: phase never reaches -180 deg" in result.stdout.splitlines()
+    assert "note: no gain margin at 32 of 32 codes" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("low, high", [(5, 27), (27, 5)])
+def test_loop_worst_code_either_way(tmp_path, low, high):
+    # two codes with less margin than the rest, in both orders: the lower margin is taken,
+    # with its own code and crossover
+    loop_files(tmp_path, {low: poles(1e3, 100, 2e4), high: poles(1e3, 100, 4e4)})
+    values = figures(run(tmp_path, "loop"))
+    fc, margin = two_pole_margin(1e3, 100, 2e4)
+    assert values["pm_code"] == low
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert values["ugf_khz"] == pytest.approx(fc / 1e3, rel=0.005)
 
 
 def test_loop_three_poles(tmp_path):
-    loop_file(tmp_path, poles(4, 1e4, 1e4, 1e4))
-    x = math.sqrt(4 ** (2 / 3) - 1)
+    loop_files(tmp_path, {9: poles(4, 1e4, 1e4, 1e4), 20: poles(8, 1e4, 1e4, 1e4)})
+    x = math.sqrt(8 ** (2 / 3) - 1)
     values = figures(run(tmp_path, "loop"))
+    assert values["pm_code"] == 20
     assert values["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.1)
     assert values["ugf_khz"] == pytest.approx(10 * x, rel=0.005)
-    assert values["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    # of the two codes with a gain margin, code 20 reaches -180 deg at unity gain (0 dB) and
+    # code 9 at half of it (6 dB)
+    assert values["gm_db"] == pytest.approx(0, abs=0.05)
+    assert values["a0_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+
+
+def test_loop_gain_margin_lowest_either_way(tmp_path):
+    for first, second in ((4, 2), (2, 4)):
+        loop_files(tmp_path, {3: poles(first, 1e4, 1e4, 1e4), 30: poles(second, 1e4, 1e4, 1e4)})
+        values = figures(run(tmp_path, "loop"))
+        assert values["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_loop_unstable_code(tmp_path):
+    # a code whose phase is past -180 deg at the crossover reads a negative margin
+    loop_files(tmp_path, {12: poles(100, 1e3, 1e3, 1e3)})
+    values = figures(run(tmp_path, "loop"))
+    assert values["pm_code"] == 12
+    assert values["pm_deg"] < 0
+
+
+def test_loop_operating_points_in_any_order(tmp_path):
+    vref = [1.15 + 0.0035 * code for code in range(32)]
+    vref[16], vref[7] = 1.203, 0.41
+    loop_files(tmp_path, vref=vref, order=np.random.default_rng(2).permutation(32))
+    values = figures(run(tmp_path, "loop"))
+    assert values["vref_v"] == pytest.approx(1.203)
+    assert values["vref_lowest_v"] == pytest.approx(0.41)
 
 
 @pytest.mark.parametrize("gain, f", [
@@ -936,38 +996,28 @@ def test_loop_three_poles(tmp_path):
     (poles(1e3, 100, 1e5), np.logspace(8, 0, 801)),
 ])
 def test_loop_faults(tmp_path, gain, f):
-    loop_file(tmp_path, gain, f)
+    # one code's curve is unusable: positive feedback, no gain, too few points, falling axis
+    f = np.logspace(0, 8, 801) if f is None else f
+    loop_files(tmp_path)
+    t = gain(2j * np.pi * f)
+    write(tmp_path, "loop_code11.dat", ["frequency", "t_re", "t_im"], zip(f, t.real, t.imag))
     fails(run(tmp_path, "loop"))
 
 
-def test_loop_named_file_and_state(tmp_path):
-    # two loop states side by side: each call must read its own file and name its figures
-    loop_file(tmp_path, poles(1e3, 100, 1e5))
-    f = np.logspace(0, 8, 801)
-    t = poles(100, 1e3, 1e5)(2j * np.pi * f)
-    write(tmp_path, "loop_boost.dat", ["frequency", "t_re", "t_im"], zip(f, t.real, t.imag))
-    normal = figures(run(tmp_path, "loop"))
-    boost = figures(run(tmp_path, "loop", "--file", "loop_boost.dat", "--state", "boost"))
-    assert set(boost) == {"a0_boost_db", "pm_boost_deg", "ugf_boost_khz"}
-    assert normal["a0_db"] == pytest.approx(60, abs=0.01)
-    assert boost["a0_boost_db"] == pytest.approx(40, abs=0.01)
-    fc = crossover(lambda x: 100 / math.hypot(1, x / 1e3) / math.hypot(1, x / 1e5))
-    assert boost["ugf_boost_khz"] == pytest.approx(fc / 1e3, rel=0.005)
-
-
-def test_loop_named_file_missing(tmp_path):
-    loop_file(tmp_path, poles(1e3, 100, 1e5))
-    fails(run(tmp_path, "loop", "--file", "loop_boost.dat", "--state", "boost"))
-
-
-@pytest.mark.parametrize("change", [
-    lambda lines: lines[:1] + ["1.0 0.5"] + lines[2:],
-    lambda lines: lines[:1] + ["1.0 x 0.0"] + lines[2:],
-    lambda lines: ["frequency t_re"] + [" ".join(line.split()[:2]) for line in lines[1:]],
+@pytest.mark.parametrize("name, change", [
+    ("loop_code31.dat", None),
+    ("loop_op.dat", None),
+    ("loop_code4.dat", lambda lines: lines[:1] + ["1.0 0.5"] + lines[2:]),
+    ("loop_code4.dat", lambda lines: lines[:1] + ["1.0 x 0.0"] + lines[2:]),
+    ("loop_code4.dat", lambda lines: ["frequency t_re"] + [" ".join(line.split()[:2]) for line in lines[1:]]),
+    ("loop_op.dat", lambda lines: lines[:-1]),
+    ("loop_op.dat", lambda lines: lines + [lines[1]]),
+    ("loop_op.dat", lambda lines: lines[:5] + ["4.5 1.16"] + lines[6:]),
+    ("loop_op.dat", lambda lines: [lines[0].replace("vref", "v(a)")] + lines[1:]),
 ])
-def test_loop_garbled(tmp_path, change):
-    loop_file(tmp_path, poles(1e3, 100, 1e5))
-    edit(tmp_path / "loop.dat", change)
+def test_loop_garbled(tmp_path, name, change):
+    loop_files(tmp_path)
+    spoil(tmp_path, name, change)
     fails(run(tmp_path, "loop"))
 
 

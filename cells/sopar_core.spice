@@ -227,8 +227,9 @@ xrdum_1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrdum_2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrdum_3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36
 
-* lead capacitors: each leg becomes a compensated divider, so the input pair and the
-* trim switches at B and A add no lag to the loop (B about 5.5 pF against 35k)
+* lead capacitors from VBG: B's makes leg B a compensated divider, so the input pair and the
+* trim switches at B (about 5.5 pF against 35k) add no lag to the loop; A's is the smaller,
+* since lead into A, the non-inverting input, takes phase at the crossover
 xclb VBG B sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcla VBG A sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 

@@ -33,10 +33,12 @@ xmd TAIL INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=10 nf=20 ad=174 as=17
 xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Miller capacitor with its nulling resistor
-xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrz1 CC RZ VSS sky130_fd_pr__res_high_po w=1.41 l=36
-xrz2 RZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
+* Miller capacitor, 1.25 pF, and its nulling resistor, three core units, far enough above
+* 1/gm5 that the zero lies in the left half-plane above the crossover and adds phase there
+xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrz1 CC RZ1 VSS sky130_fd_pr__res_high_po w=1.41 l=36
+xrz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po w=1.41 l=36
+xrz3 RZ2 OUT VSS sky130_fd_pr__res_high_po w=1.41 l=36
 
 * zero-state escape: while OUT is below an nfet threshold, KS pulls X1 down through xmkd,
 * four times xm5, so xm5 mirrors a quarter of the kick's current

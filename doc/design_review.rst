@@ -56,8 +56,8 @@ First review
      - A pull-up on VBG fights the second stage. No device pulls VBG up: at first BOOST
        raised the second stage's source and tail; since C1 it lets two followers lift the leg
        nodes A and B to a replica V_EB instead, which stop sourcing below the working value.
-     - wake settle_us 6.02, 8.54, 4.55, 6.46, 7.90, 7.41 us (tt, ss, ff, sf, fs,
-       ff_passives_high); loop pm_deg 68.4 deg at ff, the worst. The boosted state of the
+     - wake settle_us 4.76, 7.32, 3.89, 5.11, 5.98, 6.54 us (tt, ss, ff, sf, fs,
+       ff_passives_high); loop pm_deg 58.4 deg at ff, the worst (code 3). The boosted state of the
        op-amp and its row phase_margin_boost went with the boost.
      - handled
    * - DR5
@@ -71,7 +71,7 @@ First review
      - serious
      - The offset budget left out the sqrt(2) of the pair. Input devices are 3600 um2 each and
        the mirror load is kept in strong inversion.
-     - drift_matching, 50 samples at tt, 3.0 V: worst 35.8 ppm/C against 60 with the core
+     - drift_matching, 50 samples at tt, 3.0 V: worst 37.6 ppm/C against 60 with the core
        extracted, after the op-amp was resized for S1 (58.0 before, and 63.0 for a netlist
        that only reordered the draws). The op-amp's offset is 0.318 mV (``make offset``),
        above the 0.25 mV of the margin plan (S1).
@@ -120,13 +120,13 @@ First review
      - minor
      - The current table counted the legs and divider twice. The second stage's source is
        mirrored from the PTAT bias and counted once.
-     - wake iq_ua at tt: 35.6 uA against 40. Loop at ff: pm_deg 68.4.
+     - wake iq_ua at tt: 35.6 uA against 40. Loop at ff: pm_deg 58.4.
      - handled
    * - DR13
      - minor
      - The loop time constant at ss was budgeted too short.
-     - loop ugf_khz at ss: 367 kHz (460 at tt), above the 160 kHz that a 1 us time constant
-       needs. wake at ss: 8.54 us.
+     - loop at ss: crossover 435 kHz at code 16 (525 at tt), above the 160 kHz that a 1 us
+       time constant needs. wake at ss: 7.32 us.
      - handled
    * - DR14
      - minor
@@ -169,8 +169,8 @@ Second review
      - The trim switches and the input pair load node B, and the lag of B behind A takes the
        phase margin below 55 deg (48.6 deg at tt in the first circuit). Lead capacitors from
        VBG to B and to A make each leg a compensated divider.
-     - loop bench with the transistor trim switches in place (row phase_margin): 68.4 to
-       81.9 deg, with the op-amp's own lead capacitors since S1. The planted fault no_lead_capacitor, which removed the capacitor at B, was
+     - loop bench with the transistor trim switches in place, all 32 codes (row
+       phase_margin): 58.4 to 72.4 deg, every lead capacitor in the core (M6). The planted fault no_lead_capacitor, which removed the capacitor at B, was
        caught at 17.3 deg (ff) while the core was a schematic; once the core is extracted a
        patch on its netlist changes nothing, so the planted circuit faults are in the op-amp
        (C1, S3).
@@ -309,15 +309,15 @@ by short decks on a scratch copy (S1 to S8).
      - drift_matching was met by 2 ppm/°C (58.0 against 60), held by the op-amp's random
        offset (0.49 mV, 0.40 of it from the nfet mirror). The pair keeps 3600 µm² a device
        at W/L 36, so its gm rises and the mirror's share falls, and the mirror is four 30/10
-       devices a side; the Miller capacitor grows to 1.15 pF.
+       devices a side; the Miller capacitor grows to 1.15 pF (1.25 pF since M6).
        The budget of 0.25 mV is not reached: the pair alone gives 0.28 mV, and a larger pair
        couples more supply ripple into the legs than S3's balance holds (three attempts in
        doc/failures.md). The model now takes the op-amp's whole offset from its own Monte
        Carlo and draws the bias mirrors and the branch devices too.
-     - drift_matching 35.8 ppm/°C (sample 25; each change to the list of devices reorders
+     - drift_matching 37.6 ppm/°C (sample 25; each change to the list of devices reorders
        the draws). ``make offset``: 0.337 mV σ over 100 samples, none failing (0.426 mV for
        the old op-amp in the same deck). ``make matching`` (200 samples, 2026-12-26):
-       median 13.7 ppm/°C, none over 40, worst 37.1 (before the offset work: 18.1, 16, two,
+       median 13.1 ppm/°C, none over 40, worst 37.6 (before the offset work: 18.1, 16, two,
        82.5). ``make yield``: the worst of 50 draws at most 60 ppm/°C in
        99.0% of 200 sets, median 39.5 ppm/°C (the aim of 35 is missed).
      - open (offset above its budget; matching handled)
@@ -363,13 +363,13 @@ by short decks on a scratch copy (S1 to S8).
      - minor
      - The wake-up spent its first microsecond in the bias start-up, and the slow tail at ss
        (M1) came from the kick, whose clamp diode the size of xm5 let xm5 mirror nearly the
-       source's current, and from the loop's linear settling into the 1.15 pF Miller
+       source's current, and from the loop's linear settling into the Miller
        capacitor. A stronger bias seed (xsk w=1 l=4) and a clamp diode four times xm5 win the
        time back; a fast charge timed by the core's state as a level gave a false DC balance
        and was replaced by the edge of ZS. Three attempts are in doc/failures.md.
-     - wake_enable 4.66, 7.19, 3.84, 4.96, 5.75 and 6.40 µs (tt, ss, ff, sf, fs,
+     - wake_enable 4.76, 7.32, 3.89, 5.11, 5.98 and 6.54 µs (tt, ss, ff, sf, fs,
        ff_passives_high; 8.54 µs at ss before). wake_enable_stretch (3 µs) is missed at
-       every corner and wake_supply_stretch is met at fs only (2.54 µs); both stay in
+       every corner and wake_supply_stretch is met at fs only (2.65 µs); both stay in
        signoff/pending as stretch rows.
      - handled (stretch rows missed)
    * - S6
@@ -386,7 +386,7 @@ by short decks on a scratch copy (S1 to S8).
      - minor
      - The trim range is −3.9 % to +4.2 % against about ±4.5 %. It is not widened: ±4.5 % over
        31 steps needs a nominal step of 0.29 %, and mismatch already raises the largest step
-       to 0.294 to 0.306 % (M3). The datasheet states what the range covers instead, and a project row
+       to 0.293 to 0.306 % (M3). The datasheet states what the range covers instead, and a project row
        bounds the room to its nearer end at every corner.
      - row trim_room (at least 1.8 %, 4 σ of the model's untrimmed spread and one step): 3.52
        % at sf to 4.01 % at fs. ``make yield``: the untrimmed output at code 16 has a σ of
@@ -397,10 +397,10 @@ by short decks on a scratch copy (S1 to S8).
      - serious
      - Near the loop's crossover VREF carried two to three times the supply ripple (down to
        −9.3 dB). The rail VG and the dummy at A remove most of it, and the Miller capacitor
-       of 1.15 pF keeps what is left below the supply's ripple.
-     - row psrr_min (at least 0 dB from 1 Hz to 10 MHz, three codes): 4.54 dB at sf
-       (0.63 MHz), the worst, 8.74 dB at ff_passives_high. Planted fault balance_cap_on_inn
-       (xca on B): −2.27 dB at sf, caught.
+       of 1.25 pF keeps what is left below the supply's ripple.
+     - row psrr_min (at least 0 dB from 1 Hz to 10 MHz, three codes): 5.21 dB at sf
+       (0.63 MHz), the worst, 9.38 dB at ff_passives_high. Planted fault balance_cap_on_inn
+       (xca on B): −1.45 dB at sf, caught.
      - handled
 
 Review after the margins
@@ -421,7 +421,7 @@ and failure notes and by running ``.ci/run``, the wake-up at five corners, the p
    * - M1
      - The wake-up at ss went from 6.11 to 8.54 µs after the op-amp was resized. Handled
        with S5: the kick's clamp diode is four times xm5 and the bias seed is stronger.
-     - wake_enable 7.19 µs at ss, 6.40 µs at ff_passives_high, the slowest two.
+     - wake_enable 7.32 µs at ss, 6.54 µs at ff_passives_high, the slowest two.
      - handled
    * - M2
      - 80 dB of DC rejection at every corner is out of reach in this architecture: the bias
@@ -438,8 +438,8 @@ and failure notes and by running ``.ci/run``, the wake-up at five corners, the p
        step of the 200 samples beside the nominal one. With the draws of the circuit before
        one sample exceeded 0.3 %, at the midscale step where the 16-unit segment meets the
        lower ones; the locked row judges the corners without mismatch and is met.
-     - ``make matching``: largest step 0.294 % (sample 140, code 15 to 16), 0.306 % (sample
-       173) in the draws before the ripple loop lost one switch; 0.267 % nominal, 0.2692 % at
+     - ``make matching``: largest step 0.293 % (sample 192, code 15 to 16); 0.294 % and
+       0.306 % in the draws of two earlier circuits; 0.267 % nominal, 0.2692 % at
        sf, the worst corner.
      - open (pending, trim_step_mismatch)
    * - M4
@@ -453,6 +453,12 @@ and failure notes and by running ``.ci/run``, the wake-up at five corners, the p
        sopar_trim and sopar_start. Each group of devices now has a label or one sentence with
        the action and its reason, and the history is in doc/failures.md.
      - reading the three netlists.
+     - handled
+   * - M6
+     - The loop bench, cut at the op-amp's port with its lead capacitors inside, ran code 16
+       only; with them outside, every code: 54.1° at ff, code 3. They joined the core's;
+       Miller 1.25 pF, three-unit nulling resistor.
+     - loop: 58.4° at ff.
      - handled
 
 Review of the plan for the chopped mode

@@ -28,9 +28,10 @@ MIN_R2A = 0.1              # volts across R2a of a core in its working state
 # VBG = -0.49 V, so the sweeps get 500
 OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
 # the whole circuit's sweep starts every point from a cold start through gmin stepping (no
-# plain Newton attempt first, a gmin step of 3), which with itl2 at 20 instead of 500 gives
-# the same VREF within 2 nV in half the time
-TIGHT = "option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=20"
+# plain Newton attempt first, a gmin step of 3) with 500 Newton steps a gmin step: at 20, six
+# points of the sweep at tt ran out of steps and fell back to a transient operating point, and
+# the sweep read up to 5.9 mV low
+TIGHT = "option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500"
 
 # the whole circuit is the drift bench's own deck, given the run's models and netlists and a
 # tight tolerance from the kept code on; its code search keeps the default, since it needs

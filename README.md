@@ -20,7 +20,7 @@ A strap pin, CHOP, selects a second mode for the op-amp's offset and flicker noi
 pair is switched off, a small PMOS pair drives the second stage through a folded cascode with
 choppers at its inputs and at low-impedance nodes of equal voltage, and a ripple loop senses
 the chopped stage's offset where it is still DC and cancels it, so VREF carries a ripple of
-0.11 to 0.27 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
+0.12 to 0.27 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
 chopped stage draws no current.
 The core (pnp array, ratio resistors and lead capacitors) is drawn in Magic and simulated from
 its extraction; the other blocks are SPICE netlists.
@@ -122,33 +122,35 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 | drift_matching (50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | met |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | met |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | met |
-| wake_enable | ≤ 10 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | met |
-| wake_supply | ≤ 10 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | met |
+| wake_enable | ≤ 10 µs | 4.76 | 7.32 | 3.89 | 5.11 | 5.98 | 6.54 | met |
+| wake_supply | ≤ 10 µs | 3.92 | 4.78 | 5.21 | 3.60 | 2.65 | 6.50 | met |
 | startup | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | current_on | ≤ 40 µA | 37.5 | | | | | | met |
 | current_off | ≤ 100 nA | 0.51 | 0.33 | 4.63 | 0.33 | 0.34 | 4.63 | met |
-| psrr | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | met |
-| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.3 | 77.9 | 76.6 | 79.6 | met |
+| psrr | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.4 | 66.0 | met |
+| phase_margin | ≥ 55° | 65.1 | 72.4 | 58.4 | 70.2 | 67.8 | 67.5 | met |
 | model_agreement | ≤ 0.5 mV | 0.041 | | | | | | met (model against the transistors) |
 | drift_typical_stretch | ≤ 12 ppm/°C | 7.72 | | | | | | met (stretch) |
-| wake_enable_stretch | ≤ 3 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | missed (stretch) |
-| wake_supply_stretch | ≤ 3 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | met at fs only (stretch) |
-| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | met |
-| ramp_peak (project) | ≤ 1.26 V | 1.2027 | 1.2010 | 1.2048 | 1.2076 | 1.1988 | 1.2044 | met |
-| wake_short_off (project) | ≤ 10 µs | 4.17 | 5.79 | 3.17 | 3.93 | 4.58 | 5.66 | met |
-| dip_settle (project, 12 dips, EN tied to VDD) | ≤ 10 µs | 5.60 | 6.51 | 5.87 | 5.05 | 5.22 | 8.10 | met |
-| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2045 | 1.2078 | 1.1993 | 1.2044 | met |
-| dip_spike (project, return edge and 0.5 µs) | ≤ 1.3 V | 1.2299 | 1.0437 | 1.2236 | 0.7870 | 1.2444 | 1.2297 | met |
-| dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2072 | 1.1988 | 1.2044 | met |
+| wake_enable_stretch | ≤ 3 µs | 4.76 | 7.32 | 3.89 | 5.11 | 5.98 | 6.54 | missed (stretch) |
+| wake_supply_stretch | ≤ 3 µs | 3.92 | 4.78 | 5.21 | 3.60 | 2.65 | 6.50 | met at fs only (stretch) |
+| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2075 | 1.1988 | 1.2044 | met |
+| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2045 | 1.2074 | 1.1988 | 1.2044 | met |
+| wake_short_off (project) | ≤ 10 µs | 4.30 | 5.93 | 3.30 | 4.12 | 4.68 | 5.80 | met |
+| dip_settle (project, 12 dips, EN tied to VDD) | ≤ 10 µs | 5.49 | 6.65 | 5.13 | 5.15 | 5.36 | 7.78 | met |
+| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2039 | 1.2075 | 1.1988 | 1.2044 | met |
+| dip_spike (project, return edge and 0.5 µs) | ≤ 1.3 V | 1.2258 | 1.0443 | 1.2190 | 0.8027 | 1.2425 | 1.2243 | met |
+| dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | startup_skew_plus (project) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | met |
 | startup_skew_minus (project) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2166 | met |
 | trim_room (project, nearer end of the trim range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | met |
 | psrr_working_point, loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
+| loop_codes_working_point (project, lowest of the 32 codes) | ≥ 1.12 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
+| phase_margin_ff (project, phase_margin at ff) | ≥ 55° | | | 58.4 | | | | met |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |
-| psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | missed at ss, ff, sf, ff_passives_high (pending) |
-| psrr_10k (project) | ≥ 40 dB | 46.4 | 43.8 | 49.2 | 46.0 | 44.8 | 46.8 | met |
-| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 7.89 | 6.64 | 7.59 | 4.59 | 7.31 | 8.80 | met |
+| psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.4 | 66.0 | missed at ss, ff, sf, ff_passives_high (pending) |
+| psrr_10k (project) | ≥ 40 dB | 46.4 | 43.8 | 49.2 | 45.9 | 44.8 | 46.9 | met |
+| psrr_min (project, 1 Hz to 10 MHz) | ≥ 0 dB | 8.48 | 7.27 | 8.32 | 5.21 | 7.90 | 9.38 | met |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 (model) | | | | | | met |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | met |
 | ptat_r1, drawn core (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.06 to 54.21 over the five corners, extracted | | | | | | met |
@@ -158,30 +160,33 @@ Chopped mode (CHOP high), the project's own rows, same run:
 | Row | Limit | tt | ss | ff | sf | fs | ff_passives_high | State |
 |---|---|---|---|---|---|---|---|---|
 | chop_clock | 1.2 to 3.0 MHz | 1.81 | 1.43 | 2.28 | 1.85 | 1.79 | 1.34 | met |
-| chop_wake (from EN) | ≤ 10 µs | 5.50 | 7.17 | 4.52 | 5.69 | 5.64 | 6.95 | met |
-| chop_wake_supply (10 µs ramp, kept code) | ≤ 10 µs | 5.52 | 6.71 | 6.07 | 5.20 | 4.25 | 7.87 | met |
-| chop_wake_supply_hot (the ramp at 3.6 V, 85 °C) | ≤ 10 µs | 6.89 | 7.87 | | | 6.97 | | met |
+| chop_wake (from EN) | ≤ 10 µs | 5.71 | 7.43 | 4.55 | 6.06 | 5.79 | 7.38 | met |
+| chop_wake_supply (10 µs ramp, kept code) | ≤ 10 µs | 5.62 | 6.95 | 6.14 | 5.60 | 4.53 | 8.16 | met |
+| chop_wake_supply_hot (the ramp at 3.6 V, 85 °C) | ≤ 10 µs | 6.96 | 7.92 | | | 7.02 | | met |
 | chop_final_supply_hot, chop_peak_supply_hot (the same runs) | 1.14 to 1.26 V, ≤ 1.26 V | 1.2029, 1.2030 | 1.2028, 1.2030 | | | 1.2046, 1.2048 | | met |
-| chop_ripple (VREF, peak to peak) | ≤ 0.6 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 | met |
-| chop_ripple_aim (stretch) | ≤ 0.15 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 | met at sf only |
+| chop_ripple (VREF, peak to peak) | ≤ 0.6 mV | 0.266 | 0.219 | 0.213 | 0.118 | 0.257 | 0.227 | met |
+| chop_ripple_aim (stretch) | ≤ 0.15 mV | 0.266 | 0.219 | 0.213 | 0.118 | 0.257 | 0.227 | met at sf only |
 | chop_peak, chop_peak_supply | ≤ 1.26 V | 1.206 | 1.204 | 1.207 | 1.211 | 1.201 | 1.208 | met |
-| chop_final (settled VREF after enable) | 1.14 to 1.26 V | 1.2058 | 1.2036 | 1.2068 | 1.2109 | 1.2012 | 1.2080 | met |
+| chop_final (settled VREF after enable) | 1.14 to 1.26 V | 1.2058 | 1.2036 | 1.2068 | 1.2108 | 1.2012 | 1.2080 | met |
 | chop_final_supply (settled VREF after the ramp, kept code) | 1.14 to 1.26 V | 1.2026 | 1.2011 | 1.2031 | 1.2033 | 1.2012 | 1.2043 | met |
 | chop_clocked_working_point (−40, 27, 85 °C) | 1.14 to 1.26 V | 1.2012 to 1.2120 over the six corners | | | | | | met |
 | chop_current | ≤ 40 µA | 39.5 | | | | | | met |
-| chop_step (overshoot, clock running) | ≤ 13 % | 2.24 | 0.44 | 0.72 | 0.35 | 0.34 | 0.22 | met |
+| chop_step (overshoot, clock running) | ≤ 13 % | 0.81 | 0.32 | 0.70 | 0.31 | 0.49 | 0.22 | met |
 | chop_residual_in (−40, 27, 85 °C) | ±50 µV | −1.1 to +3.2 over the six corners | | | | | | met |
 | chop_residual_vref (−40, 27, 85 °C) | ±0.6 mV | −0.033 to +0.028 over the six corners | | | | | | met |
-| chop_static_phase_margin (clock stopped) | ≥ 55° | 101 | 102 | 99.5 | 98.6 | 98.7 | 105 | met |
+| chop_static_phase_margin (clock stopped, lowest of the 32 codes) | ≥ 55° | 98.5 | 101.8 | 94.3 | 100.9 | 98.3 | 100.5 | met |
+| chop_loop_working_point (code 16), chop_loop_codes_working_point (lowest of the 32 codes) | 1.14 to 1.26 V, ≥ 1.12 V | 1.2051, 1.1548 | 1.2031, 1.1639 | 1.2059, 1.1462 | 1.2103, 1.1705 | 1.2006, 1.1616 | 1.2073, 1.1475 | met |
 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
-the core extracted, are met at every corner with the extracted core. The mismatch row reads
-35.8 ppm/°C (sample 25). Every change to the list of devices reorders the fixed-seed draws:
-it read 32.3 before the ripple loop lost one switch, and 40.0 before the chopped mode. Over
-200 fixed-seed samples (`make matching` of 2026-12-26 on this circuit) the median is
-13.7 ppm/°C and none exceeds 40 (worst 37.1, sample 58). Over the same samples the largest
-trim step is 0.294% (sample 140, code 15 to 16), and it was 0.306% in the draws before, just
-over the 0.3% that trim_step holds at the corners, so the midscale step stands in
+the core extracted, are met at every corner with the extracted core. The loop benches run all
+32 trim codes, and the phase margin is lowest at code 3 at every corner (58.4° at ff; 69.3° at
+code 16 at tt). The mismatch row reads 37.6 ppm/°C (sample 25). Every change to the list of
+devices reorders the fixed-seed draws: it read 35.8 before the nulling resistor gained a unit,
+32.3 before the ripple loop lost one switch, and 40.0 before the chopped mode. Over 200
+fixed-seed samples (`make matching` of 2026-12-26 on this circuit) the median is 13.1 ppm/°C
+and none exceeds 40 (worst 37.6, sample 25). Over the same samples the largest trim step is
+0.293% (sample 192, code 15 to 16); it was 0.294% and 0.306% in two earlier draws, the second
+just over the 0.3% that trim_step holds at the corners, so the midscale step stands in
 `signoff/pending`. The
 figures of `make offset` and `make yield` in this section are from the earlier circuit and
 were not run again on this one. The op-amp's own offset is 0.337 mV σ over 100 samples with none failing

@@ -40,9 +40,15 @@ start-up, the circuit of `signoff run signoff/sopar.toml` of the same day (about
 | psrr at DC, worst of codes 0, 16, 31 | 63.1 dB | 66.6 dB | 66.0 dB | ≥ 50 dB, met; ≥ 80 dB (psrr_dc_margin), missed |
 | psrr at 10 kHz, worst code | 47.0 dB | 46.0 dB | 46.9 dB | ≥ 40 dB, met |
 | lowest psrr, 1 Hz to 10 MHz | 8.04 dB | 6.27 dB | 8.63 dB | ≥ 0 dB, met |
-| phase margin | 67.9° | 70.4° | 79.7° | ≥ 55°, met |
+| phase margin, lowest of the 32 codes (run again, see below) | 58.6° | 62.7° | 67.5° | ≥ 55°, met |
 | enabled current | 47.5 µA | 34.5 µA | 38.4 µA | ≤ 40 µA at tt only |
 | power-down current | 1.84 nA | 0.19 nA | 2.38 nA | ≤ 100 nA, met |
+
+The phase-margin row was run again on 2026-12-26 on the circuit whose loop compensation was
+mended (doc/failures.md, "Phase margin with every code and the op-amp's lead capacitors in the
+loop"), with the loop bench at all 32 codes (`signoff sim benches/crossings.toml loop --corner
+ff_low_supply,ss_passives_low,ff_passives_high --samples 0`); the lowest margin is at code 3
+at all three. The other rows were not run again on that circuit.
 
 The enabled current at ff_low_supply, 47.5 µA, is over the 40 µA that the specification sets at
 the typical corner only; it is recorded here and bounds nothing. The DC rejection misses the

@@ -85,9 +85,9 @@ this datasheet applies; the chopped mode's figures are in its own section below.
 The trim code is chosen once at 27 °C and 3.0 V as the code whose output is nearest 1.200 V,
 and is then held on TRIM4..TRIM0. One step moves VREF by 0.267% at tt (trim_step). Over the
 200 fixed-seed mismatch samples of `make matching` of 2026-12-26 (tt, 3.0 V, extracted core)
-the largest step is 0.294%, in sample 140 from code 15 to 16, where the 16-unit segment meets
-the sum of the lower ones. The same samples drawn on the circuit before the ripple loop lost
-one switch, which reorders the draws, gave 0.306% there, 0.006% over the 0.3% of trim_step,
+the largest step is 0.293%, in sample 192 from code 15 to 16, where the 16-unit segment meets
+the sum of the lower ones. Two earlier circuits, whose other devices reorder the draws, gave
+0.294% and 0.306% there, the second 0.006% over the 0.3% of trim_step,
 which the specification judges at the corners without mismatch (0.2692% worst), so the
 midscale step stands in `signoff/pending`. The table gives the ends of the
 range at 27 °C and 3.0 V, and the room of the project row trim_room, which is the distance
@@ -106,7 +106,7 @@ each corner C, extracted core).
 
 The range is narrower than the specification's ±4.5% and is not widened. Over 31 steps,
 ±4.5% needs a nominal step of 0.29%, while mismatch already raises the largest step from
-0.267% to 0.294 to 0.306%, so a wider range would miss the 0.3% of trim_step by more. A larger step would also
+0.267% to 0.293 to 0.306%, so a wider range would miss the 0.3% of trim_step by more. A larger step would also
 mean a new core layout. The range has to cover the spread that mismatch adds to each corner's
 untrimmed output. In the model's 10,000 draws at tt (`make yield` of 2026-12-25, model) the
 output at code 16 before trim has a σ of 0.363% and lies from −1.08% to +1.60% from
@@ -147,37 +147,39 @@ project's own, and *stretch* rows gate nothing.
 |---|---|---|---|---|---|---|---|---|
 | function_typical (drift at tt, 3.0 V) | ≤ 40 ppm/°C | 7.72 | | | | | | extracted core |
 | drift | ≤ 40 ppm/°C | 7.76 | 8.51 | 9.06 | 26.6 | 18.8 | 9.32 | extracted core |
-| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 35.8 | | | | | | extracted core |
+| drift_matching (worst of 50 samples) | ≤ 60 ppm/°C | 37.6 | | | | | | extracted core |
 | value | 1.194 to 1.206 V | 1.1994 to 1.1995 | 1.1995 to 1.1997 | 1.1994 to 1.1995 | 1.1986 to 1.1987 | 1.2007 to 1.2008 | 1.2009 to 1.2011 | extracted core |
 | trim_step | ≤ 0.3% | 0.2666 | 0.2662 | 0.2668 | 0.2692 | 0.2652 | 0.2670 | extracted core |
 | trim_room (project, nearer end of the range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | extracted core |
-| wake_enable | ≤ 10 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | extracted core |
-| wake_supply | ≤ 10 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | extracted core |
+| wake_enable | ≤ 10 µs | 4.76 | 7.32 | 3.89 | 5.11 | 5.98 | 6.54 | extracted core |
+| wake_supply | ≤ 10 µs | 3.92 | 4.78 | 5.21 | 3.60 | 2.65 | 6.50 | extracted core |
 | startup (100 µs after a 1 ms ramp) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | current_on | ≤ 40 µA | 37.5 | | | | | | extracted core |
 | current_off | ≤ 100 nA | 0.51 | 0.33 | 4.63 | 0.33 | 0.34 | 4.63 | extracted core |
-| psrr (DC, worst of codes 0, 16, 31) | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core |
-| phase_margin | ≥ 55° | 75.2 | 81.9 | 68.3 | 77.9 | 76.6 | 79.6 | extracted core |
+| psrr (DC, worst of codes 0, 16, 31) | ≥ 50 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.4 | 66.0 | extracted core |
+| phase_margin | ≥ 55° | 65.1 | 72.4 | 58.4 | 70.2 | 67.8 | 67.5 | extracted core |
 | model_agreement | ≤ 0.5 mV | 0.041 | | | | | | model against extracted core |
 | drift_typical_stretch (stretch) | ≤ 12 ppm/°C | 7.72 | | | | | | extracted core |
-| wake_enable_stretch (stretch) | ≤ 3 µs | 4.66 | 7.21 | 4.34 | 4.96 | 5.76 | 6.38 | extracted core |
-| wake_supply_stretch (stretch) | ≤ 3 µs | 3.80 | 4.54 | 5.21 | 3.27 | 2.52 | 6.36 | extracted core |
-| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2079 | 1.1988 | 1.2044 | extracted core |
-| ramp_peak (project) | ≤ 1.26 V | 1.2027 | 1.2010 | 1.2048 | 1.2076 | 1.1988 | 1.2044 | extracted core |
-| wake_short_off (project, 1 µs off) | ≤ 10 µs | 4.17 | 5.79 | 3.17 | 3.93 | 4.58 | 5.66 | extracted core |
-| dip_settle (project, worst of 12 dips) | ≤ 10 µs | 5.60 | 6.51 | 5.87 | 5.05 | 5.22 | 8.10 | extracted core |
-| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2045 | 1.2078 | 1.1993 | 1.2044 | extracted core |
-| dip_spike (project, return windows) | ≤ 1.3 V | 1.2299 | 1.0437 | 1.2236 | 0.7870 | 1.2444 | 1.2297 | extracted core |
-| dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2072 | 1.1988 | 1.2044 | extracted core |
+| wake_enable_stretch (stretch) | ≤ 3 µs | 4.76 | 7.32 | 3.89 | 5.11 | 5.98 | 6.54 | extracted core |
+| wake_supply_stretch (stretch) | ≤ 3 µs | 3.92 | 4.78 | 5.21 | 3.60 | 2.65 | 6.50 | extracted core |
+| wake_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2075 | 1.1988 | 1.2044 | extracted core |
+| ramp_peak (project) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2045 | 1.2074 | 1.1988 | 1.2044 | extracted core |
+| wake_short_off (project, 1 µs off) | ≤ 10 µs | 4.30 | 5.93 | 3.30 | 4.12 | 4.68 | 5.80 | extracted core |
+| dip_settle (project, worst of 12 dips) | ≤ 10 µs | 5.49 | 6.65 | 5.13 | 5.15 | 5.36 | 7.78 | extracted core |
+| dip_peak (project, outside the return windows) | ≤ 1.26 V | 1.2026 | 1.2010 | 1.2039 | 1.2075 | 1.1988 | 1.2044 | extracted core |
+| dip_spike (project, return windows) | ≤ 1.3 V | 1.2258 | 1.0443 | 1.2190 | 0.8027 | 1.2425 | 1.2243 | extracted core |
+| dip_final (project, lowest settled value after a dip) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | startup_skew_plus (project, +1 mV) | 1.14 to 1.26 V | 1.1904 | 1.1888 | 1.1906 | 1.1946 | 1.1867 | 1.1922 | extracted core |
 | startup_skew_minus (project, −1 mV) | 1.14 to 1.26 V | 1.2148 | 1.2132 | 1.2150 | 1.2196 | 1.2109 | 1.2166 | extracted core |
 | psrr_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | extracted core |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | extracted core |
-| psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | extracted core, missed |
-| psrr_10k (project, worst code) | ≥ 40 dB | 46.4 | 43.8 | 49.2 | 46.0 | 44.8 | 46.8 | extracted core |
-| psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 7.89 | 6.64 | 7.59 | 4.59 | 7.31 | 8.80 | extracted core |
-| loop_working_point (project) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
+| psrr_dc_margin (project) | ≥ 80 dB | 80.4 | 71.3 | 66.6 | 62.2 | 80.4 | 66.0 | extracted core, missed |
+| psrr_10k (project, worst code) | ≥ 40 dB | 46.4 | 43.8 | 49.2 | 45.9 | 44.8 | 46.9 | extracted core |
+| psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 8.48 | 7.27 | 8.32 | 5.21 | 7.90 | 9.38 | extracted core |
+| loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
+| loop_codes_working_point (project, lowest of the 32 codes) | ≥ 1.12 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | extracted core |
+| phase_margin_ff (project, phase_margin at ff) | ≥ 55° | | | 58.4 | | | | extracted core |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 | | | | | | model |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | extracted core |
 | ptat_r1 (project, `sopar_core.toml`) | 53.86 to 54.95 mV | 54.16 | 54.21 | 54.10 | 54.06 | 54.21 | | extracted core |
@@ -185,21 +187,27 @@ project's own, and *stretch* rows gate nothing.
 Every binding row is met at every corner in that run. psrr_dc_margin, a project row with
 30 dB over the specification's 50 dB at DC, is missed at ss, ff, sf and ff_passives_high and
 stands in `signoff/pending` (see Supply rejection). The stretch row wake_enable_stretch is
-missed at every corner, and wake_supply_stretch is met at fs (2.52 µs) only. Over 200 fixed-seed mismatch samples at tt
+missed at every corner, and wake_supply_stretch is met at fs (2.65 µs) only. Over 200 fixed-seed mismatch samples at tt
 (`make matching` of 2026-12-26 on this circuit, extracted core) the drift after trim has a
-median of 13.7 ppm/°C and none over 40 ppm/°C (the worst is 37.1, sample 58), and each set
-of 50 has its worst at 35.8, 37.1, 32.4 and 33.7 ppm/°C.
+median of 13.1 ppm/°C and none over 40 ppm/°C (the worst is 37.6, sample 25), and each set
+of 50 has its worst at 37.6, 35.5, 30.0 and 33.1 ppm/°C.
 
 The settling rows run from EN's 50% point (or, for wake_supply, from the instant a 10 µs ramp
 crosses 2.4 V) to the last exit from a band of 0.1% around the final value. Currents are
 averages over the settled transient. The startup_skew rows repeat the startup row with the
 op-amp's input pair skewed by ±1 mV on top of the corner, and the two working_point rows hold
 the DC and AC benches to an operating point inside the trim window, each trim code of the
-psrr bench with a window of its own. ptat_r1 is V(B) − V(E2),
+psrr bench with a window of its own, and every code of the loop benches above the bottom of
+code 0's. ptat_r1 is V(B) − V(E2),
 the PTAT drop across R1, at 27 °C at the mid code in the closed loop.
 
-At tt the loop gain is 52.8 dB at DC and crosses unity at 460 kHz with a gain margin of
-25.7 dB, so the op-amp's open-loop gain is near 75 dB.
+The loop bench opens the loop at the op-amp's output and runs all 32 trim codes, with every
+path from the output back to A and B (the core's legs and lead capacitors, the start-up
+block) on the feedback side. The margin is lowest at code 3 at every corner: 58.4° at ff with
+the crossover at 649 kHz, 65.1° at 571 kHz at tt, and 69.3° at 525 kHz at code 16 at tt.
+Every code with TRIM0 set crosses over higher than the even code below it and has 1 to 3°
+less margin: at ff the odd codes read 58.4 to 60.8° and the even ones 60.3 to 63.7°. Over the codes and corners the loop gain is at least 51.8 dB at DC and the gain
+margin at least 31.7 dB; the op-amp's open-loop gain is near 75 dB.
 
 ## Supply rejection
 
@@ -211,13 +219,13 @@ which moves by 1.2 %/V with the supply and reaches VREF through the piecewise br
 and through the op-amp's tail and second stage (at ss and sf). Above the loop's bandwidth the
 input pair's gate-to-body capacitance couples the supply into both legs, and a dummy of the
 pair's device at A makes the two legs' ripples equal at every corner. Near the crossover
-(0.37 to 0.55 MHz) the rejection stays positive, so VREF never carries more ripple than VDD.
+(0.43 to 0.67 MHz over the codes and corners) the rejection stays positive, so VREF never carries more ripple than VDD.
 
 | Supply rejection, worst of codes 0, 16, 31 | tt | ss | ff | sf | fs | ffph | Unit |
 |---|---|---|---|---|---|---|---|
-| DC | 80.4 | 71.3 | 66.6 | 62.2 | 80.3 | 66.0 | dB |
-| 10 kHz | 46.4 | 43.8 | 49.2 | 46.0 | 44.8 | 46.8 | dB |
-| Lowest, 1 Hz to 10 MHz | 7.89 | 6.64 | 7.59 | 4.59 | 7.31 | 8.80 | dB |
+| DC | 80.4 | 71.3 | 66.6 | 62.2 | 80.4 | 66.0 | dB |
+| 10 kHz | 46.4 | 43.8 | 49.2 | 45.9 | 44.8 | 46.9 | dB |
+| Lowest, 1 Hz to 10 MHz | 8.48 | 7.27 | 8.32 | 5.21 | 7.90 | 9.38 | dB |
 | Frequency of the lowest | 0.71 | 0.63 | 0.89 | 0.63 | 0.71 | 0.63 | MHz |
 
 From the same run as the table above. Ripple near 0.6 to 0.9 MHz, where a buck converter may
@@ -287,9 +295,9 @@ times below. No power-down shorter than 100 ns was simulated.
 
 At enable the bias cell starts first, seeded by its start-up device until both NBIAS and BK (a
 copy of the cell's current into a resistor) show it running, and BOOST then lifts A and B to a
-replica V_EB for about 1.5 to 2.5 µs. The wake-up from EN takes 3.8 µs (ff) to 7.2 µs (ss),
-and 4.7 µs at tt (row wake_enable). Most of the time at ss is the loop's own settling of the
-last 0.3 V, with an error of a few mV across the input pair into the 1.15 pF Miller
+replica V_EB for about 1.5 to 2.5 µs. The wake-up from EN takes 3.9 µs (ff) to 7.3 µs (ss),
+and 4.8 µs at tt (row wake_enable). Most of the time at ss is the loop's own settling of the
+last 0.3 V, with an error of a few mV across the input pair into the 1.25 pF Miller
 capacitor. The 3 µs stretch rows are missed at every corner (doc/failures.md).
 
 VREF approaches its value from below. Its highest value after enable, after the short
@@ -336,13 +344,13 @@ and the value that VREF settles to after each dip must lie in the trim window (d
 
 | Figure, worst of the twelve dips | tt | ss | ff | sf | fs | ffph | Unit |
 |---|---|---|---|---|---|---|---|
-| Settling from the supply's return (dip_settle) | 5.60 | 6.51 | 5.87 | 5.05 | 5.22 | 8.10 | µs |
-| Highest VREF outside the return windows (dip_peak) | 1.2026 | 1.2010 | 1.2045 | 1.2078 | 1.1993 | 1.2044 | V |
-| Highest VREF in the return windows (dip_spike) | 1.2299 | 1.0437 | 1.2236 | 0.7870 | 1.2444 | 1.2297 | V |
+| Settling from the supply's return (dip_settle) | 5.49 | 6.65 | 5.13 | 5.15 | 5.36 | 7.78 | µs |
+| Highest VREF outside the return windows (dip_peak) | 1.2026 | 1.2010 | 1.2039 | 1.2075 | 1.1988 | 1.2044 | V |
+| Highest VREF in the return windows (dip_spike) | 1.2258 | 1.0443 | 1.2190 | 0.8027 | 1.2425 | 1.2243 | V |
 
 From the sign-off run named under Electrical characteristics, extracted core. The highest
 values outside the return windows are the settled values, so the recovery does not overshoot.
-The largest feedthrough, 43 mV above the value, follows the 0.1 µs return from 2.0 V at fs.
+The largest feedthrough, 44 mV above the value, follows the 0.1 µs return from 2.0 V at fs.
 A return from 2.0 V at ff_passives_high (3.6 V, 85 °C), where the core keeps running through
 the dip, first pulls VREF down to about 0.77 V for a few µs (see the curve); its cause was not
 traced. Dips within the operating range, other depths, other
@@ -368,12 +376,12 @@ chopped mode adds 2.0 µA at tt (39.5 against 37.5 µA), the clock's 1.38 µA in
 | Row (chopped mode) | Limit | tt | ss | ff | sf | fs | ffph |
 |---|---|---|---|---|---|---|---|
 | chop_clock (project) | 1.2 to 3.0 MHz | 1.81 | 1.43 | 2.28 | 1.85 | 1.79 | 1.34 |
-| chop_wake, from EN (project) | ≤ 10 µs | 5.50 | 7.17 | 4.52 | 5.69 | 5.64 | 6.95 |
-| chop_wake_supply, 10 µs ramp at the kept code (project) | ≤ 10 µs | 5.52 | 6.71 | 6.07 | 5.20 | 4.25 | 7.87 |
-| chop_wake_supply_hot, the same ramp at 3.6 V and 85 °C (project) | ≤ 10 µs | 6.89 | 7.87 | | | 6.97 | |
+| chop_wake, from EN (project) | ≤ 10 µs | 5.71 | 7.43 | 4.55 | 6.06 | 5.79 | 7.38 |
+| chop_wake_supply, 10 µs ramp at the kept code (project) | ≤ 10 µs | 5.62 | 6.95 | 6.14 | 5.60 | 4.53 | 8.16 |
+| chop_wake_supply_hot, the same ramp at 3.6 V and 85 °C (project) | ≤ 10 µs | 6.96 | 7.92 | | | 7.02 | |
 | chop_final_supply_hot, settled VREF of that ramp (project) | 1.14 to 1.26 V | 1.2029 | 1.2028 | | | 1.2046 | |
 | chop_peak_supply_hot, highest VREF of that ramp (project) | ≤ 1.26 V | 1.203 | 1.203 | | | 1.205 | |
-| chop_ripple, peak to peak at VREF (project) | ≤ 0.6 mV | 0.268 | 0.215 | 0.258 | 0.111 | 0.271 | 0.221 |
+| chop_ripple, peak to peak at VREF (project) | ≤ 0.6 mV | 0.266 | 0.219 | 0.213 | 0.118 | 0.257 | 0.227 |
 | chop_peak, chop_peak_supply (project) | ≤ 1.26 V | 1.206 | 1.204 | 1.207 | 1.211 | 1.201 | 1.208 |
 | chop_current (project) | ≤ 40 µA | 39.5 | | | | | |
 
@@ -381,8 +389,9 @@ The clocked output's average differs from the mean of the chopper's two static p
 clock held and the ripple loop held at no correction) by −1.1 to +3.2 µV at the op-amp's input
 and −0.033 to +0.028 mV at VREF over the six corners at −40, 27 and 85 °C (rows chop_residual_in,
 ±50 µV, and chop_residual_vref, ±0.6 mV). A 10 nA step into leg B with the clock running,
-about 4 mV at VREF, overshoots by at most 2.24 % (chop_step, ≤ 13 %). With the clock stopped in
-phase 1 the loop crosses over at 0.30 to 0.52 MHz with a phase margin of 99 to 105°. These figures
+about 4 mV at VREF, overshoots by at most 0.81 % (chop_step, ≤ 13 %). With the clock stopped in
+phase 1 the loop's highest crossover over the 32 codes is 0.48 to 0.80 MHz over the corners,
+and its phase margin is at least 94.3° (ff, code 3). These figures
 are from the schematic runs of `signoff run signoff/sopar.toml` with the core extracted. The
 supply ramp of chop_wake_supply starts at the code kept in the plain mode (nearest 1.200 V at
 27 °C and 3.0 V) and is simulated with 1 ns steps; the enable bench uses 10 ns steps, which
@@ -482,8 +491,11 @@ the psrr bench (`psrr_code0.dat`, `psrr_code16.dat` and `psrr_code31.dat`, psrr 
 
 ![Loop gain](loop.png)
 
-Magnitude and phase of the op-amp loop gain at tt, with the 3 pF load, from the loop bench
-(`loop.dat`, loop run at tt). The phase margin is 75.2° at 460 kHz.
+Magnitude and phase of the op-amp loop gain with the 3 pF load at code 16 and at code 3, where
+the margin is least, at tt and ff, from the loop bench (`loop_code3.dat` and
+`loop_code16.dat`, loop runs at tt and ff of `make plots` on 2026-12-26, extracted core). The
+phase margin is 65.1° at 571 kHz and 69.3° at 525 kHz at tt, and 58.4° at 649 kHz and 63.4°
+at 607 kHz at ff.
 
 ![Noise density](noise.png)
 
@@ -653,8 +665,8 @@ draws was not separated.
 | Model, pnp β alone | 7.7 | 0.4 | 14.9 |
 
 Over 200 transistor samples (`make matching` on this circuit; the model's figures are from
-`make yield` on the circuit before the chopped mode) the median drift is 13.7 ppm/°C against the
-model's 14.1, and none exceeds 60 ppm/°C (worst 37.1), against 1.0% of the model's sets of 50
+`make yield` on the circuit before the chopped mode) the median drift is 13.1 ppm/°C against the
+model's 14.1, and none exceeds 60 ppm/°C (worst 37.6), against 1.0% of the model's sets of 50
 that have one. The model's mean lies within 6% of both 50-sample sets and its σ at or above
 them, so its yield is more likely low than high. The op-amp offset is still the largest single
 term; the median worst of 50 draws, 39.5 ppm/°C, is above the 35 ppm/°C that the margin plan

@@ -533,6 +533,49 @@ line says otherwise.
   op-amp before the fix as well; the plain mode stays at or below 1.207 V there. In
   `signoff/pending` (chop_peak_low_supply_hot).
 
+## Phase margin with every code and the op-amp's lead capacitors in the loop
+- Seen: the loop bench opened the loop at the op-amp's OUT port and ran code 16 alone, and read
+  68.3 deg at ff, the worst corner. The op-amp held a lead capacitor pair of its own (11 x 11
+  um from OUT to INN, 6 x 6 um from OUT to INP) beside the core's pair from VBG to B and A, and
+  the port cut left it closed inside the amplifier. With that pair on the feedback side of the
+  cut and all 32 codes, ff read 54.1 deg at code 3, every odd code at ff 54.1 to 56.4 deg, and
+  tt 60.3 deg. In runs not repeated here, 16 fixed-seed mismatch samples at ff at their own
+  kept codes gave 54.5 deg at worst, and a 2 uA step into VBG at ff rang, where the other
+  corners did not.
+- Cause: the op-amp's pair had been sized on the port cut, where it looked like lead. In the
+  loop it raises the loop gain above the crossover (code 16 at tt: 460 to 559 kHz) and takes
+  phase; lead into A, the non-inverting input, takes phase at any size. Codes with TRIM0 set
+  cross over higher than their even neighbours and have 1 to 3.5 deg less margin, so code 16
+  alone never showed the worst code.
+- Fix of the bench: the op-amp's pair moved into the core's, merged by area (B 25 um, A 9.5 um,
+  drawn), so the port cut has every path from the output to A and B on the feedback side, and
+  the loop and chop_loop benches run every code.
+- Trials, loop bench at codes 3, 7, 15 and 16 with the core extracted (worst deg at ff / tt):
+  both shares of the op-amp's pair left out 53.0 / 60.1; A's share left out 54.9 / 61.0; B's
+  share larger, 14 or 17 um, 54.7 and 53.7 at ff with the crossover up 7 to 16%; the Miller
+  capacitor 26 um 58.9 / 65.4 with the crossover down 12% at ff; the nulling resistor at three
+  units 55.9 / 62.4.
+- Attempts on the whole circuit, each judged against the sign-off run before and the listed
+  misses (wake_enable_stretch, wake_supply_stretch, chop_ripple_aim):
+  1. A's share left out and the nulling resistor at four units (signoff run, every row met):
+     58.5 deg at ff, but chop_ripple at sf, where chop_ripple_aim is met, rose from 0.111 to
+     0.123 mV (+11%) and at ff_passives_high from 0.221 to 0.249 mV, and wake_supply at sf from
+     3.27 to 3.73 us. Not kept.
+  2. A's share kept and the nulling resistor at four units (loop bench 57.7 / 64.4; chop and
+     ramp benches at sf and ff_passives_high): chop_ripple 0.129 mV at sf. Not kept.
+  3. A's share kept, the nulling resistor at three units and the Miller capacitor 25 um (1.25
+     pF, from 1.15): 58.4 deg at ff, 65.1 at tt, the crossover 6% lower. Kept.
+- Runs on the kept circuit, 2026-12-26, core extracted: signoff run signoff/sopar.toml, every row
+  met but psrr_dc_margin (as before); phase_margin 58.4 (ff) to 72.4 deg (ss), lowest at code 3
+  everywhere; wake_enable 7.32 us at ss (7.21 before), wake_supply 6.50 us at ff_passives_high
+  (6.36), at sf 3.60 us (3.27); chop_ripple 0.118 mV at sf (0.111) and at most 0.266 mV
+  elsewhere (0.271); chop_step at most 0.81% (2.24). The loop at the crossings ff_low_supply,
+  ss_passives_low and ff_passives_high reads 58.6, 62.7 and 67.5 deg. make matching: median
+  13.1 ppm/C, worst 37.6, largest trim step 0.293%.
+- The model bench's whole-circuit sweep then missed model_agreement (5.8 mV): at 20 Newton
+  steps a gmin step, six of its cold-started points fell back to a transient operating point
+  and read low. It now takes 500, as its other sweeps do (0.041 mV).
+
 ## Sign-off run time with the chopped mode
 - Seen: `.ci/run` took 23 min 30 s to 25 min 5 s once the chopped mode was in, against the
   15 min asked. Of sopar's 7 900 CPU-seconds the drift bench took 5 400 (69 runs of 60 to

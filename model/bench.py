@@ -175,7 +175,9 @@ wrdata piecewise_gm.dat gm_pfet gm_nfet
 # at the inputs, output and load current that the model predicts without it; the servo
 # source sets A so that VBG sits at the predicted value. Its reach is limited to 50 mV
 # because with A far above B the cascode xm6c cuts the source off, and the load then holds
-# VBG at -0.5 V, a second solution that a sweep point at 85 C fell into
+# VBG at -0.5 V, a second solution that a sweep point at 85 C fell into. Its points start as the
+# whole circuit's do (MODEL_OPTIONS): with a plain Newton attempt first, a point could fall back
+# to a transient operating point 36 mV off the servo's target (with the planted knee fault)
 OPAMP = """SOPAR model bench: op-amp input offset at the model's working point
 .include {header}
 .include {netlist}
@@ -191,7 +193,7 @@ xclock ENB CHOP PB P1 P1B P2 P2B VDD 0 sopar_clock
 xop A B VBG PB ENB DIP CHOP DIP P1 P1B P2 P2B VDD 0 sopar_opamp
 .nodeset v(VBG)={v_bg0}
 {options}
-
+{start}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -381,7 +383,8 @@ def main():
     i_load = first.i_a + first.i_b + first.v_bg / (r2a(first.t) * (model.RD1_UNITS + model.RD2_UNITS) / model.R2A_UNITS)
     run(folder, "opamp", OPAMP.format(
         **paths, **sweep, v_b=pwl_points(celsius, first.v_a), v_bg=pwl_points(celsius, first.v_bg),
-        i_load=pwl_points(celsius, i_load), v_bg0=f"{first.v_bg[np.argmin(np.abs(celsius - 27))]:.6f}"))
+        i_load=pwl_points(celsius, i_load), v_bg0=f"{first.v_bg[np.argmin(np.abs(celsius - 27))]:.6f}",
+        start=MODEL_OPTIONS))
     offset = opamp_offset(folder, celsius, first)
 
     parameters = model.Parameters(pnp, beta, r2a, r_b, divider, r2b, piecewise, offset)

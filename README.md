@@ -36,7 +36,7 @@ With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell
 A supply dip below the operating range with EN held high is handled as a new wake-up: a
 supply monitor (a replica of the op-amp's input pair) raises DIP, which holds VBG in the zero
 state while the supply cannot carry the first stage, and the fast charge fires again when the
-supply or the bias cell returns, or when VBG collapses. VREF then settles within 8.1 µs of the
+supply or the bias cell returns, or when VBG collapses. VREF then settles within 7.8 µs of the
 supply's return without overshoot (rows dip_settle, dip_peak and dip_spike).
 
 ## Block diagram

@@ -7,7 +7,7 @@ draws 37.5 µA at the typical corner. It is trimmed once at 27 °C by a 5-bit co
 value within 8 ppm/°C from −40 to 85 °C at the typical corner after that trim, and is powered
 down by EN between radio bursts. After EN rises, VREF settles to within 0.1% in under 10 µs
 while it drives a 3 pF load (the reference input of the radio ADC). With EN held high, it
-recovers from a supply dip below its operating range within 8.1 µs of the supply's return,
+recovers from a supply dip below its operating range within 7.8 µs of the supply's return,
 without overshoot.
 
 The core is a voltage-mode cell with substrate pnp devices in a 1:8 emitter ratio (two and
@@ -302,7 +302,7 @@ capacitor. The 3 µs stretch rows are missed at every corner (doc/failures.md).
 
 VREF approaches its value from below. Its highest value after enable, after the short
 power-down and on a 10 µs supply ramp is at most 1.6 mV above its final value at every corner
-(rows wake_peak and ramp_peak, 1.2079 V at sf the highest), so an ADC that samples VREF
+(rows wake_peak and ramp_peak, 1.2075 V at sf the highest), so an ADC that samples VREF
 during the wake-up sees it at most 0.14% above its final value. At the crossing of fast
 transistors, 85 °C and 2.4 V with low passives, which is run outside CI, it peaks at 1.2022 V
 (doc/crossings.md). In the first microseconds after EN rises, while the legs start, VREF can

@@ -499,7 +499,7 @@ signoff/sopar.toml`` of 2026-12-26, with the chopped benches at every corner.
        that holds it at its diode's voltage.
      - chop_residual_in within ±50 µV and chop_residual_vref within ±0.6 mV, every corner and
        −40, 27 and 85 °C; planted fault ripple_loop_phases_swapped (the ripple loop's output
-       chopper with its phases swapped): chop_ripple 50 to 103 mV over the six corners, caught.
+       chopper with its phases swapped): chop_ripple 50 to 79 mV over the six corners, caught.
      - handled
    * - Q3
      - A static phase hides the running loop. There is no notch filter in the signal path:
@@ -521,6 +521,6 @@ signoff/sopar.toml`` of 2026-12-26, with the chopped benches at every corner.
      - At 3.6 V, 85 °C the chopped ramp settled in 10.7 to 13.1 µs, since the ripple loop's
        release kicked its integrator. The correction now refers to the integrator's level,
        reset while held.
-     - chop_wake_supply_hot (7.87 µs worst); ``make chop-crossings``.
+     - chop_wake_supply_hot (7.92 µs worst); ``make chop-crossings``.
      - handled
 

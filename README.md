@@ -222,9 +222,9 @@ above. On the circuit before the chopped mode was added (`make crossings` of 202
 run again since) every row that binds there is met, and psrr_dc_margin is missed at both
 crossings (63.1 and 66.6 dB), as at ss and ff. The chopped
 mode's wake-up benches run at every corner crossed with 2.4 and 3.6 V and −40 and 85 °C
-(`make chop-crossings` of 2026-12-26): VREF settles within 7.39 µs of EN and 7.91 µs of the
-ramp's 2.4 V crossing in all 48 runs, but at 2.4 V and 85 °C the chopped enable overshoots to
-1.28 to 1.49 V at tt, ss, ff and fs, which stands in `signoff/pending`.
+(`make chop-crossings` of 2026-12-26 on this circuit): VREF settles within 7.65 µs of EN and
+8.20 µs of the ramp's 2.4 V crossing in all 48 runs, but at 2.4 V and 85 °C the chopped enable
+overshoots to 1.26 to 1.46 V at tt, ss, ff and fs, which stands in `signoff/pending`.
 
 Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Design failures
 met on the way are in `doc/failures.md`, and the review findings with the runs that show them

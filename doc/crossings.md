@@ -81,15 +81,16 @@ drift bench always keeps the code nearest 1.200 V (DR7).
 power-down, 10 ns steps) and `chop_ramp` (the 10 µs supply ramp at the kept code, 1 ns steps),
 at each corner of `signoff/sopar.toml` with its supply and temperature replaced by 2.4 and
 3.6 V and by −40 and 85 °C, and writes `build/chop-crossings/summary.txt`. Run: `make
-chop-crossings` of 2026-12-26 on the circuit of `signoff run signoff/sopar.toml` of the same
-day, 48 runs in 14 min 44 s with JOBS=8, core extracted.
+chop-crossings` of 2026-12-26 on the circuit whose loop compensation was mended (Miller
+capacitor 1.25 pF, nulling resistor three units), 48 runs in 12 min 0 s with JOBS=8, core
+extracted.
 
 | Settling, µs: from EN (chop_wake) / from the ramp's 2.4 V crossing (chop_wake_supply) | tt | ss | ff | sf | fs | ff_passives_high |
 |---|---|---|---|---|---|---|
-| 2.4 V, −40 °C | 5.68 / 4.83 | 7.17 / 6.71 | 4.39 / 3.56 | 5.69 / 5.20 | 5.64 / 4.25 | 7.38 / 6.44 |
-| 2.4 V, 85 °C | 5.69 / 3.83 | 7.08 / 5.22 | 4.47 / 2.84 | 5.60 / 3.80 | 5.79 / 4.71 | 7.39 / 5.21 |
-| 3.6 V, −40 °C | 4.89 / 6.83 | 6.12 / 7.79 | 3.67 / 5.94 | 4.69 / 6.89 | 4.94 / 6.62 | 6.05 / 7.91 |
-| 3.6 V, 85 °C | 5.62 / 6.89 | 6.96 / 7.87 | 4.52 / 6.07 | 5.64 / 6.76 | 5.65 / 6.97 | 6.95 / 7.87 |
+| 2.4 V, −40 °C | 5.83 / 5.28 | 7.43 / 6.95 | 4.65 / 3.83 | 6.06 / 5.60 | 5.79 / 4.53 | 7.65 / 6.92 |
+| 2.4 V, 85 °C | 5.86 / 3.92 | 7.30 / 5.37 | 4.56 / 2.91 | 5.81 / 3.91 | 5.96 / 5.23 | 7.61 / 5.47 |
+| 3.6 V, −40 °C | 5.26 / 6.95 | 6.56 / 8.11 | 4.04 / 6.09 | 5.15 / 6.94 | 5.36 / 6.73 | 6.62 / 8.20 |
+| 3.6 V, 85 °C | 5.83 / 6.96 | 7.20 / 7.92 | 4.55 / 6.14 | 5.77 / 7.03 | 5.82 / 7.02 | 7.38 / 8.16 |
 
 Every run settles within the 10 µs of chop_wake and chop_wake_supply. The kept code is 15 at
 tt, ss, ff and ff_passives_high, 13 at sf and 16 at fs. The ramp at 3.6 V and 85 °C is kept in
@@ -97,13 +98,14 @@ sign-off as the row chop_wake_supply_hot at tt, ss and fs, where the op-amp befo
 loop's change missed it (11.03, 13.11 and 10.72 µs; doc/failures.md, "Chopped wake-up at 3.6 V
 and 85 C").
 
-The highest VREF after enable misses the 1.26 V of chop_peak at 2.4 V and 85 °C: 1.294 V at
-tt, 1.277 V at ss, 1.349 V at ff and 1.486 V at fs, above 1.26 V from 0.4 to 0.8 µs after EN
+The highest VREF after enable misses the 1.26 V of chop_peak at 2.4 V and 85 °C: 1.279 V at
+tt, 1.263 V at ss, 1.332 V at ff and 1.464 V at fs, above 1.26 V from 0.4 to 0.8 µs after EN
 (1.212 V at sf and 1.208 V at ff_passives_high). Everywhere else it stays at or below 1.212 V,
 and the ramp's peak at or below 1.206 V. In scratch runs at 2.4 V and 85 °C, the plain mode's
 wake bench peaked at 1.207 V at most (tt, ss, ff, sf, fs), and the op-amp before the ripple
-loop's change gave the same chopped peaks (tt, ss, ff, fs), so the overshoot comes with the
-chopped mode. Its cause was not traced, and it stands in `signoff/pending`
+loop's change gave the same chopped peaks (1.294, 1.277, 1.349 and 1.486 V at tt, ss, ff and
+fs, as did the circuit before the loop's compensation was mended), so the overshoot comes with
+the chopped mode. Its cause was not traced, and it stands in `signoff/pending`
 (chop_peak_low_supply_hot).
 
 ## Failures met at the crossings

@@ -398,9 +398,9 @@ supply ramp of chop_wake_supply starts at the code kept in the plain mode (neare
 gave chop_wake within 0.27 µs of 1 ns steps at every corner and crossing (scratch runs).
 
 At every corner crossed with 2.4 and 3.6 V and −40 and 85 °C (`make chop-crossings` of
-2026-12-26, schematic with the core extracted), VREF settles within 7.39 µs of EN and within
-7.91 µs of the ramp's 2.4 V crossing. At 2.4 V and 85 °C it overshoots after enable to
-1.294 V at tt, 1.277 V at ss, 1.349 V at ff and 1.486 V at fs, above 1.26 V from 0.4 to 0.8 µs
+2026-12-26 on this circuit, schematic with the core extracted), VREF settles within 7.65 µs of
+EN and within 8.20 µs of the ramp's 2.4 V crossing. At 2.4 V and 85 °C it overshoots after
+enable to 1.279 V at tt, 1.263 V at ss, 1.332 V at ff and 1.464 V at fs, above 1.26 V from 0.4 to 0.8 µs
 after EN, and then settles as usual; the plain mode does not (1.207 V at most there, scratch
 runs of the wake bench at the five locked process corners). Where
 the supply can sit near 2.4 V while hot, a load on VREF that must not see more than 1.26 V

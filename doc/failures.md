@@ -571,10 +571,14 @@ line says otherwise.
   (6.36), at sf 3.60 us (3.27); chop_ripple 0.118 mV at sf (0.111) and at most 0.266 mV
   elsewhere (0.271); chop_step at most 0.81% (2.24). The loop at the crossings ff_low_supply,
   ss_passives_low and ff_passives_high reads 58.6, 62.7 and 67.5 deg. make matching: median
-  13.1 ppm/C, worst 37.6, largest trim step 0.293%.
+  13.1 ppm/C, worst 37.6, largest trim step 0.293%. make chop-crossings: chop_wake at most
+  7.65 us and chop_wake_supply at most 8.20 us in the 48 runs (7.39 and 7.91 before).
 - The model bench's whole-circuit sweep then missed model_agreement (5.8 mV): at 20 Newton
   steps a gmin step, six of its cold-started points fell back to a transient operating point
-  and read low. It now takes 500, as its other sweeps do (0.041 mV).
+  and read low. It now takes 500, as its other sweeps do (0.041 mV). With the planted knee
+  fault, the bench's op-amp offset sweep then gave no value: one point, started with a plain
+  Newton attempt, fell back to a transient operating point 36 mV off the servo's target. Its
+  points now start as the whole circuit's do, and the fault reads 28.5 ppm/C again.
 
 ## Sign-off run time with the chopped mode
 - Seen: `.ci/run` took 23 min 30 s to 25 min 5 s once the chopped mode was in, against the

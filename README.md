@@ -104,8 +104,8 @@ extraction, the PTAT drop across R1 in the closed loop, and the planted layout f
 
 Run: `signoff run signoff/sopar.toml` (in `make test`) of 2026-12-26, signoff 1.6c, which ends
 SIGNOFF OPEN with psrr_dc_margin as its one open row (in `signoff/pending`);
-`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 21 min 11 s and
-22 min 57 s (two runs) on 8 cores, with 297 tests passing and the five planted faults of sopar.toml caught. The core is
+`signoff/sopar_core.toml` ends SIGNOFF PASS. `.ci/run` on a fresh clone took 23 min 4 s on 8
+cores, with 306 tests passing and the five planted faults of sopar.toml caught. The core is
 simulated from its extracted layout (capacitance extracted, no wire resistance) and the other
 four leaves from their netlists with estimated wire loads; signoff's
 tables call every figure "on the schematic" because not every leaf is drawn. Corners: tt 3.0 V,

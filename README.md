@@ -19,19 +19,21 @@ their on-resistance does not follow the supply.
 A strap pin, CHOP, selects a second mode for the op-amp's offset and flicker noise: the large
 pair is switched off, a small PMOS pair drives the second stage through a folded cascode with
 choppers at its inputs and at low-impedance nodes of equal voltage, and a ripple loop senses
-the chopped stage's offset where it is still DC and cancels it, so VREF carries a ripple of
-0.12 to 0.27 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is stopped and the
-chopped stage draws no current.
+the chopped stage's offset where it is still DC and cancels it, so without mismatch VREF
+carries a ripple of 0.12 to 0.27 mV at the clock's 1.3 to 2.3 MHz. With CHOP low the clock is
+stopped and the chopped stage draws no current.
 The core (pnp array, ratio resistors and lead capacitors) is drawn in Magic and simulated from
 its extraction; the other blocks are SPICE netlists.
 
 At enable, a one-shot BOOST (the fast-charge path) lets two nfet followers lift the leg nodes A
 and B to a replica pnp's V_EB, so both legs conduct at once instead of charging through R2a and
-R2b. VREF rises to its value without overshoot at every corner: its highest value after enable
-and on a 10 µs supply ramp is at most 1.6 mV above its final value (rows wake_peak and
-ramp_peak). BOOST fires once at each rising edge of EN; its timing capacitor is emptied by an nfet while EN is low, so a
-power-down of 1 µs re-arms it (row wake_short_off), and so did one of 100 ns, the shortest
-simulated (`make datasheet-runs`).
+R2b. VREF rises to its value without overshoot at every corner after a power-down of at least
+100 ns: its highest value after enable and on a 10 µs supply ramp is at most 1.7 mV above its
+final value (ramp_peak at ff; rows wake_peak and ramp_peak). BOOST fires once at each rising
+edge of EN; its timing capacitor is emptied by an nfet while EN is low, so a power-down of 1 µs
+re-arms it (row wake_short_off), and so did one of 100 ns, the shortest time that EN may stay
+low (`make datasheet-runs`): power-downs of 10 and 30 ns at ff_passives_high were seen to drive
+VREF far above its value before it settled.
 With EN tied to VDD on a slow supply ramp, the timer is held until the bias cell runs.
 A supply dip below the operating range with EN held high is handled as a new wake-up: a
 supply monitor (a replica of the op-amp's input pair) raises DIP, which holds VBG in the zero

@@ -61,8 +61,8 @@ and the trim switches are SPICE netlists.
 |---|---|---|---|
 | VDD | supply | 2.4 to 3.6 V | supply of every block |
 | VSS | ground | 0 V | ground and substrate, which holds the pnp collectors |
-| EN | input | CMOS, VDD domain | high enables the reference and low powers it down (each rising edge fires BOOST) |
-| TRIM4..TRIM0 | input | CMOS, VDD domain | static trim code, TRIM4 the most significant bit (a higher code gives a higher output) |
+| EN | input | CMOS, VDD domain | high enables the reference and low powers it down (each rising edge fires BOOST); it stays low for at least 100 ns, since shorter power-downs were seen to overshoot |
+| TRIM4..TRIM0 | input | CMOS, VDD domain | static trim code, TRIM4 the most significant bit (a higher code gives a higher output); changed with EN low, or VREF read only once it has settled again (see Operating conditions) |
 | CHOP | input | CMOS, VDD domain | static mode strap: low for the plain op-amp, high for the chopped first stage and its clock. It is fixed before the trim, since a part is trimmed in the mode in which it runs, and is never changed in use |
 | VREF | output | 1.200 V | reference output, resistive (about 17 kΩ, see below), to VSS while EN is low |
 
@@ -83,7 +83,9 @@ this datasheet applies; the chopped mode's figures are in its own section below.
 | Trim supply (once) | | 3.0 | | V |
 
 The trim code is chosen once at 27 °C and 3.0 V as the code whose output is nearest 1.200 V,
-and is then held on TRIM4..TRIM0. One step moves VREF by 0.267% at tt (trim_step). Over the
+and is then held on TRIM4..TRIM0. The code is changed with EN low, or VREF is read only once it
+has settled again: a change between codes 15 and 16 with EN high was seen to drive VREF far
+above its value for several microseconds. One step moves VREF by 0.267% at tt (trim_step). Over the
 200 fixed-seed mismatch samples of `make matching` of 2026-12-26 (tt, 3.0 V, extracted core)
 the largest step is 0.293%, in sample 192 from code 15 to 16, where the 16-unit segment meets
 the sum of the lower ones. Two earlier circuits, whose other devices reorder the draws, gave
@@ -283,7 +285,8 @@ fast charge. The row wake_short_off uses a power-down of 1 µs from the settled 
 power-down of 100 ns was also simulated (`benches/wake_short.sp`, run as
 `signoff sim benches/datasheet.toml wake_short --corner C --samples 0` of 2026-12-25 at each
 corner C, extracted core). BOOST fired again after it, and VREF settled within 0.1% in the
-times below. No power-down shorter than 100 ns was simulated.
+times below. 100 ns is the shortest time that EN may stay low: power-downs of 10 ns and 30 ns
+at ff_passives_high were seen to drive VREF far above its value before it settled.
 
 | Figure after a 100 ns power-down | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
@@ -300,10 +303,11 @@ and 4.8 µs at tt (row wake_enable). Most of the time at ss is the loop's own se
 last 0.3 V, with an error of a few mV across the input pair into the 1.25 pF Miller
 capacitor. The 3 µs stretch rows are missed at every corner (doc/failures.md).
 
-VREF approaches its value from below. Its highest value after enable, after the short
-power-down and on a 10 µs supply ramp is at most 1.6 mV above its final value at every corner
-(rows wake_peak and ramp_peak, 1.2075 V at sf the highest), so an ADC that samples VREF
-during the wake-up sees it at most 0.14% above its final value. At the crossing of fast
+After a power-down of at least 100 ns VREF approaches its value from below. Its highest value
+after enable, after the short power-down and on a 10 µs supply ramp is at most 1.7 mV above its
+final value at every corner (ramp_peak at ff, 1.2045 V against a settled 1.2028 V; rows
+wake_peak and ramp_peak, 1.2075 V at sf the highest), so an ADC that samples VREF during the
+wake-up sees it at most 0.14% above its final value. At the crossing of fast
 transistors, 85 °C and 2.4 V with low passives, which is run outside CI, it peaks at 1.2022 V
 (doc/crossings.md). In the first microseconds after EN rises, while the legs start, VREF can
 swing below its value before it rises to it (see the wake-up curve). With EN tied to VDD on a
@@ -353,9 +357,12 @@ values outside the return windows are the settled values, so the recovery does n
 The largest feedthrough, 44 mV above the value, follows the 0.1 µs return from 2.0 V at fs.
 A return from 2.0 V at ff_passives_high (3.6 V, 85 °C), where the core keeps running through
 the dip, first pulls VREF down to about 0.77 V for a few µs (see the curve); its cause was not
-traced. Dips within the operating range, other depths, other
-holds and edges faster than 0.1 µs were not simulated. At the crossings ff_low_supply and
-ss_passives_low the worst settling is 4.16 and 4.17 µs (`make crossings`).
+traced. Supply steps inside the operating range also move VREF: with EN high, a fall of 0.6 V
+in 1 µs and a step of 0.2 V in 0.1 µs, both within 2.4 to 3.6 V, were seen to pull VREF far
+outside 0.1% for several microseconds, so VDD must be filtered where VREF is in use through
+such steps. Other depths, other holds and edges faster than 0.1 µs were not simulated. At the
+crossings ff_low_supply and ss_passives_low the worst settling is 4.16 and 4.17 µs (`make
+crossings`).
 
 ## Chopped mode
 
@@ -407,9 +414,12 @@ the supply can sit near 2.4 V while hot, a load on VREF that must not see more t
 should be connected only from 1 µs after enable, or the part run in the plain mode.
 
 Not yet characterized: the chopped mode's drift, value after its own trim, mismatch and noise
-(all in `signoff/pending`), and its supply dips with EN held high. In one scratch run of an
-earlier version, the top sources' mismatch, which the ripple loop does not read, gave
-1.1 to 1.3 mV of ripple for a 1σ skew. The stretch aim of 0.15 mV of ripple is met at sf only.
+(all in `signoff/pending`), and its supply dips with EN held high. The ripple figures above
+hold without mismatch: in eight fixed-seed mismatch samples of the chop bench at tt with 1 ns
+steps (`signoff sim` of 2026-12-26 on this circuit, a scratch deck, extracted core) the ripple
+was 0.12 to 2.80 mV, up to several times the 0.6 mV of chop_ripple, and in samples 4 and 7
+(2.3 and 2.8 mV) VREF never stayed within 0.1% to the end of the run. The ripple loop does not
+read the top sources' mismatch. The stretch aim of 0.15 mV of ripple is met at sf only.
 
 ## Noise
 

@@ -34,7 +34,8 @@ xca INP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcb INN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Miller capacitor, 1.25 pF, and its nulling resistor, three core units, far enough above
-* 1/gm5 that the zero lies in the left half-plane above the crossover and adds phase there
+* 1/gm5 (26 against 6.8 kOhm at tt) that the zero lies in the left half-plane near 7 MHz,
+* about ten times the crossover, and adds phase there
 xcc CC X1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrz1 CC RZ1 VSS sky130_fd_pr__res_high_po w=1.41 l=36
 xrz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po w=1.41 l=36

@@ -652,6 +652,7 @@ def loop(args):
         figure("ugf_code16_khz", margins[16][2] / 1e3),
         figure("vref_v", vref[16]),
         figure("vref_lowest_v", vref.min()),
+        figure("vref_highest_v", vref.max()),
     ]
     found = [m[3] for m in margins if m[3] is not None]
     if len(found) < CODES:

@@ -935,6 +935,7 @@ def test_loop_two_poles(tmp_path):
     assert values["a0_db"] == pytest.approx(60, abs=0.01)
     assert values["vref_v"] == pytest.approx(1.15 + 0.0035 * 16)
     assert values["vref_lowest_v"] == pytest.approx(1.15)
+    assert values["vref_highest_v"] == pytest.approx(1.15 + 0.0035 * 31)
     assert "gm_db" not in values
     assert "note: no gain margin at 32 of 32 codes" in result.stdout.splitlines()
 
@@ -981,11 +982,12 @@ def test_loop_unstable_code(tmp_path):
 
 def test_loop_operating_points_in_any_order(tmp_path):
     vref = [1.15 + 0.0035 * code for code in range(32)]
-    vref[16], vref[7] = 1.203, 0.41
+    vref[16], vref[7], vref[22] = 1.203, 0.41, 2.85
     loop_files(tmp_path, vref=vref, order=np.random.default_rng(2).permutation(32))
     values = figures(run(tmp_path, "loop"))
     assert values["vref_v"] == pytest.approx(1.203)
     assert values["vref_lowest_v"] == pytest.approx(0.41)
+    assert values["vref_highest_v"] == pytest.approx(2.85)
 
 
 @pytest.mark.parametrize("gain, f", [

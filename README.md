@@ -147,6 +147,7 @@ of 2.4, 3.0 and 3.6 V. The psrr rows are the worst of codes 0, 16 and 31. Rows m
 | trim_room (project, nearer end of the trim range) | ≥ 1.8% | 3.95 | 3.94 | 3.96 | 3.52 | 4.01 | 3.84 | met |
 | psrr_working_point, loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | met |
 | loop_codes_working_point (project, lowest of the 32 codes) | ≥ 1.12 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
+| loop_codes_working_point_high (project, highest of the 32 codes) | ≤ 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |
 | phase_margin_ff (project, phase_margin at ff) | ≥ 55° | | | 58.4 | | | | met |
 | psrr_code0_working_point (project) | 1.12 to 1.185 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | met |
 | psrr_code31_working_point (project) | 1.225 to 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | met |
@@ -178,6 +179,7 @@ Chopped mode (CHOP high), the project's own rows, same run:
 | chop_residual_vref (−40, 27, 85 °C) | ±0.6 mV | −0.033 to +0.028 over the six corners | | | | | | met |
 | chop_static_phase_margin (clock stopped, lowest of the 32 codes) | ≥ 55° | 98.5 | 101.8 | 94.3 | 100.9 | 98.3 | 100.5 | met |
 | chop_loop_working_point (code 16), chop_loop_codes_working_point (lowest of the 32 codes) | 1.14 to 1.26 V, ≥ 1.12 V | 1.2051, 1.1548 | 1.2031, 1.1639 | 1.2059, 1.1462 | 1.2103, 1.1705 | 1.2006, 1.1616 | 1.2073, 1.1475 | met |
+| chop_loop_codes_working_point_high (highest of the 32 codes) | ≤ 1.285 V | 1.2529 | 1.2404 | 1.2629 | 1.2482 | 1.2378 | 1.2644 | met |
 
 Drift, wake_enable, wake_supply, psrr and phase_margin, which the specification asks for with
 the core extracted, are met at every corner with the extracted core. The loop benches run all

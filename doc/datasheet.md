@@ -181,6 +181,7 @@ project's own, and *stretch* rows gate nothing.
 | psrr_min (project, 1 Hz to 10 MHz, worst code) | ≥ 0 dB | 8.48 | 7.27 | 8.32 | 5.21 | 7.90 | 9.38 | extracted core |
 | loop_working_point (project, code 16) | 1.14 to 1.26 V | 1.2026 | 1.2010 | 1.2028 | 1.2071 | 1.1988 | 1.2044 | extracted core |
 | loop_codes_working_point (project, lowest of the 32 codes) | ≥ 1.12 V | 1.1525 | 1.1620 | 1.1433 | 1.1675 | 1.1599 | 1.1448 | extracted core |
+| loop_codes_working_point_high (project, highest of the 32 codes) | ≤ 1.285 V | 1.2502 | 1.2382 | 1.2596 | 1.2448 | 1.2358 | 1.2612 | extracted core |
 | phase_margin_ff (project, phase_margin at ff) | ≥ 55° | | | 58.4 | | | | extracted core |
 | model_drift (project) | ≤ 12 ppm/°C | 7.72 | | | | | | model |
 | noise_working_point (project, code 31) | 1.14 to 1.26 V | 1.2502 | | | | | | extracted core |
@@ -199,8 +200,8 @@ crosses 2.4 V) to the last exit from a band of 0.1% around the final value. Curr
 averages over the settled transient. The startup_skew rows repeat the startup row with the
 op-amp's input pair skewed by ±1 mV on top of the corner, and the two working_point rows hold
 the DC and AC benches to an operating point inside the trim window, each trim code of the
-psrr bench with a window of its own, and every code of the loop benches above the bottom of
-code 0's. ptat_r1 is V(B) − V(E2),
+psrr bench with a window of its own, and every code of the loop benches between the bottom of
+code 0's and the top of code 31's. ptat_r1 is V(B) − V(E2),
 the PTAT drop across R1, at 27 °C at the mid code in the closed loop.
 
 The loop bench opens the loop at the op-amp's output and runs all 32 trim codes, with every
